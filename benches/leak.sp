@@ -1,0 +1,44 @@
+* leak: LO feedthrough to the IF pins and the antenna port
+* ============================================================================
+* leak.sp    LO feedthrough and antenna leakage
+* ============================================================================
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../circuits/coil.spice
+.include ../circuits/lna_core.spice
+.include ../circuits/gilbert.spice
+.include ../circuits/bias.spice
+.include ../circuits/if_buffer.spice
+.include ../circuits/diplexer_in.spice
+.include ../circuits/diplexer_out.spice
+.include ../circuits/if_return.spice
+.include ../circuits/lna.spice
+.include ../circuits/mixer.spice
+.include ../circuits/receiver.spice
+.include ../circuits/nevrflx.spice
+.include fixture.spice
+.param vdd=1.2
+
+* --- stimulus -----------------------------------------------------------------
+* LO only. Mismatch draws come from the sample's seed.
+vsup    vdd    0      {vdd}
+vemf    emf    0      dc 0
+xant    emf    0      rf_p rf_n balun
+xlo     lo_p   lo_n   lo_source
+xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xload   if_p   if_n   if_load
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(if_p) v(if_n) v(rf_p) v(rf_n)
+tran 5p 200n 0 5p
+let vifd = v(if_p) - v(if_n)
+let vant = v(rf_p) - v(rf_n)
+wrdata leak.dat vifd vant
+.endc
+.end

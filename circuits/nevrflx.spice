@@ -1,0 +1,7 @@
+* ============================================================================
+* nevrflx.spice    reflex receiver front end, return closed
+* ============================================================================
+
+.subckt nevrflx rf_p rf_n lo_p lo_n if_p if_n vdd vss
+xrx rf_p rf_n lo_p lo_n if_p if_n ret_p ret_n ret_p ret_n vdd vss receiver
+.ends nevrflx

@@ -1,0 +1,22 @@
+* ============================================================================
+* receiver.spice    reflex receiver with the IF return broken out
+* ============================================================================
+* The return leaves if_return at ret_out and re-enters diplexer_in at
+* ret_in, so that a bench can break and probe the reflex loop there.
+
+.subckt receiver rf_p rf_n lo_p lo_n if_p if_n ret_out_p ret_out_n ret_in_p ret_in_n vdd vss
+
+* --- bias ---------------------------------------------------------------------
+xbias  vdd vss vb_lna vcas vb_mix vlo_cm vb_buf                               bias
+
+* --- rf and if passes ----------------------------------------------------------
+xlna   rf_p rf_n ret_in_p ret_in_n rfm_p rfm_n ifl_p ifl_n vb_lna vcas vdd vss   lna
+
+* --- down-conversion ----------------------------------------------------------
+xmix   rfm_p rfm_n lo_p lo_n mif_p mif_n vb_mix vlo_cm vdd vss                 mixer
+xret   mif_p mif_n ret_out_p ret_out_n vss                                     if_return
+
+* --- output -------------------------------------------------------------------
+xbuf   ifl_p ifl_n if_p if_n vb_buf vdd vss                                    if_buffer
+
+.ends receiver

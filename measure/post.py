@@ -1,0 +1,115 @@
+# ============================================================================
+# post.py    figures of the conv, idle and leak benches
+# ============================================================================
+"""Run after a bench deck, in the project's root:
+python3 measure/post.py conv|idle|leak [run folder]. The folder defaults
+to $SIGNOFF_DIR. Figures are printed as 'name = number'."""
+
+import os
+import sys
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure import spectrum as sp
+
+RF_HZ = 900e6
+LO_HZ = 800e6
+IF_HZ = 100e6
+WINDOW_S = 100e-9
+ANTENNA_OHMS = 100.0
+
+
+def last_window(time):
+    stop = time[-1]
+    return stop - WINDOW_S, stop
+
+
+def lo_harmonics(top_hz):
+    count = int(top_hz // LO_HZ) + 1
+    return [LO_HZ * k for k in range(1, count + 1)]
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def conv(folder):
+    """Conversion gain from the available source voltage (half the
+    differential EMF) to the differential IF voltage."""
+    time, col = sp.read_wrdata(os.path.join(folder, "conv.dat"), ["vif", "vemf"])
+    start, stop = last_window(time)
+    freq, out = sp.line_spectrum(time, col["vif"], start, stop)
+    _, emf = sp.line_spectrum(time, col["vemf"], start, stop)
+    available = sp.tone(freq, emf, RF_HZ) / 2
+    if_peak = sp.tone(freq, out, IF_HZ)
+    return {
+        "gain_db": sp.db20(if_peak / available),
+        "if_tone_mv": 1e3 * if_peak,
+        "available_mv": 1e3 * available,
+    }
+
+
+def worst_line(freq, spectra):
+    """The largest line of several named spectra, LO harmonics and DC
+    left out. Returns the name, frequency and peak of each spectrum's
+    largest line, and the name of the worst."""
+    excluded = lo_harmonics(freq[-1])
+    peaks = {name: sp.largest_line(freq, amplitude, excluded)
+             for name, amplitude in spectra.items()}
+    worst = max(peaks, key=lambda name: peaks[name][1])
+    return peaks, worst
+
+
+def idle(folder):
+    """Largest line of the differential and common-mode IF outputs in
+    the last window after the kick."""
+    time, col = sp.read_wrdata(os.path.join(folder, "idle.dat"), ["vifd", "vifc"])
+    start, stop = last_window(time)
+    freq, diff = sp.line_spectrum(time, col["vifd"], start, stop, detrend=True)
+    _, common = sp.line_spectrum(time, col["vifc"], start, stop, detrend=True)
+    peaks, worst = worst_line(freq, {"diff": diff, "cm": common})
+    return {
+        "spur_dbv": sp.dbv_rms(peaks[worst][1]),
+        "spur_diff_dbv": sp.dbv_rms(peaks["diff"][1]),
+        "spur_cm_dbv": sp.dbv_rms(peaks["cm"][1]),
+        "spur_mhz": peaks[worst][0] / 1e6,
+        "spur_is_cm": 1.0 if worst == "cm" else 0.0,
+    }
+
+
+def leak(folder):
+    """LO line at the IF output and at the antenna port."""
+    time, col = sp.read_wrdata(os.path.join(folder, "leak.dat"), ["vifd", "vant"])
+    start, stop = last_window(time)
+    freq, out = sp.line_spectrum(time, col["vifd"], start, stop)
+    _, antenna = sp.line_spectrum(time, col["vant"], start, stop)
+    return {
+        "lo_if_dbv": sp.dbv_rms(sp.tone(freq, out, LO_HZ)),
+        "lo_ant_dbm": sp.dbm_in(sp.tone(freq, antenna, LO_HZ), ANTENNA_OHMS),
+    }
+
+
+BENCHES = {"conv": conv, "idle": idle, "leak": leak}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print("usage: post.py conv|idle|leak [folder]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post.py: no folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except sp.RecordError as error:
+        print(f"post.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,183 @@
+# ============================================================================
+# test_spectrum.py    known-answer tests of the FFT measurement
+# ============================================================================
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from measure import post
+from measure import spectrum as sp
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def uneven_time(stop=400e-9, seed=7):
+    """A time axis with steps of 1 to 9 ps, as a transient gives."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(1e-12, 9e-12, int(stop / 4e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < stop - 1e-12], stop)
+
+
+def write_record(folder, name, columns, time):
+    path = os.path.join(folder, name)
+    names = ["time"] + list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{n:<14}" for n in names) + "\n")
+        for index, moment in enumerate(time):
+            values = [moment] + [columns[n][index] for n in columns]
+            handle.write(" ".join(f"{v: .7e}" for v in values) + "\n")
+    return path
+
+
+def sine(time, amplitude, hertz, phase=0.0):
+    return amplitude * np.sin(2 * math.pi * hertz * time + phase)
+
+
+# ----------------------------------------------------------------------------
+# Transform
+# ----------------------------------------------------------------------------
+
+def test_tone_amplitude_on_uneven_grid():
+    time = uneven_time()
+    value = sine(time, 0.0123, 100e6, 0.4) + sine(time, 0.05, 900e6) + 0.5
+    freq, amp = sp.line_spectrum(time, value, 300e-9, 400e-9)
+    assert sp.tone(freq, amp, 100e6) == pytest.approx(0.0123, rel=2e-3)
+    assert sp.tone(freq, amp, 900e6) == pytest.approx(0.05, rel=5e-3)
+    assert amp[0] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_detrend_removes_settling_ramp():
+    time = uneven_time()
+    value = sine(time, 1e-3, 50e6) + 2e6 * time
+    freq, plain = sp.line_spectrum(time, value, 300e-9, 400e-9)
+    _, clean = sp.line_spectrum(time, value, 300e-9, 400e-9, detrend=True)
+    assert sp.tone(freq, clean, 50e6) == pytest.approx(1e-3, rel=1e-2)
+    assert sp.largest_line(freq, clean)[0] == pytest.approx(50e6)
+    assert sp.largest_line(freq, plain)[0] == pytest.approx(10e6)
+
+
+def test_off_bin_frequency_is_refused():
+    time = uneven_time()
+    freq, amp = sp.line_spectrum(time, sine(time, 1, 100e6), 300e-9, 400e-9)
+    with pytest.raises(sp.RecordError):
+        sp.tone(freq, amp, 105e6)
+
+
+def test_window_outside_record_is_refused():
+    time = uneven_time(stop=200e-9)
+    with pytest.raises(sp.RecordError):
+        sp.line_spectrum(time, sine(time, 1, 100e6), 150e-9, 250e-9)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_largest_line_in_both_orders(first, second):
+    time = uneven_time()
+    value = sine(time, first, 50e6) + sine(time, second, 230e6)
+    freq, amp = sp.line_spectrum(time, value, 300e-9, 400e-9)
+    where, peak = sp.largest_line(freq, amp)
+    assert where == pytest.approx(50e6 if first > second else 230e6)
+    assert peak == pytest.approx(max(first, second), rel=1e-2)
+
+
+def test_excluded_line_is_passed_over():
+    time = uneven_time()
+    value = sine(time, 0.2, 800e6) + sine(time, 1e-3, 130e6)
+    freq, amp = sp.line_spectrum(time, value, 300e-9, 400e-9)
+    where, peak = sp.largest_line(freq, amp, excluded=[800e6, 1600e6])
+    assert where == pytest.approx(130e6)
+    assert peak == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_units_and_signs():
+    assert sp.dbv_rms(0.1 * math.sqrt(2)) == pytest.approx(-20.0)
+    assert sp.dbm_in(1e-3, 100.0) == pytest.approx(-53.0103, abs=1e-3)
+    assert sp.db20(0.5) == pytest.approx(-6.0206, abs=1e-4)
+    with pytest.raises(sp.RecordError):
+        sp.db20(0.0)
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def test_conv_gain_known_answer(tmp_path):
+    time = uneven_time()
+    emf = sine(time, 2e-3, 900e6)
+    out = sine(time, 25e-3, 100e6, 1.0) + sine(time, 4e-3, 900e6)
+    write_record(tmp_path, "conv.dat", {"vif": out, "vemf": emf}, time)
+    figures = post.conv(str(tmp_path))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(25), abs=0.05)
+    assert figures["available_mv"] == pytest.approx(1.0, rel=5e-3)
+
+
+def test_conv_gain_below_unity_is_negative(tmp_path):
+    time = uneven_time()
+    write_record(tmp_path, "conv.dat",
+                 {"vif": sine(time, 0.5e-3, 100e6), "vemf": sine(time, 2e-3, 900e6)}, time)
+    assert post.conv(str(tmp_path))["gain_db"] == pytest.approx(-6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("diff, common", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_idle_reports_worse_of_diff_and_cm(tmp_path, diff, common):
+    time = uneven_time()
+    vifd = sine(time, diff, 170e6) + sine(time, 0.3, 800e6)
+    vifc = 0.5 + sine(time, common, 60e6) + sine(time, 0.1, 1600e6)
+    write_record(tmp_path, "idle.dat", {"vifd": vifd, "vifc": vifc}, time)
+    figures = post.idle(str(tmp_path))
+    worst = max(diff, common)
+    assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(worst), abs=0.1)
+    assert figures["spur_mhz"] == pytest.approx(170 if diff > common else 60)
+    assert figures["spur_is_cm"] == (1.0 if common > diff else 0.0)
+    assert figures["spur_diff_dbv"] == pytest.approx(sp.dbv_rms(diff), abs=0.1)
+    assert figures["spur_cm_dbv"] == pytest.approx(sp.dbv_rms(common), abs=0.1)
+
+
+def test_leak_known_answer(tmp_path):
+    time = uneven_time(stop=200e-9)
+    write_record(tmp_path, "leak.dat",
+                 {"vifd": sine(time, 2e-3, 800e6) + sine(time, 5e-3, 1600e6),
+                  "vant": sine(time, 1e-3, 800e6)}, time)
+    figures = post.leak(str(tmp_path))
+    assert figures["lo_if_dbv"] == pytest.approx(sp.dbv_rms(2e-3), abs=0.05)
+    assert figures["lo_ant_dbm"] == pytest.approx(-53.01, abs=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert post.main(["post.py", "conv", str(tmp_path)]) == 1
+    assert "conv.dat" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case", ["garbled_conv.dat", "short_header_conv.dat"])
+def test_garbled_file_fails(tmp_path, case):
+    with open(os.path.join(CASES, case)) as source:
+        (tmp_path / "conv.dat").write_text(source.read())
+    assert post.main(["post.py", "conv", str(tmp_path)]) == 1
+
+
+def test_time_going_back_fails(tmp_path):
+    time = uneven_time()
+    time[100], time[101] = time[101], time[100]
+    write_record(tmp_path, "conv.dat",
+                 {"vif": sine(time, 1e-3, 100e6), "vemf": sine(time, 1e-3, 900e6)}, time)
+    with pytest.raises(sp.RecordError):
+        post.conv(str(tmp_path))
+
+
+def test_short_record_fails(tmp_path):
+    time = uneven_time(stop=80e-9)
+    write_record(tmp_path, "conv.dat",
+                 {"vif": sine(time, 1e-3, 100e6), "vemf": sine(time, 1e-3, 900e6)}, time)
+    with pytest.raises(sp.RecordError):
+        post.conv(str(tmp_path))
+
+
+def test_unknown_bench_is_a_usage_error():
+    assert post.main(["post.py", "nope", "."]) == 2
