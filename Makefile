@@ -3,6 +3,7 @@
 # =============================================================================
 
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 SETUP   := build/.setup
@@ -49,8 +50,16 @@ signoff: $(SETUP)
 # Recorded sweeps
 # -----------------------------------------------------------------------------
 
+# The LNA device's gm3 and intercept voltage at tt, from a DC sweep. The
+# bench fixes Vgs at its tt operating point, so it runs at tt only.
 gm3: $(SETUP)
-	signoff sim signoff/nevrflx.toml lna_gm3 --corner tt | tee doc/runs/lna_gm3_tt.txt
+	@mkdir -p build/gm3 doc/runs
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gm3/
+	cd build/gm3 && PDK=ihp-sg13g2 ngspice -b ../../benches/lna_gm3.sp > run.log 2>&1
+	@{ echo "# make gm3: benches/lna_gm3.sp at tt, schematic of lna_core"; \
+	  grep -E '^(id_ma|gm_ms|gm3_a_v3|vip3_mv) = ' build/gm3/run.log; } > doc/runs/lna_gm3_tt.txt
+	@test $$(grep -c ' = ' doc/runs/lna_gm3_tt.txt) -eq 4 || { echo "gm3: figures missing"; exit 1; }
+	cat doc/runs/lna_gm3_tt.txt
 
 clean:
 	rm -rf build

@@ -5,13 +5,14 @@
 * --- antenna balun ------------------------------------------------------------
 * The differential EMF is v(emf); kick drives the centre tap, which
 * returns through rct (25 ohm, or 1 Tohm for an open tap). The source
-* resistors sit at 290 K for the noise figure.
+* resistors are noiseless, and nf.sp adds their 290 K noise itself,
+* because an instance temp= here is read 27 C too high.
 .subckt balun emf kick rf_p rf_n rct=25
 e_p     src_p  ct     emf 0  0.5
 e_n     src_n  ct     emf 0 -0.5
-rs_p    src_p  rf_p   50     temp=16.85
-rs_n    src_n  rf_n   50     temp=16.85
-rct     ct     kick   {rct}  temp=16.85
+rs_p    src_p  rf_p   50     noisy=0
+rs_n    src_n  rf_n   50     noisy=0
+rct     ct     kick   {rct}  noisy=0
 .ends balun
 
 * --- lo source ----------------------------------------------------------------

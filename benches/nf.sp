@@ -34,9 +34,10 @@ xload   if_p   if_n   if_load
 .control
 noise v(xdut.xrx.rfm_p, xdut.xrx.rfm_n) vemf lin 1 900meg 900meg
 setplot noise1
-* two 50 ohm source resistors at 290 K, differential
+* inoise holds every noise but the source's, so the source's own 290 K
+* noise of 100 ohm differential is added here
 let source = 4*1.380649e-23*290*100
-let nf_db = 10*log10(inoise_spectrum[0]^2/source)
+let nf_db = 10*log10(1 + inoise_spectrum^2/source)
 echo "nf_db = $&nf_db"
 .endc
 .end

@@ -27,7 +27,7 @@
 vsup    vdd    0      pwl(0 0 50u {vdd})
 vemf    emf    0      dc 0
 xant    emf    0      rf_p rf_n balun
-xlo     lo_p   lo_n   lo_source amp=0
+xlo     lo_p   lo_n   lo_static state=1
 xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
 xload   if_p   if_n   if_load
 

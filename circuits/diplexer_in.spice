@@ -1,0 +1,42 @@
+* ============================================================================
+* diplexer_in.spice    RF and IF feeds of the LNA gates
+* ============================================================================
+
+.subckt diplexer_in ant_p ant_n ret_p ret_n gate_p gate_n vss
+
+* Capacitors above 8 pF are split into repeated instances, the largest that
+* the kit's cmim cell draws.
+
+* --- RF branch, p half ------------------------------------------------------
+xc_dc1_p   ant_p     rf_mid_p   cap_cmim  w=66.4u  l=66.4u        $ DC block, 3 x 6.6 pF, -j9 ohm at 900 MHz
+xc_dc2_p   ant_p     rf_mid_p   cap_cmim  w=66.4u  l=66.4u        $ DC block
+xc_dc3_p   ant_p     rf_mid_p   cap_cmim  w=66.4u  l=66.4u        $ DC block
+xl_tr_p    rf_mid_p  coil_in_p  coil      l=200n   f0=100e6       $ trap coil, 1.2 kohm at 100 MHz
+xc_tr1_p   rf_mid_p  coil_in_p  cap_cmim  w=65.1u  l=65.1u        $ trap, 2 x 6.35 pF, -j14 ohm at 900 MHz
+xc_tr2_p   rf_mid_p  coil_in_p  cap_cmim  w=65.1u  l=65.1u        $ trap
+xl_g_p     coil_in_p gate_p     coil      l=22n    f0=900e6       $ gate coil, tunes 1.57 pF in circuit
+
+* --- RF branch, n half ------------------------------------------------------
+xc_dc1_n   ant_n     rf_mid_n   cap_cmim  w=66.4u  l=66.4u        $ DC block, 3 x 6.6 pF, -j9 ohm at 900 MHz
+xc_dc2_n   ant_n     rf_mid_n   cap_cmim  w=66.4u  l=66.4u        $ DC block
+xc_dc3_n   ant_n     rf_mid_n   cap_cmim  w=66.4u  l=66.4u        $ DC block
+xl_tr_n    rf_mid_n  coil_in_n  coil      l=200n   f0=100e6       $ trap coil, 1.2 kohm at 100 MHz
+xc_tr1_n   rf_mid_n  coil_in_n  cap_cmim  w=65.1u  l=65.1u        $ trap, 2 x 6.35 pF, -j14 ohm at 900 MHz
+xc_tr2_n   rf_mid_n  coil_in_n  cap_cmim  w=65.1u  l=65.1u        $ trap
+xl_g_n     coil_in_n gate_n     coil      l=22n    f0=900e6       $ gate coil, tunes 1.57 pF in circuit
+
+* --- IF branch --------------------------------------------------------------
+xc_if_p    ret_p     if_mid_p   cap_cmim  w=45.9u  l=45.9u        $ 3.16 pF, series resonance with xl_if_p at 100 MHz
+xl_if_p    if_mid_p  gate_p     coil      l=800n   f0=100e6       $ 4.5 kohm at 900 MHz keeps the return off the gate
+xc_if_n    ret_n     if_mid_n   cap_cmim  w=45.9u  l=45.9u        $ 3.16 pF, series resonance with xl_if_n at 100 MHz
+xl_if_n    if_mid_n  gate_n     coil      l=800n   f0=100e6       $ 4.5 kohm at 900 MHz keeps the return off the gate
+
+* --- wire loads -------------------------------------------------------------
+cw_ant_p   ant_p     vss  20f                                      $ antenna pad route
+cw_ant_n   ant_n     vss  20f                                      $ antenna pad route
+cw_coil_p  coil_in_p vss  20f                                      $ gate coil pad route
+cw_coil_n  coil_in_n vss  20f                                      $ gate coil pad route
+cw_gate_p  gate_p    vss  20f                                      $ gate coil return to the core
+cw_gate_n  gate_n    vss  20f                                      $ gate coil return to the core
+
+.ends diplexer_in

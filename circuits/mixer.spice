@@ -1,0 +1,28 @@
+* ============================================================================
+* mixer.spice    Gilbert cell with loads, bias and decoupling
+* ============================================================================
+
+.subckt mixer rf_p rf_n lo_p lo_n if_p if_n vb_mix vlo_cm vdd vss
+
+xcore   rf_p rf_n lo_p lo_n if_p if_n vss  gilbert
+
+* --- loads ------------------------------------------------------------------
+xrl_p   vdd     if_p    vss  rppd  w=4u    l=5.9u   b=0   $ 400 ohm, 0.36 V drop at 0.9 mA
+xrl_n   vdd     if_n    vss  rppd  w=4u    l=5.9u   b=0   $ 400 ohm, 0.36 V drop at 0.9 mA
+
+* --- rf gate bias -----------------------------------------------------------
+xrb_p   vb_mix  rf_p    vss  rppd  w=0.5u  l=40u    b=0   $ 20 kohm, negligible noise at the gate
+xrb_n   vb_mix  rf_n    vss  rppd  w=0.5u  l=40u    b=0   $ 20 kohm, negligible noise at the gate
+
+* --- lo self-bias -----------------------------------------------------------
+* Kept at a few kohm so that a 50 ohm source can force either static LO
+* state with DC.
+xrlo_p  vlo_cm  lo_p    vss  rppd  w=1u    l=11.3u  b=0   $ 3 kohm
+xrlo_n  vlo_cm  lo_n    vss  rppd  w=1u    l=11.3u  b=0   $ 3 kohm
+
+* --- decoupling -------------------------------------------------------------
+xcd_vb  vb_mix  vss     cap_cmim  w=36u  l=36u            $ 1.9 pF
+xcd_lo  vlo_cm  vss     cap_cmim  w=52u  l=52u            $ 4.1 pF
+xcd_dd  vdd     vss     cap_cmim  w=60u  l=60u            $ 5.4 pF
+
+.ends mixer
