@@ -9,7 +9,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 SETUP   := build/.setup
 CONV    := build/signoff/nevrflx.sim.conv/spec/conv/tt
 
-.PHONY: all conv test pytest signoff gm3 clean
+.PHONY: all conv test pytest signoff gm3 dr1 clean
 
 all: conv
 
@@ -20,7 +20,7 @@ all: conv
 $(SETUP): requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@mkdir -p build && touch $@
 
 # -----------------------------------------------------------------------------
@@ -60,6 +60,16 @@ gm3: $(SETUP)
 	  grep -E '^(id_ma|gm_ms|gm3_a_v3|vip3_mv) = ' build/gm3/run.log; } > doc/runs/lna_gm3_tt.txt
 	@test $$(grep -c ' = ' doc/runs/lna_gm3_tt.txt) -eq 4 || { echo "gm3: figures missing"; exit 1; }
 	cat doc/runs/lna_gm3_tt.txt
+
+# Branch impedances of diplexer_in at every corner of the limits.
+dr1: $(SETUP)
+	@mkdir -p doc/runs
+	@echo "# make dr1: benches/diplexer_in_z.sp, schematic of diplexer_in" > doc/runs/diplexer_in_z.txt
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+	  signoff sim signoff/nevrflx.toml diplexer_in_z --corner $$corner \
+	    | grep '^diplexer_in_z ' >> doc/runs/diplexer_in_z.txt || exit 1; \
+	done
+	cat doc/runs/diplexer_in_z.txt
 
 clean:
 	rm -rf build

@@ -36,10 +36,17 @@ xload   if_p   if_n   if_load
 save i(vsup) @n.xdut.xrx.xbias.xmstart.nsg13_lv_nmos[ids]
 tran 10n 70u uic
 meas tran isup avg i(vsup) from=65u to=70u
-let idd_ma = -isup*1000
-echo "idd_ma = $&idd_ma"
 meas tran istart avg @n.xdut.xrx.xbias.xmstart.nsg13_lv_nmos[ids] from=65u to=70u
+let idd_ma = -isup*1000
 let startup_ua = abs(istart)*1e6
 echo "startup_ua = $&startup_ua"
+
+* The supply current counts as a started bias only once the start-up
+* device is off, so a start-up that never lets go leaves idd_ma unmeasured.
+if startup_ua < 1
+  echo "idd_ma = $&idd_ma"
+else
+  echo "start-up device still conducts $&startup_ua uA"
+end
 .endc
 .end

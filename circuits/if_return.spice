@@ -17,4 +17,10 @@ xr2_n  in_n   out_n  vss  rppd  w=4u  l=1.12u  b=0   $ 90 ohm, block loss below 
 xc2_p  out_p  vss    cap_cmim  w=38u  l=38u          $ 2.2 pF, second pole with 90 ohm and the load
 xc2_n  out_n  vss    cap_cmim  w=38u  l=38u          $ 2.2 pF, second pole with 90 ohm and the load
 
+* --- wire loads -------------------------------------------------------------
+cw_in_p   in_p   vss  15f                            $ route from the mixer loads
+cw_in_n   in_n   vss  15f                            $ route from the mixer loads
+cw_out_p  out_p  vss  20f                            $ route to the diplexer_in pad
+cw_out_n  out_n  vss  20f                            $ route to the diplexer_in pad
+
 .ends if_return
