@@ -27,11 +27,55 @@ the coils are lumped models of external parts with a Q of 10.
 
 The table gives the first-cut results on the schematic, which is the
 transistor netlists of the leaf blocks with estimated wire loads and no
-layout. Each figure names the run that made it.
+layout.
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/nevrflx.toml`, as .ci/run
+calls it, on the schematic. The worst value is taken over the four corners of
+the locked limits (tt, ss_hot, ss_cold, ff_cold).
 
-## 3 Ports
+| Row | Limit | tt | Worst | Worst at | Bench |
+|---|---|---|---|---|---|
+| Conversion gain at tt (conv_gain_typical) | at least 28 dB | 38.2 dB | 38.2 dB | tt | conv |
+| Conversion gain (conv_gain) | at least 28 dB | 38.2 dB | 33.8 dB | ss_cold | conv |
+| Supply power (supply_power) | at most 14 mW | 10.5 mW | 10.5 mW | tt only | conv |
+| LNA noise figure at 900 MHz (lna_nf) | at most 4.0 dB | 1.75 dB | 1.99 dB | ss_hot | nf |
+| S11, 880 to 920 MHz (s11) | at most -8 dB | -22.6 dB | -21.9 dB | ff_cold | s11 |
+| Reflex loop gain margin (loop_gain_margin) | at least 10 dB | 12.8 dB | 12.4 dB | ss_hot | loop |
+| Largest idle line at the IF pins (no_oscillation) | at most -50 dBV | -102.1 dBV | -101.1 dBV | ss_cold | idle |
+| Supply current after a 50 us ramp (bias_startup) | at least 5 mA | 9.14 mA | 6.15 mA | ss_cold | startup |
+| LO-to-IF feedthrough, 10 mismatch samples (stretch) | none | | -101.6 dBV | tt, largest sample | leak |
+| LO leakage at the antenna, 10 mismatch samples (stretch) | none | | -83.8 dBm | tt, largest sample | leak |
+| Model agreement, IIP3 from the model, cascaded NF | see limits | | not measured | | model, not built |
+
+The loop margin is -20 log10 of the largest loop gain magnitude over 1 MHz to
+10 GHz, whatever its phase, so it never reads higher than the margin at the
+phase crossing. Its worst case is common mode with the balun centre tap open;
+the differential cases have 24 dB or more. The rows that need the model are
+listed in signoff/pending with the parts that are not built yet.
+
+Two sweeps are make targets, recorded under doc/runs/: `make dr1` gives the
+branch impedances of diplexer_in at the four corners (at 100 MHz the RF branch
+is 872 ohm or more, at 900 MHz the IF branch 4.46 kohm or more, and the IF
+branch loses at most 0.62 dB at 100 MHz), and `make gm3` gives the LNA
+device's gm3 and third-order intercept voltage at tt (47 mS, 4.7 A/V^3 and
+283 mV per side).
+
+## 3 Measurement
+
+The conversion gain is the 100 MHz line of the differential IF voltage over
+the 900 MHz line of the available source voltage (half the differential
+EMF), both taken by measure/post.py from the last 100 ns of a 400 ns
+transient. The record is resampled to 4096 uniform points and transformed
+without a taper, since 100 ns holds whole periods of 100, 800 and 900 MHz.
+The idle figure is the largest line of the differential or common-mode IF
+voltage in the last 100 ns after the kick, in dBV rms, with DC and the LO
+harmonics left out and the straight line through the window's two ends
+removed first, so that a slow settling tail does not read as a line. The
+noise figure is taken at the mixer RF input with the quad balanced, and adds
+the 290 K noise of the 100 ohm source to the rest of the circuit's noise
+referred to the source EMF.
+
+## 4 Ports
 
 The top cell `nevrflx` has the ports below.
 
@@ -42,7 +86,7 @@ The top cell `nevrflx` has the ports below.
 | if_p, if_n | output | 100 MHz IF, source-follower outputs, common mode near 0.6 V |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
-## 4 External coils
+## 5 External coils
 
 Every coil is an external part, modelled as L with a series R that gives
 Q = 10 at its design frequency f0 (circuits/coil.spice). Each of the
@@ -60,7 +104,7 @@ differential ones is fitted once per half.
 | output trap | diplexer_out | 150 nH | 100 MHz | 2 |
 | IF low-pass | diplexer_out | 330 nH | 100 MHz | 2 |
 
-## 5 Use
+## 6 Use
 
 Two commands do all the set-up on a fresh machine with ngspice, the
 ihp-sg13g2 kit under PDK_ROOT and signoff on the PATH. Each installs the
@@ -71,10 +115,11 @@ Python packages it needs (requirements.txt).
 | `make` | runs the down-conversion at tt, prints the conversion gain and writes doc/plots/conv_spectrum_tt.png |
 | `make test` | runs the pytest tests of the FFT measurement and `signoff run` on every configuration in signoff/ |
 | `make gm3` | DC sweep of the LNA device at tt, recorded in doc/runs/lna_gm3_tt.txt |
+| `make dr1` | branch impedances of diplexer_in at the four corners, recorded in doc/runs/diplexer_in_z.txt |
 
 CI runs `make test` through .ci/run and then prints signoff/pending.
 
-## 6 Sign-off
+## 7 Sign-off
 
 The project needs `signoff`, the sign-off tool of this design flow. It
 runs the benches of signoff/nevrflx.toml at the corners of the locked
@@ -84,7 +129,7 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists every part of the specification that is
 not built yet.
 
-## 7 Layout of the repository
+## 8 Layout of the repository
 
 | Folder | Contents |
 |---|---|
