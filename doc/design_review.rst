@@ -90,7 +90,8 @@ name the run that made them.
      - serious
      - Coils are external lumped parts listed in the README; a shunt
        rppd holds the IF tank's loaded Q.
-     - conv_gain at every corner; coil table in the README. Coils listed in the README's coil table; conv_gain 33.8 dB at ss_cold, the worst corner (CI's signoff run).
+     - conv_gain at every corner and the README's coil table. Worst
+       conv_gain 33.8 dB at ss_cold (CI's signoff run).
    * - DR10
      - A signed model error of -3 dB passes a bare max of 1.5 dB.
      - minor
