@@ -52,8 +52,8 @@ def conv(folder):
 
 def worst_line(freq, spectra):
     """The largest line of several named spectra, LO harmonics and DC
-    left out. Returns the name, frequency and peak of each spectrum's
-    largest line, and the name of the worst."""
+    left out. Returns each spectrum's largest line as (frequency, peak)
+    by name, and the name of the worst."""
     excluded = lo_harmonics(freq[-1])
     peaks = {name: sp.largest_line(freq, amplitude, excluded)
              for name, amplitude in spectra.items()}
