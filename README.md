@@ -75,6 +75,12 @@ noise figure is taken at the mixer RF input with the quad balanced, and adds
 the 290 K noise of the 100 ohm source to the rest of the circuit's noise
 referred to the source EMF.
 
+The IF spectrum at tt is plotted in doc/plots/conv_spectrum_tt.png by `make`
+(schematic). The rising floor below 300 MHz is the slow settling of the bias
+and DC-block nodes during the 400 ns run, which the untapered window shows as
+leakage. Near 100 MHz it lies about 55 dB below the IF line, so it moves the
+gain by less than 0.02 dB.
+
 ## 4 Ports
 
 The top cell `nevrflx` has the ports below.
