@@ -11,10 +11,9 @@
 .param vdd=1.2
 .options num_threads=1
 
-* The bias is the fixed Vgs of 0.4275 V that the lna (gate 0.4296 V, source
-* 2.1 mV) shows at tt with 2.5 mA per half. The cascode at vcas 0.95 V and
-* drains at their 1.161 V operating point keep Vds of the CS device near
-* its 0.456 V operating value through the sweep.
+* The bias is the fixed Vgs of 0.4275 V that gives 2.5 mA per half at tt
+* here. The cascode at vcas 0.95 V and drains at 1.161 V keep the CS
+* device's Vds near its operating value of about 0.46 V through the sweep.
 .param vgs_op=0.4275
 
 * --- bias -------------------------------------------------------------------

@@ -42,7 +42,7 @@ xmr_mix     vb_mix  vb_mix  vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ 2 o
 
 * vlo_cm is a quad Vgs at the LO crossing plus about 0.27 V across xr_lo.
 xmp_lo      vlo_cm  pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units, 19.8 uA
-xmr_lo      vlo_cm  vlo_cm  nlo    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ quad finger density, 0.45 mA in 48 um
+xmr_lo      vlo_cm  vlo_cm  nlo    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ 1.8 x quad density (0.45 mA in 80 um), adds margin
 xr_lo       nlo     vss     vss         rppd         w=0.5u l=27u   b=0    $ 0.27 V, RF pair Vds
 
 * --- IF buffer --------------------------------------------------------------
@@ -51,9 +51,9 @@ xmp_buf     vb_buf  pgate   vdd    vdd  sg13_lv_pmos w=24u  l=1u    ng=6   $ 6 u
 xmr_buf     vb_buf  vb_buf  vss    vss  sg13_lv_nmos w=2u   l=0.26u ng=1   $ one sink finger, 38 in each sink
 
 * --- decoupling -------------------------------------------------------------
-xc_lna      vb_lna  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, 130 MHz pole with 0.86 kohm
+xc_lna      vb_lna  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, replica noise filter
 xc_cas      vcas    vss     cap_cmim w=30u l=30u                           $ 1.35 pF, 16 MHz pole with 7.2 kohm
-xc_mix      vb_mix  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, 85 MHz pole with 1.3 kohm
+xc_mix      vb_mix  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, replica noise filter
 xc_lo       vlo_cm  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, returns LO common mode, 18 kohm
 xc_buf      vb_buf  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, 37 MHz pole with 3.1 kohm
 
