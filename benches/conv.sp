@@ -31,23 +31,27 @@ xlo     lo_p   lo_n   lo_source
 xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
+* After the LO starts, the mixer output moves the DC of the LNA gate
+* through the IF branch, and the gate settles through its 52 kohm bias
+* with about 1.3 us. The run is long enough for the last two windows to
+* agree, and 10 ps steps keep its cost near that of a 400 ns run at 5 ps.
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save v(if_p) v(if_n) v(emf) v(vdd) i(vsup) v(xdut.xrx.xlna.gate_p) v(xdut.xrx.xlna.gate_n)
-tran 5p 400n 0 5p
+tran 10p 1600n 0 10p
 
 * supply power over the FFT window
 let psup = -i(vsup)*v(vdd)
-meas tran psup_avg avg psup from=300n to=400n
+meas tran psup_avg avg psup from=1500n to=1600n
 let supply_mw = psup_avg*1000
 echo "supply_mw = $&supply_mw"
 
 * lna gate dc
-meas tran gate_p avg v(xdut.xrx.xlna.gate_p) from=300n to=400n
-meas tran gate_n avg v(xdut.xrx.xlna.gate_n) from=300n to=400n
+meas tran gate_p avg v(xdut.xrx.xlna.gate_p) from=1500n to=1600n
+meas tran gate_n avg v(xdut.xrx.xlna.gate_n) from=1500n to=1600n
 echo "gate_p_v = $&gate_p"
 echo "gate_n_v = $&gate_n"
 

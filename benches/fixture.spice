@@ -19,8 +19,8 @@ rct     ct     kick   {rct}  noisy=0
 * 50 ohm per side, AC-coupled, so the pins keep their own vlo_cm. With
 * amp=0 the quad stays balanced.
 .subckt lo_source lo_p lo_n amp=0.3 period=1.25n edge=100p
-v_p     e_p    0      pulse({-amp} {amp} 0 {edge} {edge} {period/2-edge} {period})
-v_n     e_n    0      pulse({amp} {-amp} 0 {edge} {edge} {period/2-edge} {period})
+v_p     e_p    0      pulse({-amp} {amp} {-edge/2} {edge} {edge} {period/2-edge} {period})
+v_n     e_n    0      pulse({amp} {-amp} {-edge/2} {edge} {edge} {period/2-edge} {period})
 r_p     e_p    c_p    50
 r_n     e_n    c_n    50
 c_p     c_p    lo_p   100p

@@ -37,7 +37,7 @@ xload   if_p   if_n   if_load
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save v(if_p) v(if_n)
 tran 5p 400n 0 5p
 let vifd = v(if_p) - v(if_n)

@@ -34,7 +34,7 @@ xload   if_p   if_n   if_load
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save v(if_p) v(if_n) v(rf_p) v(rf_n)
 tran 5p 200n 0 5p
 let vifd = v(if_p) - v(if_n)

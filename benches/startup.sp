@@ -33,20 +33,22 @@ xload   if_p   if_n   if_load
 
 .options method=gear reltol=1e-4
 .control
-save i(vsup) @n.xdut.xrx.xbias.xmstart.nsg13_lv_nmos[ids]
+save i(vsup) v(xdut.xrx.xbias.sense)
 tran 10n 70u uic
 meas tran isup avg i(vsup) from=65u to=70u
-meas tran istart avg @n.xdut.xrx.xbias.xmstart.nsg13_lv_nmos[ids] from=65u to=70u
+meas tran vsense avg v(xdut.xrx.xbias.sense) from=65u to=70u
 let idd_ma = -isup*1000
-let startup_ua = abs(istart)*1e6
-echo "startup_ua = $&startup_ua"
+let startup_gate_mv = vsense*1000
+echo "startup_gate_mv = $&startup_gate_mv"
 
-* The supply current counts as a started bias only once the start-up
-* device is off, so a start-up that never lets go leaves idd_ma unmeasured.
-if startup_ua < 1
+* The start-up device is read by its gate, the sense net, because an
+* extracted bias renumbers its devices. Below 150 mV it is off by several
+* decades. The supply current counts as a started bias only once the
+* start-up device is off, so one that never lets go leaves idd_ma unmeasured.
+if startup_gate_mv < 150
   echo "idd_ma = $&idd_ma"
 else
-  echo "start-up device still conducts $&startup_ua uA"
+  echo "start-up device still on, gate at $&startup_gate_mv mV"
 end
 .endc
 .end

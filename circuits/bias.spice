@@ -57,13 +57,4 @@ xc_mix      vb_mix  vss     cap_cmim w=30u l=30u                           $ 1.3
 xc_lo       vlo_cm  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, returns LO common mode, 18 kohm
 xc_buf      vb_buf  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, 37 MHz pole with 3.1 kohm
 
-* --- wire loads -------------------------------------------------------------
-cw_pgate    pgate   vdd     20f
-cw_ncore    ncore   vss     10f
-cw_vb_lna   vb_lna  vss     50f
-cw_vcas     vcas    vss     50f
-cw_vb_mix   vb_mix  vss     50f
-cw_vlo_cm   vlo_cm  vss     50f
-cw_vb_buf   vb_buf  vss     50f
-
 .ends bias

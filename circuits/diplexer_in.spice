@@ -14,7 +14,7 @@ xc_dc3_p   ant_p     rf_mid_p   cap_cmim  w=66.4u  l=66.4u        $ DC block
 xl_tr_p    rf_mid_p  coil_in_p  coil      l=200n   f0=100e6       $ trap coil, 1.2 kohm at 100 MHz
 xc_tr1_p   rf_mid_p  coil_in_p  cap_cmim  w=65.1u  l=65.1u        $ trap, 2 x 6.35 pF, -j14 ohm at 900 MHz
 xc_tr2_p   rf_mid_p  coil_in_p  cap_cmim  w=65.1u  l=65.1u        $ trap
-xl_g_p     coil_in_p gate_p     coil      l=22n    f0=900e6       $ gate coil, tunes 1.57 pF in circuit
+xl_g_p     coil_in_p gate_p     coil      l=26n    f0=900e6       $ gate coil, tunes the extracted gate, S11 -12 dB at tt
 
 * --- RF branch, n half ------------------------------------------------------
 xc_dc1_n   ant_n     rf_mid_n   cap_cmim  w=66.4u  l=66.4u        $ DC block, 3 x 6.6 pF, -j9 ohm at 900 MHz
@@ -23,13 +23,22 @@ xc_dc3_n   ant_n     rf_mid_n   cap_cmim  w=66.4u  l=66.4u        $ DC block
 xl_tr_n    rf_mid_n  coil_in_n  coil      l=200n   f0=100e6       $ trap coil, 1.2 kohm at 100 MHz
 xc_tr1_n   rf_mid_n  coil_in_n  cap_cmim  w=65.1u  l=65.1u        $ trap, 2 x 6.35 pF, -j14 ohm at 900 MHz
 xc_tr2_n   rf_mid_n  coil_in_n  cap_cmim  w=65.1u  l=65.1u        $ trap
-xl_g_n     coil_in_n gate_n     coil      l=22n    f0=900e6       $ gate coil, tunes 1.57 pF in circuit
+xl_g_n     coil_in_n gate_n     coil      l=26n    f0=900e6       $ gate coil, tunes the extracted gate
 
 * --- IF branch --------------------------------------------------------------
 xc_if_p    ret_p     if_mid_p   cap_cmim  w=45.9u  l=45.9u        $ 3.16 pF, series resonance with xl_if_p at 100 MHz
 xl_if_p    if_mid_p  gate_p     coil      l=800n   f0=100e6       $ 4.5 kohm at 900 MHz keeps the return off the gate
 xc_if_n    ret_n     if_mid_n   cap_cmim  w=45.9u  l=45.9u        $ 3.16 pF, series resonance with xl_if_n at 100 MHz
 xl_if_n    if_mid_n  gate_n     coil      l=800n   f0=100e6       $ 4.5 kohm at 900 MHz keeps the return off the gate
+
+* --- common-mode termination ----------------------------------------------
+* A balun with an open centre tap leaves the antenna common mode floating,
+* and the common-mode reflex loop then peaks near 250 MHz. The split
+* capacitor is a virtual ground for the differential signal, so only the
+* common mode reaches xr_cm and is damped.
+xc_cm_p    ant_p     ant_cm     cap_cmim  w=18.3u  l=18.3u        $ 0.5 pF, small beside 50 ohm at 900 MHz
+xc_cm_n    ant_n     ant_cm     cap_cmim  w=18.3u  l=18.3u        $ 0.5 pF
+xr_cm      ant_cm    vss        vss       rppd     w=2u  l=1.27u b=0  $ 199 ohm, most damping of the 250 MHz peak
 
 * --- wire loads -------------------------------------------------------------
 cw_ant_p   ant_p     vss  20f                                      $ antenna pad route

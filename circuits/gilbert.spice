@@ -14,14 +14,4 @@ xm_q2    if_n  lo_n  cs_p  vss  sg13_lv_nmos  w=80u   l=0.13u  ng=16   $ low Vgs
 xm_q3    if_n  lo_p  cs_n  vss  sg13_lv_nmos  w=80u   l=0.13u  ng=16   $ low Vgs keeps RF Vds above 0.2 V
 xm_q4    if_p  lo_n  cs_n  vss  sg13_lv_nmos  w=80u   l=0.13u  ng=16   $ low Vgs keeps RF Vds above 0.2 V
 
-* --- wire loads -------------------------------------------------------------
-cw_rf_p  rf_p  vss  10f                                                $ gate route
-cw_rf_n  rf_n  vss  10f                                                $ gate route
-cw_lo_p  lo_p  vss  25f                                                $ LO route across the centroid
-cw_lo_n  lo_n  vss  25f                                                $ LO route across the centroid
-cw_cs_p  cs_p  vss  10f                                                $ pair to quad strap
-cw_cs_n  cs_n  vss  10f                                                $ pair to quad strap
-cw_if_p  if_p  vss  15f                                                $ cross-coupled drain route
-cw_if_n  if_n  vss  15f                                                $ cross-coupled drain route
-
 .ends gilbert

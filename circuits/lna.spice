@@ -28,4 +28,11 @@ xr_cas     vcas    cas     vss       rppd     w=0.5u  l=20u   b=0
 xc_cas1    cas     vss     cap_cmim  w=56.6u  l=56.6u
 xc_cas2    cas     vss     cap_cmim  w=56.6u  l=56.6u
 
+* --- wire loads -------------------------------------------------------------
+* Routes outside the drawn core. Its own wiring comes from extraction.
+cw_gate_p  gate_p  vss  20f   $ gate feed from the coil pad
+cw_gate_n  gate_n  vss  20f   $ gate feed from the coil pad
+cw_drain_p drain_p vss  20f   $ drain route to the tank pads
+cw_drain_n drain_n vss  20f   $ drain route to the tank pads
+
 .ends lna

@@ -25,4 +25,11 @@ xcd_vb  vb_mix  vss     cap_cmim  w=36u  l=36u            $ 1.9 pF
 xcd_lo  vlo_cm  vss     cap_cmim  w=52u  l=52u            $ 4.1 pF
 xcd_dd  vdd     vss     cap_cmim  w=60u  l=60u            $ 5.4 pF
 
+* --- wire loads -------------------------------------------------------------
+* Routes outside the drawn quad. Its own wiring comes from extraction.
+cw_lo_p lo_p    vss  15f                                  $ LO pad route
+cw_lo_n lo_n    vss  15f                                  $ LO pad route
+cw_if_p if_p    vss  10f                                  $ route to the loads
+cw_if_n if_n    vss  10f                                  $ route to the loads
+
 .ends mixer

@@ -19,4 +19,12 @@ xret   mif_p mif_n ret_out_p ret_out_n vss                                     i
 * --- output -------------------------------------------------------------------
 xbuf   ifl_p ifl_n if_p if_n vb_buf vdd vss                                    if_buffer
 
+* --- wire loads ---------------------------------------------------------------
+* Bias lines from the drawn bias cell to the blocks.
+cw_vb_lna  vb_lna  vss  50f
+cw_vcas    vcas    vss  50f
+cw_vb_mix  vb_mix  vss  50f
+cw_vlo_cm  vlo_cm  vss  50f
+cw_vb_buf  vb_buf  vss  50f
+
 .ends receiver

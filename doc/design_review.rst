@@ -7,9 +7,12 @@ nevrflx design review findings
 
 The plan was reviewed before design work by reading and hand calculation.
 Each finding below is kept with its failing case, its severity, the fix
-that the architecture now carries and the run that covers it. Results are
-from the schematic (transistor netlists of the leaf blocks, no layout) and
-name the run that made them.
+that the architecture now carries and the run that covers it. Results name
+the run that made them. "Extracted" means the receiver with lna_core,
+gilbert and bias simulated from their extracted netlists (capacitance only,
+fingers folded) and the other leaf blocks as schematics. CI's signoff run is
+`signoff run signoff/nevrflx.toml` at the four locked corners, and the
+crossings run is `make crossings` (doc/runs/crossings.txt).
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +30,7 @@ name the run that made them.
      - serious
      - Parallel 100 MHz trap in series with a large DC block in the RF
        branch.
-     - diplexer_in_z bench (branch impedances), s11 and conv. ``make dr1`` (doc/runs/diplexer_in_z.txt): RF branch 872 ohm or more at 100 MHz, IF branch 4.46 kohm or more at 900 MHz and 0.62 dB or less of loss at 100 MHz, at all four corners. s11 -21.9 dB and conv_gain 33.8 dB at their worst corners (CI's signoff run). The branch bench is not run by CI, since no row uses it.
+     - diplexer_in_z bench (branch impedances), s11 and conv. ``make dr1`` (doc/runs/diplexer_in_z.txt, schematic of diplexer_in) and the crossings run: RF branch 697 ohm or more at 100 MHz, IF branch 4.46 kohm or more at 900 MHz, and an IF branch level change of -0.47 to +0.62 dB at 100 MHz, at the four corners and the crossings. s11 -11.4 dB and conv_gain 36.3 dB at their worst corners (CI's signoff run, extracted). The branch bench is not run by CI, since no row uses it.
    * - DR2
      - if_return and the IF coil pass DC, so the mixer outputs pull the
        LNA gates far above one Vgs and each half draws 12 mA or more.
@@ -35,7 +38,7 @@ name the run that made them.
      - The IF branch blocks DC with a series cap_cmim; the gates are biased
        only from vb_lna through at least 40 kohm.
      - supply_power row and the LNA gate voltage printed by conv.
-       The gates sit at 0.41 to 0.50 V over the four corners, as conv prints them; supply_power 10.5 mW at tt (CI's signoff run).
+       The gates sit at 0.36 to 0.51 V over the four corners and the crossings, as conv prints them; supply_power 10.8 mW at tt (CI's signoff run and the crossings run, extracted).
    * - DR3
      - The loop budget used the conversion gain; held static, the quad is a
        gm R amplifier 3.9 dB higher, and the 900 MHz return path reaches a
@@ -45,14 +48,14 @@ name the run that made them.
        diplexer_out's RF branch; IF branch at least 4 kohm at 900 MHz;
        two poles in if_return.
      - loop bench, differential injection in each static LO state, at every
-       corner. Differential margin 24.5 dB or more in both LO states at every corner, the least at ff_cold (CI's signoff run).
+       corner. Differential margin 23.9 dB or more in both LO states at every corner, the least at ff_cold (CI's signoff run, extracted), and 22.1 dB at ff_hot_low (crossings run).
    * - DR4
      - The halves have no tail and the quad passes common mode in every
        LO state, so a common-mode loop around the return is never chopped.
      - serious
      - if_return capacitors to vss; common-mode injection with the balun
        centre tap terminated and open; common-mode lines in the idle bench.
-     - loop bench (common-mode cases) and idle bench. Common mode with the tap terminated: 30.5 dB or more. Tap open: 12.4 dB at ss_hot, the worst of all cases, after the shared common-mode degeneration coil was added (doc/notes). Idle lines -101.1 dBV or lower, differential and common mode (CI's signoff run).
+     - loop bench (common-mode cases) and idle bench. Common mode with the tap terminated: 29.4 dB or more. Tap open: 15.7 dB at ff_cold, the worst of all cases, after the shared common-mode degeneration coil and the antenna common-mode termination (RV2). Idle lines -120.9 dBV or lower, differential and common mode (CI's signoff run, extracted); -120.2 dBV or lower at the crossings.
    * - DR5
      - A symmetric, noiseless idle transient cannot grow an oscillation to a
        visible level in 400 ns.
@@ -60,14 +63,14 @@ name the run that made them.
      - A 1 ns kick at 20 ns, differential from the antenna source and
        common mode at the centre tap; largest line of either kind in the
        last 100 ns.
-     - idle bench, no_oscillation row. Largest line -101.1 dBV at ss_cold against -50 dBV (CI's signoff run).
+     - idle bench, no_oscillation row. Largest line -120.9 dBV at ff_cold against -50 dBV (CI's signoff run, extracted).
    * - DR6
      - With the quad held static, the trap's returned admittance flips sign
        with the LO state, so S11 reads anywhere from -19.3 to -6.9 dB.
      - serious
      - nf and s11 run with the quad balanced (LO source AC-coupled and
        silent).
-     - nf and s11 benches. lna_nf 1.99 dB and s11 -21.9 dB at their worst corners, with the quad balanced (CI's signoff run).
+     - nf and s11 benches. lna_nf 2.08 dB and s11 -11.4 dB at their worst corners, with the quad balanced (CI's signoff run, extracted).
    * - DR7
      - Separate cubic terms per pass miss the RF by IF products of the
        shared LNA and read the IIP3 about 3 dB high.
@@ -83,7 +86,7 @@ name the run that made them.
      - Cgs near 1.3 pF per half in moderate inversion; the IIP3 need is an
        intercept voltage of at least 150 mV per side at the gate.
      - nf bench (lna_nf row) and the lna_gm3 DC sweep (make gm3).
-       The LNA device is 1200 um at L = 0.13 um, about 1.2 pF of gate capacitance, with a 22 nH gate coil; lna_nf 1.99 dB at the worst corner (CI's signoff run); ``make gm3`` at tt gives 283 mV per side (doc/runs/lna_gm3_tt.txt). The intercept voltage at ss_cold is not recorded by a project bench yet.
+       The LNA device is 1200 um at L = 0.13 um. Its extracted gate needs a 26 nH gate coil; lna_nf 2.08 dB at the worst corner (CI's signoff run, extracted); ``make gm3`` at tt gives 46.9 mS and 283 mV per side (doc/runs/lna_gm3_tt.txt, schematic). The intercept voltage at ss_cold is not recorded by a project bench yet.
    * - DR9
      - 20 dB at IF needs about 600 ohm, which at loaded Q 5 is about 190 nH
        and 13 pF.
@@ -91,7 +94,7 @@ name the run that made them.
      - Coils are external lumped parts listed in the README; a shunt
        rppd holds the IF tank's loaded Q.
      - conv_gain at every corner and the README's coil table. Worst
-       conv_gain 33.8 dB at ss_cold (CI's signoff run).
+       conv_gain 36.3 dB at ss_cold (CI's signoff run, extracted).
    * - DR10
      - A signed model error of -3 dB passes a bare max of 1.5 dB.
      - minor
@@ -107,4 +110,59 @@ name the run that made them.
      - A start-up circuit that never turns off still passes bias_startup.
      - minor
      - The startup bench prints the start-up device's current once settled.
-     - startup bench, startup_ua figure. startup_ua at most 0.0006 uA at every corner; the bench prints the supply current only while the start-up device is below 1 uA, and the planted fault startup_never_off (sense device gate on vss) is caught at all four corners with 108 to 262 uA left on (CI's signoff run, faults check).
+     - startup bench, startup_gate_mv figure. The start-up device's gate (the sense net) sits at 5.4 mV or less at the four corners (CI's signoff run, extracted) and 6.5 mV or less at the crossings; the bench prints the supply current only while that gate is below 150 mV. The planted fault startup_never_off (sense device gate on vss, in the schematic and the drawing) is caught by the faults check of CI's signoff run. With the fault the gate stays at 1.13 to 1.26 V and idd_ma is not printed at any of the four corners.
+
+2 Review of the first circuit
+=============================
+
+The first landed receiver was read as netlists and waveforms and its benches
+were re-run. The findings and their covering runs are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - RV1
+     - At tt the 100 MHz line was 107.7, 112.9 and 114.6 mV in the windows
+       from 100, 200 and 300 ns, so conv read a tone that was still
+       settling.
+     - minor
+     - The LNA gate bias settles with about 1.3 us after the LO starts
+       (doc/notes). conv runs for 1.6 us at 10 ps steps and prints the
+       gain of the window before the last (gain_prev_db) and the difference
+       (settling_db).
+     - conv bench. settling_db 0.025 to 0.032 dB at the four corners (CI's
+       signoff run, extracted) and 0.020 to 0.034 dB at the crossings.
+   * - RV2
+     - The common-mode loop with the centre tap open had the least margin,
+       12.4 dB at ss_hot on the schematic. The extracted core without the
+       fix below gave 9.1 dB there (scratch run of the loop deck, gate coil
+       20 nH).
+     - serious
+     - The antenna common mode is terminated by 0.5 pF from each pin to a
+       shared node and 199 ohm of rppd to vss, which the differential signal
+       does not see, and the gate coil is retuned to 26 nH for the extracted
+       gate (doc/notes).
+     - loop bench. Worst margin 15.7 dB at ff_cold (CI's signoff run,
+       extracted) and 14.5 dB at ff_hot_low (crossings run), against the
+       13 dB aimed for. Before and after, the noise figure went from 1.75 to
+       1.81 dB at tt and from 1.99 to 2.08 dB at worst, and the conversion
+       gain from 38.2 to 40.7 dB at tt and from 33.8 to 36.3 dB at worst
+       (first circuit on the schematic against this one extracted). On the
+       extracted core the termination alone costs about 0.05 dB of noise
+       figure at equal S11 (scratch sweep of the nf and s11 decks, tt).
+   * - RV3
+     - The constant-gm bias is a feedback loop, and the start-up run shows
+       that it starts, not that it settles without ringing.
+     - minor
+     - signoff/bias.toml holds the bias to a row of its own on a +5 % supply
+       step with the receiver's loads.
+     - bias_step bench, bias_settling row (at most 10 %). 0.009 % or less
+       at the four corners (``signoff run signoff/bias.toml``, extracted)
+       and 0.034 % or less at the crossings. The core current settles to
+       1 % within 15 ns.

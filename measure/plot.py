@@ -41,7 +41,7 @@ def main(argv):
     ax.set_ylim(-140, max(0, level[keep].max() + 10))
     ax.set_xlabel("Frequency (MHz)")
     ax.set_ylabel("Differential IF (dBV rms)")
-    ax.set_title(f"IF spectrum, -50 dBm at 900 MHz, tt, schematic: "
+    ax.set_title(f"IF spectrum, -50 dBm at 900 MHz, tt, drawn cells extracted: "
                  f"gain {figures['gain_db']:.1f} dB", fontsize=9)
     ax.grid(True, alpha=0.3)
     fig.tight_layout()

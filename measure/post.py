@@ -34,17 +34,27 @@ def lo_harmonics(top_hz):
 # Benches
 # ----------------------------------------------------------------------------
 
-def conv(folder):
-    """Conversion gain from the available source voltage (half the
-    differential EMF) to the differential IF voltage."""
-    time, col = sp.read_wrdata(os.path.join(folder, "conv.dat"), ["vif", "vemf"])
-    start, stop = last_window(time)
+def window_gain(time, col, start, stop):
+    """Gain from the available source voltage (half the differential
+    EMF) to the differential IF line, and the IF line, in one window."""
     freq, out = sp.line_spectrum(time, col["vif"], start, stop)
     _, emf = sp.line_spectrum(time, col["vemf"], start, stop)
     available = sp.tone(freq, emf, RF_HZ) / 2
     if_peak = sp.tone(freq, out, IF_HZ)
+    return sp.db20(if_peak / available), if_peak, available
+
+
+def conv(folder):
+    """Conversion gain in the last window, and in the window before it
+    to show that the tone has settled."""
+    time, col = sp.read_wrdata(os.path.join(folder, "conv.dat"), ["vif", "vemf"])
+    start, stop = last_window(time)
+    gain, if_peak, available = window_gain(time, col, start, stop)
+    gain_prev, _, _ = window_gain(time, col, start - WINDOW_S, start)
     return {
-        "gain_db": sp.db20(if_peak / available),
+        "gain_db": gain,
+        "gain_prev_db": gain_prev,
+        "settling_db": abs(gain - gain_prev),
         "if_tone_mv": 1e3 * if_peak,
         "available_mv": 1e3 * available,
     }

@@ -114,6 +114,27 @@ def test_conv_gain_known_answer(tmp_path):
     assert figures["available_mv"] == pytest.approx(1.0, rel=5e-3)
 
 
+@pytest.mark.parametrize("early, late", [(20e-3, 25e-3), (25e-3, 20e-3)])
+def test_conv_prints_gain_of_both_windows(tmp_path, early, late):
+    time = uneven_time()
+    amplitude = np.where(time < 300e-9, early, late)
+    write_record(tmp_path, "conv.dat",
+                 {"vif": amplitude * np.sin(2 * math.pi * 100e6 * time),
+                  "vemf": sine(time, 2e-3, 900e6)}, time)
+    figures = post.conv(str(tmp_path))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(late / 1e-3), abs=0.05)
+    assert figures["gain_prev_db"] == pytest.approx(20 * math.log10(early / 1e-3), abs=0.05)
+    assert figures["settling_db"] == pytest.approx(abs(20 * math.log10(late / early)), abs=0.05)
+
+
+def test_conv_record_shorter_than_two_windows_fails(tmp_path):
+    time = uneven_time(stop=150e-9)
+    write_record(tmp_path, "conv.dat",
+                 {"vif": sine(time, 25e-3, 100e6), "vemf": sine(time, 2e-3, 900e6)}, time)
+    with pytest.raises(sp.RecordError):
+        post.conv(str(tmp_path))
+
+
 def test_conv_gain_below_unity_is_negative(tmp_path):
     time = uneven_time()
     write_record(tmp_path, "conv.dat",
