@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import rules  # noqa: E402
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
-METAL1, METAL2 = (8, 0), (10, 0)
+METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
 
 
 def draw(path, shapes, name="cell"):
@@ -118,6 +118,20 @@ def test_very_wide_lines_need_more_space(tmp_path):
     lines, holds = report(path)
     assert "pass" in lines["M1.e"]
     assert not holds and "0.500 um" in lines["M1.f"] and "FAIL" in lines["M1.f"]
+
+
+@pytest.mark.parametrize("gap, holds", [(5.5, True), (4.5, False)])
+def test_top_metal_two_needs_five_um_beside_wide_lines(tmp_path, gap, holds):
+    shapes = [(TOPMETAL2, 0, 0, 6, 60), (TOPMETAL2, 6 + gap, 0, 8 + gap, 60)]
+    lines, result = report(draw(tmp_path / "top.gds", shapes))
+    assert result is holds
+    assert f"{gap:.3f} um" in lines["TM2.bR"]
+
+
+def test_top_metal_two_short_run_is_not_counted(tmp_path):
+    shapes = [(TOPMETAL2, 0, 0, 6, 60), (TOPMETAL2, 10, 0, 12, 40)]
+    lines, result = report(draw(tmp_path / "short_top.gds", shapes))
+    assert result and "no space under" in lines["TM2.bR"]
 
 
 # -----------------------------------------------------------------------------
