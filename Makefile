@@ -46,7 +46,7 @@ EXTRACTED := $(DRAWN:%=build/extracted/%.folded.spice)
 
 extracted: $(EXTRACTED)
 
-build/extracted/%.folded.spice: build/gds/%.gds layout/fold.py signoff/%.toml
+build/extracted/%.folded.spice: build/gds/%.gds circuits/%.spice layout/fold.py signoff/%.toml
 	@mkdir -p $(@D)
 	signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 || \
 	  { cat build/extracted/$*.log; exit 1; }
