@@ -87,10 +87,10 @@ def fold(text):
         name, drain, gate, source, bulk, model, parameters = device
         fingers += 1
         count = number(parameters.get("ng", "1"))
-        finger_width = number(parameters["w"]) / count
+        width = number(parameters["w"])
         others = tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED))
         key = (model, gate, bulk, frozenset((drain, source)),
-               round(number(parameters["l"]) * 1e12), round(finger_width * 1e12), others)
+               round(number(parameters["l"]) * 1e12), round(width / count * 1e12), others)
         if key not in groups:
             groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model,
                            "sums": dict.fromkeys(SUMMED, 0.0), "others": others,
@@ -98,7 +98,7 @@ def fold(text):
             order.append(key)
             output.append(None)
         sums = groups[key]["sums"]
-        sums["w"] += number(parameters["w"])
+        sums["w"] += width
         sums["ng"] += count
         for area in ("ad", "as", "pd", "ps"):
             if area in parameters:
