@@ -9,7 +9,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 SETUP   := build/.setup
 CONV    := build/signoff/nevrflx.sim.conv/spec/conv/tt
 
-.PHONY: all conv test pytest rules signoff gds extracted layout-plot crossings mismatch gm3 dr1 clean
+.PHONY: all conv test pytest rules signoff gds extracted layout-plot model model-corners crossings mismatch gm3 dr1 clean
 
 all: conv
 
@@ -62,10 +62,58 @@ doc/plots/layout_core.png: $(GDS) layout/plot.py
 	$(KLAYOUT) -r layout/plot.py -rd out=$@ -rd cells="$(GDS)"
 
 # -----------------------------------------------------------------------------
+# Verilog-A model
+# -----------------------------------------------------------------------------
+# signoff loads the compiled model into every ngspice run ([spice] osdi), so
+# every simulation needs it.
+
+MODEL       := build/model/nevrflx.osdi
+MODEL_RUN   := build/model/runs/tt/spec/model/tt
+
+$(MODEL): model/nevrflx.va
+	@command -v openvaf >/dev/null || { echo "openvaf is missing"; exit 1; }
+	@mkdir -p $(@D)
+	openvaf model/nevrflx.va -o $@
+
+# The model bench at tt, then the cascade budget of its block runs and the
+# plot of its two-tone runs.
+model: build/model/runs/tt.txt
+	@cat build/model/runs/tt.txt
+	$(PYTHON) model/budget.py $(MODEL_RUN)/blocks.json
+	$(PYTHON) measure/twotone_plot.py $(MODEL_RUN)/transistor_two_tone/tones.dat \
+	  $(MODEL_RUN)/model_two_tone_high/tones.dat doc/plots/two_tone_tt.png
+
+# The model bench at every corner and crossing, each in its own folder,
+# recorded with the budget of each (use -j).
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low ss_bcs ff_wcs
+MODEL_RUNS    := $(MODEL_CORNERS:%=build/model/runs/%.txt)
+
+model-corners: $(MODEL_RUNS)
+	@mkdir -p doc/runs
+	@{ echo "# make model-corners: signoff sim of the model bench at each corner and crossing,"; \
+	  echo "# drawn cells extracted; figures marked param_ are the fitted model"; \
+	  echo; cat $(MODEL_RUNS); } > doc/runs/model_corners.txt
+	@cat doc/runs/model_corners.txt
+
+build/model/runs/%.txt: benches/crossings.toml $(EXTRACTED) $(MODEL) | $(SETUP)
+	@mkdir -p $(@D)
+	@toml=build/model/runs/$*.toml; \
+	{ echo 'include = "signoff/nevrflx.toml"'; echo; \
+	  grep -q 'name *= *"$*"' signoff/nevrflx.limits.toml || \
+	  awk -v RS= -v name='"$*"' 'index($$0, name) { print; print "" }' benches/crossings.toml; \
+	} > $$toml; \
+	command="signoff sim $$toml model --corner $* --out build/model/runs/$*"; \
+	$$command > build/model/runs/$*.log 2>&1; \
+	{ echo "\$$ $$command"; \
+	  grep -v '^param_' build/model/runs/$*/spec/model/$*/command.log 2>/dev/null | grep ' = ' || \
+	    echo "no figures: $$(tail -n 3 build/model/runs/$*.log)"; \
+	  echo; } > $@
+
+# -----------------------------------------------------------------------------
 # Down-conversion at typical
 # -----------------------------------------------------------------------------
 
-conv: $(SETUP) $(EXTRACTED)
+conv: $(SETUP) $(EXTRACTED) $(MODEL)
 	signoff sim signoff/nevrflx.toml conv --corner tt
 	$(PYTHON) measure/plot.py $(CONV)/conv.dat doc/plots/conv_spectrum_tt.png
 
@@ -78,7 +126,7 @@ test: pytest rules signoff
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP) $(EXTRACTED)
+signoff: $(SETUP) $(EXTRACTED) $(MODEL)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -100,7 +148,7 @@ gm3: $(SETUP)
 	cat doc/runs/lna_gm3_tt.txt
 
 # Branch impedances of diplexer_in at every corner of the limits.
-dr1: $(SETUP)
+dr1: $(SETUP) $(MODEL)
 	@mkdir -p doc/runs
 	@echo "# make dr1: benches/diplexer_in_z.sp, schematic of diplexer_in" > doc/runs/diplexer_in_z.txt
 	@for corner in tt ss_hot ss_cold ff_cold; do \
@@ -131,7 +179,7 @@ crossings: $(CROSS_RUNS)
 	  echo; cat $(CROSS_RUNS); } > doc/runs/crossings.txt
 	@cat doc/runs/crossings.txt
 
-build/crossings/%.txt: benches/crossings.toml $(EXTRACTED) | $(SETUP)
+build/crossings/%.txt: benches/crossings.toml $(EXTRACTED) $(MODEL) | $(SETUP)
 	@mkdir -p $(@D)
 	@config=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2); \
 	bench=$$(echo $* | cut -d- -f3); toml=build/crossings/$*.toml; \
@@ -152,7 +200,7 @@ build/crossings/%.txt: benches/crossings.toml $(EXTRACTED) | $(SETUP)
 
 MISMATCH := 100
 
-mismatch: $(SETUP) $(EXTRACTED)
+mismatch: $(SETUP) $(EXTRACTED) $(MODEL)
 	@mkdir -p doc/runs
 	signoff sim signoff/nevrflx.toml leak --corner tt --samples $(MISMATCH) > build/mismatch_leak.log 2>&1
 	$(PYTHON) measure/samples.py build/signoff/nevrflx.sim.leak/spec/leak \
@@ -168,3 +216,125 @@ mismatch: $(SETUP) $(EXTRACTED)
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Datasheet sweeps
+# -----------------------------------------------------------------------------
+# Each tone run is one frequency and level of benches/tone.sp at one corner,
+# build/sheet/tone/CORNER/MHZ_DBM.txt, through a copy of the configuration
+# that adds the corner as make crossings does. Every run has a folder of its
+# own and uses one core, so make -j4 runs four at once. A run that misses
+# or fails is recorded as it is.
+#
+# The runs read build/extracted as it stands and never remake it, because a
+# fresh extraction would rewrite the netlists under benches that are running.
+# The compiled model is only loaded by these decks, so it is order-only.
+
+SHEET            := build/sheet
+SHEET_LOCKED     := tt ss_hot ss_cold ff_cold
+SHEET_CORNERS    := $(SHEET_LOCKED) ff_hot_low ss_bcs ff_wcs
+SHEET_CONFIGS    := $(SHEET_CORNERS:%=$(SHEET)/nevrflx-%.toml)
+SHEET_NOTE       := figures from the schematic with the drawn cells extracted
+SELECTIVITY_MHZ  := 900 700 100 850
+P1DB_STEP        := 2
+P1DB_TOP         := -10
+
+SELECTIVITY_RUNS := $(foreach corner,$(SHEET_CORNERS),$(SELECTIVITY_MHZ:%=$(SHEET)/tone/$(corner)/%_-50.txt))
+P1DB_CURVES      := $(SHEET_CORNERS:%=$(SHEET)/p1db/%.txt)
+
+.PHONY: selectivity p1db sheet-plots sheet-extracted
+
+sheet-extracted:
+	@for netlist in $(EXTRACTED); do \
+	  test -s $$netlist || { echo "$$netlist is missing: make extracted"; exit 1; }; \
+	done
+
+$(SHEET)/nevrflx-%.toml: benches/crossings.toml
+	@mkdir -p $(@D)
+	@{ echo 'include = "signoff/nevrflx.toml"'; echo; \
+	  grep -q 'name *= *"$*"' signoff/nevrflx.limits.toml || \
+	  awk -v RS= -v name='"$*"' 'index($$0, name) { print; print "" }' benches/crossings.toml; \
+	} > $@
+
+$(SHEET)/tone/%.txt: benches/tone.sp measure/tone.py $(SHEET_CONFIGS) | $(SETUP) $(MODEL) sheet-extracted
+	@mkdir -p $(@D) $(SHEET)/runs
+	@corner=$(*D); point=$(*F); mhz=$${point%%_*}; dbm=$${point#*_}; \
+	out=$(SHEET)/runs/tone-$$corner-$$point; \
+	command="signoff sim $(SHEET)/nevrflx-$$corner.toml tone --corner $$corner --at ftone=$${mhz}e6 --at pin_dbm=$$dbm -j 1 --out $$out"; \
+	echo "$$command"; \
+	$$command > $$out.log 2>&1; \
+	{ echo "\$$ $$command"; \
+	  cat $$out/spec/tone/*/post.log 2>/dev/null | grep ' = ' || \
+	    echo "no figures: $$(tail -n 3 $$out.log | tr '\n' ' ')"; } > $@
+
+# --- selectivity --------------------------------------------------------------
+
+selectivity: $(SELECTIVITY_RUNS)
+	@mkdir -p doc/runs
+	@$(PYTHON) measure/selectivity.py $(SHEET)/tone $(SHEET_CORNERS) > $(SHEET)/selectivity.txt; \
+	status=$$?; \
+	{ echo "# make selectivity: signoff sim $(SHEET)/nevrflx-CORNER.toml tone --corner CORNER --at ftone=MHZe6 --at pin_dbm=-50, $(SHEET_NOTE)"; \
+	  echo; \
+	  echo "Gain from the antenna to the 100 MHz IF line at -50 dBm available, 800 MHz LO,"; \
+	  echo "last 100 ns of 1.6 us. The unwanted tones are given against the 900 MHz"; \
+	  echo "conversion gain of the same corner, so a negative number is rejection."; \
+	  echo; cat $(SHEET)/selectivity.txt; } > doc/runs/selectivity.txt; \
+	cat doc/runs/selectivity.txt; exit $$status
+
+# --- input compression --------------------------------------------------------
+# The input rises by P1DB_STEP dB from -50 dBm until the gain has fallen by
+# more than 1 dB, and one run at the midpoint then narrows the bracket to
+# 1 dB. measure/p1db.py chooses each next input.
+
+$(SHEET)/p1db/%.txt: $(SHEET)/tone/%/900_-50.txt measure/p1db.py
+	@mkdir -p $(@D)
+	@while dbm=$$($(PYTHON) measure/p1db.py next $(P1DB_STEP) $(P1DB_TOP) $(SHEET)/tone/$*/900_*.txt) && \
+	  [ -n "$$dbm" ]; do \
+	  $(MAKE) --no-print-directory $(SHEET)/tone/$*/900_$$dbm.txt || exit 1; \
+	done; \
+	ls $(SHEET)/tone/$*/900_*.txt > $@
+
+p1db: $(P1DB_CURVES)
+	@mkdir -p doc/runs
+	@$(PYTHON) measure/p1db.py record $(SHEET)/tone $(SHEET_CORNERS) > $(SHEET)/p1db.txt; \
+	status=$$?; \
+	{ echo "# make p1db: signoff sim $(SHEET)/nevrflx-CORNER.toml tone --corner CORNER --at ftone=900e6 --at pin_dbm=DBM, $(SHEET_NOTE)"; \
+	  echo; \
+	  echo "Conversion gain at 900 MHz against available input power, stepped by"; \
+	  echo "$(P1DB_STEP) dB from -50 dBm until it falls by more than 1 dB, with one run at the"; \
+	  echo "midpoint of the last step. The input P1dB is interpolated linearly in dB"; \
+	  echo "between the two runs around the 1 dB fall from the gain at -50 dBm."; \
+	  echo; cat $(SHEET)/p1db.txt; } > doc/runs/p1db.txt; \
+	cat doc/runs/p1db.txt; exit $$status
+
+# --- plots --------------------------------------------------------------------
+# The loop runs at every corner and crossing, and the plot shows the case and
+# corner of least margin, with the least of the locked corners beside it.
+
+SHEET_AC_RUNS := $(SHEET)/ac/input_sweep-tt.txt $(SHEET_CORNERS:%=$(SHEET)/ac/loop-%.txt)
+SHEET_LOOPS   := $(foreach corner,$(SHEET_CORNERS),$(SHEET)/runs/loop-$(corner)/spec/loop/$(corner))
+
+$(SHEET)/ac/%.txt: benches/input_sweep.sp benches/loop.sp $(SHEET_CONFIGS) | $(SETUP) $(MODEL) sheet-extracted
+	@mkdir -p $(@D) $(SHEET)/runs
+	@run=$*; bench=$${run%%-*}; corner=$${run#*-}; \
+	command="signoff sim $(SHEET)/nevrflx-$$corner.toml $$bench --corner $$corner -j 1 --out $(SHEET)/runs/$*"; \
+	echo "$$command"; \
+	$$command > $(SHEET)/runs/$*.log 2>&1; \
+	{ echo "\$$ $$command"; \
+	  grep "^$$bench $$corner:" $(SHEET)/runs/$*.log || \
+	    echo "no figures: $$(tail -n 3 $(SHEET)/runs/$*.log | tr '\n' ' ')"; } > $@
+
+sheet-plots: $(SHEET_AC_RUNS) measure/sheet_plot.py
+	@mkdir -p doc/runs doc/plots
+	@status=0; \
+	$(PYTHON) measure/sheet_plot.py input doc/plots/lna_nf_s11_tt.png \
+	  $(SHEET)/runs/input_sweep-tt/spec/input_sweep/tt > $(SHEET)/input_plot.txt 2>&1 || status=1; \
+	$(PYTHON) measure/sheet_plot.py loop doc/plots/reflex_loop_gain.png \
+	  --locked "$(SHEET_LOCKED)" $(SHEET_LOOPS) > $(SHEET)/loop_plot.txt 2>&1 || status=1; \
+	{ echo "# make sheet-plots: signoff sim $(SHEET)/nevrflx-CORNER.toml input_sweep or loop --corner CORNER, then measure/sheet_plot.py, $(SHEET_NOTE)"; \
+	  echo; cat $(SHEET_AC_RUNS); \
+	  echo; echo "LNA noise figure and S11 from 850 to 950 MHz at tt, doc/plots/lna_nf_s11_tt.png:"; \
+	  echo; cat $(SHEET)/input_plot.txt; \
+	  echo; echo "Reflex loop gain, doc/plots/reflex_loop_gain.png:"; \
+	  echo; cat $(SHEET)/loop_plot.txt; } > doc/runs/sheet_plots.txt; \
+	cat doc/runs/sheet_plots.txt; exit $$status

@@ -57,11 +57,14 @@ xcm_bo_v loop_case state=-1 rct=1e12 vac_p=0.5 vac_n=0.5
 xcm_bo_i loop_case state=-1 rct=1e12 iac_p=0.5 iac_n=0.5
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 40 1meg 10g
 
 * Tv = -v(x)/v(y) and Ti = -i(x)/i(y) give T = (Tv Ti - 1)/(Tv + Ti + 2),
 * and the returned ratio is -T. The margin printed is -20 log10 of the
-* largest |T| over the sweep, so it holds whatever the phase.
+* largest |T| over the sweep, so it holds whatever the phase. Each case's
+* |T| in dB is written to loop_CASE.dat.
 foreach case dm_a dm_b
   let vx = v(x{$case}_v.x_p) - v(x{$case}_v.x_n)
   let vy = v(x{$case}_v.y_p) - v(x{$case}_v.y_n)
@@ -69,6 +72,7 @@ foreach case dm_a dm_b
   let tv = -vx/vy
   let ti = -ix/(ix + 1)
   let tmag = db((tv*ti - 1)/(tv + ti + 2))
+  wrdata loop_{$case}.dat tmag
   meas ac tpeak max tmag
   let margin = -tpeak
   echo "gain_margin_db = $&margin"
@@ -81,6 +85,7 @@ foreach case cm_at cm_ao cm_bt cm_bo
   let tv = -vx/vy
   let ti = -ix/(ix + 1)
   let tmag = db((tv*ti - 1)/(tv + ti + 2))
+  wrdata loop_{$case}.dat tmag
   meas ac tpeak max tmag
   let margin = -tpeak
   echo "gain_margin_db = $&margin"

@@ -78,7 +78,13 @@ crossings run is `make crossings` (doc/runs/crossings.txt).
      - One cubic on the LNA's summed gate voltage in the model, cross
        products in the budget, a transistor two-tone compared with the
        model at tt.
-     - Not built yet: the model and its bench are listed in signoff/pending.
+     - model bench (model/bench.py) and the iip3 and model_agreement rows.
+       The model holds one cubic on the LNA's summed gate voltage and the
+       budget counts the RF by IF terms. At tt the transistor two-tone gives
+       -26.1 dBm and the model -25.9 dBm at the same -45 dBm tones, a
+       difference of 0.24 dB against the goal of 3 dB (``make model``,
+       extracted). The gate cubic alone was 7.5 dB optimistic, which RV4
+       covers.
    * - DR8
      - At L = 0.13 um and 0.12 V of overdrive, Cgs is about 0.3 pF, so the
        gate coil would be 116 nH and NF about 9.9 dB.
@@ -86,7 +92,7 @@ crossings run is `make crossings` (doc/runs/crossings.txt).
      - Cgs near 1.3 pF per half in moderate inversion; the IIP3 need is an
        intercept voltage of at least 150 mV per side at the gate.
      - nf bench (lna_nf row) and the lna_gm3 DC sweep (make gm3).
-       The LNA device is 1200 um at L = 0.13 um. Its extracted gate needs a 26 nH gate coil; lna_nf 2.08 dB at the worst corner (CI's signoff run, extracted); ``make gm3`` at tt gives 46.9 mS and 283 mV per side (doc/runs/lna_gm3_tt.txt, schematic). The intercept voltage at ss_cold is not recorded by a project bench yet.
+       The LNA device is 1200 um at L = 0.13 um. Its extracted gate needs a 26 nH gate coil; lna_nf 2.08 dB at the worst corner (CI's signoff run, extracted); ``make gm3`` at tt gives 46.9 mS and 283 mV per side (doc/runs/lna_gm3_tt.txt, schematic). At ss_cold the model bench gives an IIP3 of -25.8 dBm (``make model-corners``, extracted), against the -28 dBm limit.
    * - DR9
      - 20 dB at IF needs about 600 ohm, which at loaded Q 5 is about 190 nH
        and 13 pF.
@@ -99,13 +105,13 @@ crossings run is `make crossings` (doc/runs/crossings.txt).
      - A signed model error of -3 dB passes a bare max of 1.5 dB.
      - minor
      - The model bench prints the absolute error.
-     - Not built yet: listed in signoff/pending with the model.
+     - model bench, model_agreement row. gain_error_db is abs(model - transistors); 0.11 to 0.42 dB at the four corners and 0.43 dB or less at the crossings (``make model-corners``, extracted).
    * - DR11
      - The constant-gm bias lowers the LNA overdrive to about 0.7 times at
        ss_cold.
      - minor
      - The IIP3 budget is held at ss_cold.
-     - lna_gm3 sweep at tt; the ss_cold IIP3 comes with the model (pending).
+     - model bench at every corner (iip3 row). The LNA cubic from the DC sweep at ss_cold is 0.26 1/V^2 against 0.42 at tt, and the model IIP3 is -25.8 dBm at ss_cold and -26.9 dBm at its worst corner, ff_cold (``make model-corners``, extracted).
    * - DR12
      - A start-up circuit that never turns off still passes bias_startup.
      - minor
@@ -166,3 +172,16 @@ were re-run. The findings and their covering runs are below.
        at the four corners (``signoff run signoff/bias.toml``, extracted)
        and 0.034 % or less at the crossings. The core current settles to
        1 % within 15 ns.
+   * - RV4
+     - The model's LNA cubic, fitted from a DC sweep of the gate voltage,
+       gave an IIP3 7.5 dB above the transistor two-tone at tt. The IF
+       swing at the shared drain moves the RF gain, which no gate cubic
+       holds.
+     - serious
+     - The model adds the RF gain's dependence on the IF output swing and a
+       cubic on the IF output, both fitted from a block run of the shared
+       LNA with an RF tone and two returned IF tones; the budget counts
+       them (doc/notes).
+     - model bench with its goal of the project's own: transistor and
+       model two-tone intercepts at tt differ by 0.24 dB (at most 3 dB).
+       The term of the IF swing sets the budget's IIP3 at every corner.

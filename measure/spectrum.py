@@ -17,9 +17,10 @@ class RecordError(ValueError):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and
-    wr_vecnames. Returns the time axis and one array per requested name."""
+    wr_vecnames. Returns the scale (time unless named) and one array per
+    requested name."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -29,8 +30,8 @@ def read_wrdata(path, names):
         raise RecordError(f"{path}: fewer than two data rows")
 
     header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise RecordError(f"{path}: first column is {lines[0][0]!r}, not time")
+    if header[0] != scale:
+        raise RecordError(f"{path}: first column is {lines[0][0]!r}, not {scale}")
     width = len(header)
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
@@ -46,7 +47,7 @@ def read_wrdata(path, names):
 
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not rise monotonically")
+        raise RecordError(f"{path}: {scale} does not rise monotonically")
     columns = {}
     for name in names:
         if name.lower() not in header:

@@ -1,0 +1,31 @@
+* tones: one or two antenna tones through nevrflx, 800 MHz LO
+* ============================================================================
+* tones.sp    antenna tones to the IF pins, for the model bench
+* ============================================================================
+* The model bench puts the models, the netlist of nevrflx (transistors or
+* the Verilog-A model) and the fixture ahead of this body, and sets the
+* parameters below. emf1 and emf2 are peak differential EMFs.
+
+.param f1=900meg f2=905meg emf1=2.8284m emf2=0 tstop=400n
+.csparam tstop={tstop}
+
+* --- stimulus -----------------------------------------------------------------
+vsup    vdd    0      {vdd}
+vemf1   emf    mid    sin(0 {emf1} {f1})
+vemf2   mid    0      sin(0 {emf2} {f2})
+xant    emf    0      rf_p rf_n balun
+xlo     lo_p   lo_n   lo_source
+xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xload   if_p   if_n   if_load
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(if_p) v(if_n) v(emf)
+tran 10p $&tstop 0 10p
+let vif = v(if_p) - v(if_n)
+let vemf = v(emf)
+wrdata tones.dat vif vemf
+.endc

@@ -1,0 +1,484 @@
+=====================================================
+nevrflx 900 MHz reflex receiver front end, datasheet
+=====================================================
+
+1 Design
+========
+
+nevrflx is a receiver front end for IHP SG13G2 at 1.2 V. A 900 MHz antenna
+tone is amplified by a pseudo-differential, inductively degenerated cascode
+LNA, mixed down to 100 MHz by a double-balanced Gilbert cell driven by an
+800 MHz LO, returned to the LNA gates through an RC low-pass, and amplified
+a second time by the same LNA at 100 MHz. Band-pass and band-stop diplexers
+at the LNA input and output steer the two frequencies, and a source-follower
+buffer drives the differential IF pins. The reflex arrangement follows *RF
+CMOS receiver front-end using a reflex amplifier* (chapters 3, 4 and 6). The
+second pass saves the separate IF amplifier and its current.
+
+Every circuit is a hand-written SPICE subcircuit of sg13_lv MOS, rppd and
+cap_cmim. The coils are lumped models of external parts with a Q of 10.
+lna_core, gilbert and bias are drawn, and every receiver figure below
+simulates their extracted netlists (capacitance only). The other leaf blocks
+are schematics with estimated wire loads. The design holds no logic, so it
+has no logic bench, no OpenROAD flow and no logic fault.
+
+The block diagram below shows the signal path.
+
+::
+
+    rf_p/n --> diplexer_in --> lna_core --> diplexer_out --RF--> gilbert <-- lo_p/n
+                  ^  (RF+IF)                    |                   |
+                  |                             IF                  IF
+                  +-------- if_return <---------+-------------------+
+                                                |
+                                                v
+                                            if_buffer --> if_p/n (1 kohm || 1 pF)
+    bias --> every block
+
+2 Ports
+=======
+
+The top cell ``nevrflx`` (circuits/nevrflx.spice) has the ports below.
+
+========== ========= =====================================================
+Port       Direction Description
+========== ========= =====================================================
+rf_p, rf_n input     antenna, 100 ohm differential, AC-coupled inside
+lo_p, lo_n input     800 MHz LO, DC-coupled to the quad gates, self-biased
+if_p, if_n output    100 MHz IF, source-follower outputs near 0.6 V
+vdd, vss   supply    1.14 to 1.26 V
+========== ========= =====================================================
+
+3 Operating conditions
+======================
+
+The figures hold over the conditions below. The four locked corners are run
+by CI. The three crossings are run by make targets and recorded under
+doc/runs/.
+
+============ ======= ======= ========= ========== =====================
+Corner       Process Supply  Temp      Passives   Run by
+============ ======= ======= ========= ========== =====================
+tt           tt      1.20 V  27 C      typical    CI
+ss_hot       ss      1.14 V  85 C      wcs        CI
+ss_cold      ss      1.14 V  -20 C     wcs        CI
+ff_cold      ff      1.26 V  -20 C     bcs        CI
+ff_hot_low   ff      1.14 V  85 C      bcs        make targets
+ss_bcs       ss      1.14 V  -20 C     bcs        make targets
+ff_wcs       ff      1.26 V  -20 C     wcs        make targets
+============ ======= ======= ========= ========== =====================
+
+The antenna is a 100 ohm differential source through a bench balun whose
+centre tap returns through 25 ohm. The IF load is 1 kohm in parallel with
+1 pF, differential. Gain is taken from the available source voltage, half
+the EMF, to the differential IF voltage across the load.
+
+4 External coils
+================
+
+Every coil is an external part, modelled as L with a series R that gives
+Q = 10 at its design frequency f0 (circuits/coil.spice). The differential
+ones are fitted once per half.
+
+========================= ============ ======= ======= =====
+Coil                      Block        L       f0      Count
+========================= ============ ======= ======= =====
+input trap                diplexer_in  200 nH  100 MHz 2
+gate                      diplexer_in  26 nH   900 MHz 2
+IF branch                 diplexer_in  800 nH  100 MHz 2
+degeneration              lna          1.5 nH  900 MHz 2
+common-mode degeneration  lna          15 nH   200 MHz 1
+900 MHz tank              diplexer_out 7.5 nH  900 MHz 2
+100 MHz tank              diplexer_out 190 nH  100 MHz 2
+output trap               diplexer_out 150 nH  100 MHz 2
+IF low-pass               diplexer_out 330 nH  100 MHz 2
+========================= ============ ======= ======= =====
+
+5 LO drive
+==========
+
+The LO pins are self-biased at vlo_cm through 3 kohm of rppd each, so the
+drive is AC-coupled. Every figure below uses the drive of the table
+(benches/fixture.spice).
+
+=========================== ==========================================
+Parameter                   Value
+=========================== ==========================================
+Frequency                   800 MHz (1.25 ns)
+Waveform                    trapezoid, +-0.3 V per side, 0.6 V peak differential
+Edges                       100 ps
+Source                      50 ohm per side, 100 pF coupling
+Static states (loop bench)  +-0.6 V differential DC through 50 ohm per side
+Silent (nf, s11)            source present, amplitude 0, quad balanced
+=========================== ==========================================
+
+6 Results
+=========
+
+The conversion gain is the 100 MHz line of the differential IF voltage over
+the 900 MHz line of the available source voltage, both taken by
+measure/post.py from the last 100 ns of a 1.6 us transient at 10 ps steps.
+The record is resampled to 4096 uniform points and transformed without a
+taper, since 100 ns holds whole periods of 100, 800 and 900 MHz. The LNA
+gate bias moves when the LO starts and settles with about 1.3 us, so the
+bench also prints the gain of the window before the last, which agrees
+within 0.034 dB at every corner and crossing.
+
+6.1 Against the specification
+-----------------------------
+
+Each binding row of the specification is met at the four locked corners.
+The transistor figures come from CI's ``signoff run signoff/nevrflx.toml``
+with the drawn cells extracted. The model figures come from the model bench
+of the same run (section 7).
+
+========================================== ============ ========== ========= ==========
+Row                                        Limit        Worst      At        Source
+========================================== ============ ========== ========= ==========
+Conversion gain at tt                      >= 28 dB     40.7 dB    tt        extracted
+Conversion gain                            >= 28 dB     36.3 dB    ss_cold   extracted
+Supply power at tt                         <= 14 mW     10.8 mW    tt        extracted
+LNA noise figure at 900 MHz                <= 4.0 dB    2.08 dB    ss_hot    extracted
+S11, 880 to 920 MHz                        <= -8 dB     -11.4 dB   ss_hot    extracted
+Reflex loop gain margin                    >= 10 dB     15.7 dB    ff_cold   extracted
+Largest idle line at the IF pins           <= -50 dBV   -120.9 dBV ff_cold   extracted
+Supply current after a 50 us ramp          >= 5 mA      6.15 mA    ss_cold   extracted
+Model gain against the transistors         <= 1.5 dB    0.42 dB    ss_cold   model and extracted
+IIP3, tones at 895 and 905 MHz             >= -28 dBm   -26.9 dBm  ff_cold   model
+Cascaded noise figure (stretch, estimate)  <= 6 dB      4.10 dB    ss_hot    budget
+IIP3 (stretch)                             >= -22 dBm   -26.9 dBm  ff_cold   model, unmet
+========================================== ============ ========== ========= ==========
+
+6.2 At every corner and crossing
+--------------------------------
+
+The table gives each figure at the locked corners and at the crossings.
+Locked corners come from CI's signoff run and crossings from ``make
+crossings`` (doc/runs/crossings.txt), both on the extracted core, except
+where the row names another run. Supply current is the supply power of the
+conv bench divided by the supply voltage.
+
+================================ ====== ====== ======= ======= ========== ====== ======
+Figure                           tt     ss_hot ss_cold ff_cold ff_hot_low ss_bcs ff_wcs
+================================ ====== ====== ======= ======= ========== ====== ======
+Conversion gain (dB)             40.68  39.71  36.29   41.30   43.27      40.30  37.41
+Supply power (mW)                10.76  10.49  6.83    11.40   14.70      8.76   8.94
+Supply current (mA)              8.97   9.21   5.99    9.05    12.90      7.69   7.09
+LNA noise figure (dB)            1.81   2.08   1.65    1.57    2.01       1.59   1.63
+Cascaded NF, estimate (dB) [1]   3.62   4.10   3.77    3.42    3.85       3.51   3.63
+S11, worst 880-920 MHz (dB)      -12.04 -11.38 -12.58  -12.94  -11.73     -11.39 -14.40
+IIP3, model (dBm) [1]            -26.1  -26.2  -25.8   -26.9   -27.0      -27.0  -25.6
+Input P1dB (dBm) [2]             -34.6  -33.9  -33.7   -35.5   -36.2      -35.9  -33.3
+Loop gain margin (dB)            16.36  16.19  18.57   15.71   14.51      16.16  18.02
+Largest idle line (dBV)          -123.7 -126.4 -128.7  -120.9  -120.2     -122.1 -127.7
+Current after start-up (mA)      9.14   9.43   6.15    9.17    13.04      7.79   7.28
+================================ ====== ====== ======= ======= ========== ====== ======
+
+[1] ``make model-corners`` (doc/runs/model_corners.txt): the model bench at
+each corner and crossing, fitted from block runs of the extracted core at
+that corner. At the locked corners it equals the model bench of CI's run.
+
+[2] ``make p1db`` (doc/runs/p1db.txt): conv bench transients of the
+extracted core with the input stepped up from -50 dBm.
+
+The supply power exceeds 14 mW at ff_hot_low (14.7 mW). The specification
+limits supply power at typical only, where it is 10.8 mW.
+
+6.3 Noise
+---------
+
+The LNA noise figure is the .noise of the RF pass with the quad balanced,
+taken at the mixer input and referred to the source EMF, with the 290 K
+noise of the 100 ohm source added. It is flat within 0.05 dB from 850 to
+950 MHz at tt (doc/plots/lna_nf_s11_tt.png, ``make sheet-plots``).
+
+.. image:: plots/lna_nf_s11_tt.png
+
+The cascaded noise figure is an estimate, because the mixer is clocked and
+ngspice has no periodic noise analysis. model/budget.py builds it from the
+.noise of each pass, each with its own devices only, referred to the
+antenna EMF through the block gains. The mixer's own noise is taken at its
+output at 100 MHz with the quad held static and referred through its
+conversion gain. The image term is the source and the RF pass at 700 MHz,
+which the mixer converts like the wanted band. The table gives the shares of
+the noise factor above 1 at tt (model bench, ``make model``).
+
+================================= ========= ==================================
+Share of F - 1 at tt              Value     From
+================================= ========= ==================================
+RF pass (LNA, diplexers, bias)    0.515     .noise at the mixer input, 900 MHz
+Image band                        0.487     source and RF pass at 700 MHz
+Mixer                             0.224     .noise at the mixer output, quad static
+IF pass (return, LNA, buffer)     0.075     .noise at the IF pins, 100 MHz
+Cascaded noise figure             3.62 dB
+================================= ========= ==================================
+
+The image band is only 5 dB below the wanted band at the mixer input
+(section 6.6), so it adds nearly as much as the RF pass itself.
+
+6.4 Input match
+---------------
+
+S11 is the reflection at the 100 ohm antenna port with the quad balanced,
+worst over 880 to 920 MHz. Its worst value is -11.4 dB at ss_hot and ss_bcs.
+The match is best near 950 MHz at tt (plot in section 6.3).
+
+6.5 Linearity
+-------------
+
+The row's IIP3 comes from the Verilog-A model with two tones at 895 and
+905 MHz, -55 dBm each, and the IM3 line taken is the larger of 85 and
+115 MHz. A second run at -65 dBm checks the slopes (fundamental 1, IM3 3,
+within 0.1 and 0.5). At tt the model bench also runs the transistors with
+two tones of -45 dBm each and compares their intercept with the model's at
+the same level.
+
+====================================== ========= =================================
+IIP3 at tt                             Value     Source
+====================================== ========= =================================
+Model, -55 dBm tones                   -26.1 dBm model bench
+Model, -45 dBm tones                   -25.9 dBm model bench
+Transistors, -45 dBm tones             -26.1 dBm model bench, extracted
+Difference (goal at most 3 dB)         0.24 dB
+Budget, all terms in phase             -26.7 dBm model/budget.py
+====================================== ========= =================================
+
+.. image:: plots/two_tone_tt.png
+
+The budget splits the intercept into terms (``make model``, tt). Each figure
+is the intercept that the term would give alone. The shared LNA's IF output
+swing, which moves the RF gain, sets the intercept, ahead of the mixer and
+the IF output's own cubic. The LNA's gate cubic, including the RF by IF
+products at the gate, lies far above them at this bias
+(doc/notes/lna-if-swing-cross-modulation.md).
+
+======================================== ==========
+Term at tt                               IIP3 alone
+======================================== ==========
+RF gain moved by the IF output swing     -24.3 dBm
+Mixer's own cubic                        -19.4 dBm
+IF output cubic                          -19.1 dBm
+Gate cubic, RF by IF by IF               -11.8 dBm
+Gate cubic, IF pass                      -8.8 dBm
+Gate cubic, RF by RF by IF               0.7 dBm
+Gate cubic, RF pass                      3.7 dBm
+======================================== ==========
+
+Input P1dB is the available input power at which the conversion gain of the
+conv bench has fallen 1 dB below its value at -50 dBm (``make p1db``,
+doc/runs/p1db.txt, extracted).
+
+6.6 Selectivity
+---------------
+
+The table gives the gain from the antenna to the 100 MHz IF line for a tone
+at the image (700 MHz), at the IF itself (100 MHz) and at the half-IF spur
+(850 MHz, 2 x 850 - 2 x 800), each against the wanted 900 MHz gain of the
+same corner, at -50 dBm (``make selectivity``, doc/runs/selectivity.txt,
+extracted). A negative number is rejection.
+
+=========== ======= ======= ======= ===========
+Corner      900 MHz 700 MHz 100 MHz 850 MHz [3]
+=========== ======= ======= ======= ===========
+tt          40.68   -5.18   -30.21  -104.0
+ss_hot      39.71   -4.54   -27.77  -104.7
+ss_cold     36.29   -4.55   -25.19  -104.8
+ff_cold     41.30   -5.01   -26.30  -105.2
+ff_hot_low  43.27   -4.99   -28.17  -107.5
+ss_bcs      40.30   -5.10   -25.45  -106.0
+ff_wcs      37.41   -4.57   -26.17  -104.3
+=========== ======= ======= ======= ===========
+
+[3] The half-IF line is more than 100 dB down and has not settled in the
+1.6 us run (its last two windows differ by more than 0.1 dB), so it is an
+estimate.
+
+The front end has almost no image rejection, since the image reaches the
+mixer through the same gate and 900 MHz tanks. An image-reject filter ahead
+of the antenna port is the user's.
+
+6.7 LO leakage
+--------------
+
+There is no trim. The table gives the LO line at the IF pins and at the
+antenna port over fixed-seed mismatch samples at tt (``make mismatch``,
+doc/runs/mismatch.txt, 100 samples, extracted). CI runs 10 of the same
+samples, whose largest values are -96.0 dBV and -77.2 dBm.
+
+======================================= ========= ========= =========
+Figure, 100 samples at tt               Least     Median    Largest
+======================================= ========= ========= =========
+LO-to-IF feedthrough (dBV)              -130.0    -107.3    -94.7
+LO leakage into the antenna port (dBm)  -112.8    -89.1     -76.7
+======================================= ========= ========= =========
+
+6.8 Stability
+-------------
+
+The reflex loop is broken at the IF return and measured by double
+injection, differential in each static LO state and common mode with the
+balun centre tap terminated and open. The margin is -20 log10 of the
+largest loop gain magnitude from 1 MHz to 10 GHz, whatever its phase. Its
+worst case is common mode with the tap open, which peaks near 316 MHz
+(``make sheet-plots``, doc/runs/sheet_plots.txt). The differential margins
+are 22.1 dB or more at every corner and crossing. Over 100 mismatch samples
+at tt the least margin is 15.1 dB (``make mismatch``).
+
+.. image:: plots/reflex_loop_gain.png
+
+With no antenna input, the largest line at the IF pins after a 1 ns kick is
+-120.2 dBV or lower at every corner and crossing.
+
+6.9 Bias and start-up
+---------------------
+
+After a 50 us supply ramp the supply current is 6.15 mA or more at every
+corner and crossing, and the start-up device's gate sits at 6.5 mV or less,
+so it is off. The bias cell holds its own row on a +5 % supply step: the
+core current rings by 0.009 % or less at the locked corners and 0.034 % or
+less at the crossings (``signoff run signoff/bias.toml`` and ``make
+crossings``, extracted).
+
+6.10 IF spectrum
+----------------
+
+The plot shows the IF spectrum at tt for a -50 dBm tone at 900 MHz (``make``,
+extracted). The skirt beside the IF line is the last of the LNA gate bias
+settling after the LO starts, about 65 dB below the line.
+
+.. image:: plots/conv_spectrum_tt.png
+
+7 Model
+=======
+
+model/nevrflx.va is a continuous-time Verilog-A model of the whole front
+end, compiled by OpenVAF (``make`` builds build/model/nevrflx.osdi) and
+loaded by signoff into every run. It has the ports of ``nevrflx``, so the
+same fixture drives it. It has no events. The LO switches the mixer through
+tanh of the LO voltage, so the bench LO with real edges drives it.
+
+The signal path follows the circuit. The antenna voltage and the returned IF
+add at the LNA gate, where one cubic acts on their sum, so that the RF by IF
+products of the shared device are there. The IF pass's output swing moves
+the RF gain, and the IF output has a cubic of its own. The mixer has a cubic
+on its input. Each path between the nodes is a gain times second-order
+sections, fitted to the transistors' complex response over the band. White
+noise of each pass is added at its input (the IF pass at its output).
+
+7.1 Block runs and fit
+----------------------
+
+The model bench (model/bench.py, a command bench of signoff/nevrflx.toml)
+runs these decks at the corner it is given, on the netlists that signoff
+supplies (drawn cells extracted), and fits every parameter from them.
+
+========================== ================================= =========================================
+Deck                       Run                               Parameters
+========================== ================================= =========================================
+benches/model/balanced.sp  .ac and .noise, quad balanced     a_rf, RF and IF path sections, g_buf, noise
+benches/model/static.sp    .noise, quad held static          mixer noise
+benches/model/mixer.sp     tran, two currents into the       k_mix, k3_mix, g_ret
+                           mixer input, LO running
+benches/model/sweep.sp     .dc, differential gate sweep      k3
+benches/model/lna.sp       tran, RF tone and two returned    kx, ko
+                           IF tones, quad balanced
+benches/conv.sp            the conv bench itself             transistor gain, supply current
+benches/model/tones.sp     tran, model and transistors       model gain, IIP3, transistor IIP3 at tt
+========================== ================================= =========================================
+
+The sections come from a Sanathanan-Koerner
+least-squares fit of a rational function: order 2 for the gate to mixer
+input (860 to 940 MHz) and gate to LNA IF output, order 4 for the return to
+the gate (70 to 130 MHz), each within 5 % of the transistors or the bench
+fails. Benches share no results, so the bench runs the transistor conv
+itself.
+
+7.2 Agreement
+-------------
+
+The model's conversion gain on the conv stimulus is compared with the
+transistor conv at the same corner, and the bench prints the absolute error
+(``make model-corners``, doc/runs/model_corners.txt).
+
+=========== ============ ================ ========
+Corner      Model (dB)   Transistors (dB) Error
+=========== ============ ================ ========
+tt          40.88        40.68            0.19
+ss_hot      40.06        39.71            0.35
+ss_cold     36.70        36.29            0.42
+ff_cold     41.19        41.30            0.11
+ff_hot_low  43.16        43.27            0.12
+ss_bcs      40.19        40.30            0.12
+ff_wcs      37.84        37.41            0.43
+=========== ============ ================ ========
+
+8 Layout
+========
+
+layout/core.py draws lna_core, gilbert and bias with the kit's PCells, run
+inside KLayout, one module a cell, with wires at explicit coordinates
+(``make gds``). Each cell is clean in the kit's DRC and matches its
+schematic in LVS in its own configuration (signoff/lna_core.toml,
+signoff/gilbert.toml, signoff/bias.toml), which also simulates Magic's
+extraction against one row of that cell. Every receiver figure above uses
+the same extraction with the fingers of each device folded together
+(layout/fold.py).
+
+========= ================= ========= ====================================================
+Cell      Size              Area      Matching
+========= ================= ========= ====================================================
+lna_core  133.0 x 31.6 um   4,203 um2 halves mirrored about the centre line, each CS device
+                                      in two rows of 120 fingers under its cascode row,
+                                      ptap mesh around every row
+gilbert   31.5 x 36.6 um    1,156 um2 quad as a two-row common centroid of 4-finger units,
+                                      RF pair interleaved, dummies at both ends of every
+                                      row, LO tracks across the full width, ptap ring
+bias      166.1 x 80.5 um   13,373    PMOS mirror units in one row in a shared NWell with
+                            um2       dummies, each NMOS replica under its mirror output,
+                                      rppd and cap_cmim in the cell, ptap strips
+========= ================= ========= ====================================================
+
+The cells' own rows, worst over the four locked corners, are below
+(``signoff run`` of each cell's configuration, extracted).
+
+========= ============================================ ========== ========= ========
+Cell      Row                                          Limit      Worst     At
+========= ============================================ ========== ========= ========
+lna_core  gm of one half at 2.5 mA                     >= 42 mS   44.2 mS   ss_hot
+gilbert   static-state gain into 400 ohm loads         >= 12 dB   13.2 dB   ff_cold
+bias      ringing after a +5 % supply step             <= 10 %    0.009 %   ss_cold
+========= ============================================ ========== ========= ========
+
+layout/rules.py measures two of the kit's rules apart from its deck, in
+``make test``. The largest distance from N+ outside an NWell to a substrate
+tie is 8.60 um (bias) against 20 um (LU.b). The least space beside a wide
+line is 0.25 um on Metal2 (gilbert, at least 0.24 um) and 0.54 um on Metal1
+(bias, at least 0.22 um).
+
+.. image:: plots/layout_core.png
+
+9 Verification
+==============
+
+CI runs ``make test`` through .ci/run: the pytest tests of the measurement,
+fit and budget code, the rule measurement, and ``signoff run`` on every
+configuration in signoff/. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+Three faults are planted in copies of the project and must each be caught.
+
+==================== ================================================ =================
+Fault                Slip                                             Must fail
+==================== ================================================ =================
+startup_never_off    start-up sense device's gate on vss, schematic   bias_startup
+                     and drawing
+quad_gate_wrong_lo   quad device q3's gate on lo_n in the drawing     LVS of gilbert
+rf_tank_load_open    900 MHz tank load resistors ten times too long   iip3
+==================== ================================================ =================
+
+With rf_tank_load_open the RF pass gains 6.8 dB at ff_cold and the
+model's IIP3 falls to -34.6 dBm there (a run of the model bench on a
+patched copy).
+
+The stretch IIP3 of -22 dBm is not met at any corner and stands in
+signoff/pending with its best figure.

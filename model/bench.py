@@ -1,0 +1,217 @@
+# ============================================================================
+# bench.py    model bench: block runs, fit, model and transistor runs
+# ============================================================================
+"""Command of the model bench. signoff runs it in the project's root once
+for each corner, with the cells of that corner in $SIGNOFF_NETLIST. Figures
+are printed as 'name = number'."""
+
+import json
+import math
+import os
+import re
+import sys
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from measure import post
+from measure import spectrum as sp
+from measure import twotone
+from model import budget
+from model import fit
+from model import runs
+
+DECKS = os.path.join(runs.ROOT, "benches", "model")
+LO_HZ = 800e6
+TWO_TONES = (895e6, 905e6)
+TRANSISTOR_LEVEL_DBM = -45.0
+MODEL_LEVELS_DBM = (-55.0, -65.0)
+LNA_GATE_V = 0.02
+CONV_EMF = 2.8284e-3
+SETTLED_S = 1.5e-6
+
+
+def deck(name):
+    with open(os.path.join(DECKS, name + ".sp")) as handle:
+        return handle.read()
+
+
+def emf_of(level_dbm):
+    """Peak EMF of a 100 ohm source with this available power."""
+    return 2 * math.sqrt(2 * twotone.ANTENNA_OHMS * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def lo_source():
+    """Amplitude, edge and period of the bench LO, as fixture.spice sets them."""
+    with open(os.path.join(runs.ROOT, runs.FIXTURE)) as handle:
+        line = re.search(r"^\.subckt lo_source .*$", handle.read(), re.M)
+    if not line:
+        raise fit.FitError("fixture.spice has no lo_source")
+    values = dict(re.findall(r"(\w+)=(\S+)", line.group(0)))
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    def number(text):
+        return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+    return {name: number(values[name]) for name in ("amp", "edge", "period")}
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def block_runs(env, netlist):
+    records = {"noise": {}}
+    folder, output = runs.simulate(env, "balanced", netlist, deck("balanced"))
+    names = ["gate_emf", "rfm_gate"]
+    frequency, column = sp.read_wrdata(os.path.join(folder, "rf_pass.dat"),
+                                       [f"{name}_{part}" for name in names for part in ("re", "im")],
+                                       scale="frequency")
+    records["rf"] = (frequency, *[column[f"{name}_re"] + 1j * column[f"{name}_im"] for name in names])
+    names = ["gate_ret", "ifl_gate", "if_ifl"]
+    frequency, column = sp.read_wrdata(os.path.join(folder, "if_pass.dat"),
+                                       [f"{name}_{part}" for name in names for part in ("re", "im")]
+                                       + ["ret_ohms"], scale="frequency")
+    records["if"] = (frequency, *[column[f"{name}_re"] + 1j * column[f"{name}_im"] for name in names])
+    records["noise"].update(runs.blocks(output))
+
+    # IF tones of LNA_GATE_V at the gate, from the return's impedance
+    gate_per_amp = fit.value_at(frequency, abs(records["if"][1]) * column["ret_ohms"], 100e6)
+    folder, _ = runs.simulate(env, "lna", netlist, deck("lna"),
+                              {"emf": f"{emf_of(TRANSISTOR_LEVEL_DBM):.6g}",
+                               "iret": f"{LNA_GATE_V / gate_per_amp:.6g}"})
+    time, column = sp.read_wrdata(os.path.join(folder, "lna.dat"), ["vgate", "vrfm", "vifl"])
+    records["lna"] = fit.lna_products(time, column["vgate"], column["vrfm"], column["vifl"],
+                                      time[-1] - 200e-9, time[-1])
+
+    _, output = runs.simulate(env, "static", netlist, deck("static"))
+    records["noise"].update(runs.blocks(output))
+    for name in ("rf_900", "rf_700", "if_100", "mix_100"):
+        if name not in records["noise"]:
+            raise fit.FitError(f"noise block {name} was not printed")
+
+    folder, _ = runs.simulate(env, "mixer", netlist, deck("mixer"))
+    time, column = sp.read_wrdata(os.path.join(folder, "mixer.dat"), ["vrfm", "vmif", "vret"])
+    start, stop = time[-1] - 200e-9, time[-1]
+    tones_if = tuple(tone - LO_HZ for tone in TWO_TONES)
+    mixer = twotone.read_lines(time, column["vmif"], column["vrfm"], TWO_TONES, tones_if, start, stop)
+    ret = twotone.read_lines(time, column["vret"], column["vmif"], tones_if, tones_if, start, stop)
+    records["mixer"] = (mixer, ret)
+
+    folder, _ = runs.simulate(env, "sweep", netlist, deck("sweep"))
+    voltage, column = sp.read_wrdata(os.path.join(folder, "sweep.dat"), ["id_diff"], scale="v-sweep")
+    records["sweep"] = (voltage, column["id_diff"])
+    return records
+
+
+def transistor_conv(env, netlist):
+    """The conv bench itself on the transistors: gain and supply."""
+    folder, output = runs.simulate(env, "conv", netlist, runs.body(os.path.join(runs.ROOT, "benches", "conv.sp")))
+    figures = post.conv(folder)
+    supply = re.findall(r"^supply_mw = (\S+)$", output, re.M)
+    if len(supply) != 1:
+        raise fit.FitError("conv printed no supply_mw")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise fit.FitError("SIGNOFF_VDD is not set")
+    figures["supply_ma"] = float(supply[0]) / vdd
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Tone runs
+# ----------------------------------------------------------------------------
+
+# The model is small, so its runs take a tight tolerance, which keeps the
+# numerical floor of its lines near -120 dB.
+MODEL_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
+
+def tones(env, name, netlist, params):
+    options = MODEL_OPTIONS if "nevrflx_model" in netlist else None
+    folder, _ = runs.simulate(env, name, netlist, deck("tones"), params, options)
+    return sp.read_wrdata(os.path.join(folder, "tones.dat"), ["vif", "vemf"])
+
+
+def model_gain(env, netlist):
+    time, column = tones(env, "model_conv", netlist,
+                         {"f1": "900meg", "emf1": CONV_EMF, "emf2": 0, "tstop": "600n"})
+    gain, _, _ = post.window_gain(time, column, time[-1] - 100e-9, time[-1])
+    return gain
+
+
+def two_tone(env, name, netlist, level_dbm, stop):
+    emf = emf_of(level_dbm)
+    time, column = tones(env, name, netlist, {"f1": "895meg", "f2": "905meg",
+                                              "emf1": emf, "emf2": emf, "tstop": stop})
+    tones_if = tuple(tone - LO_HZ for tone in TWO_TONES)
+    return twotone.read_lines(time, column["vif"], column["vemf"] / 2, TWO_TONES, tones_if,
+                              time[-1] - 200e-9, time[-1])
+
+
+def iip3_dbm(lines):
+    return twotone.available_dbm(lines.intercept())
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    env = runs.environment()
+    netlist = runs.transistors(env)
+
+    records = block_runs(env, netlist)
+    conv = transistor_conv(env, netlist)
+    records["supply_ma"] = conv["supply_ma"]
+    params, blocks = fit.fit(records, lo_source())
+    card = fit.model_card(params)
+    with open(os.path.join(env["SIGNOFF_DIR"], "blocks.json"), "w") as handle:
+        json.dump(blocks, handle, indent=1)
+    with open(os.path.join(env["SIGNOFF_DIR"], "model.card"), "w") as handle:
+        handle.write(card + "\n")
+    behavioural = runs.model(card)
+
+    figures = {}
+    figures["gain_db"] = model_gain(env, behavioural)
+    figures["transistor_gain_db"] = conv["gain_db"]
+    figures["gain_error_db"] = abs(figures["gain_db"] - conv["gain_db"])
+
+    # The row's intercept comes from tones 10 dB below the transistor
+    # run's level, with a run 10 dB lower again for the slopes, so that it
+    # stays in the weakly nonlinear range when the intercept falls. The
+    # model is also run at the transistor run's level for the comparison.
+    level, lower_level = MODEL_LEVELS_DBM
+    lines = two_tone(env, "model_two_tone", behavioural, level, "600n")
+    lower = two_tone(env, "model_two_tone_low", behavioural, lower_level, "600n")
+    fundamental_slope, im3_slope = twotone.check_slopes(lower, lines)
+    figures["iip3_dbm"] = iip3_dbm(lines)
+    figures["fundamental_slope"] = fundamental_slope
+    figures["im3_slope"] = im3_slope
+    compared = two_tone(env, "model_two_tone_high", behavioural, TRANSISTOR_LEVEL_DBM, "600n")
+    figures["iip3_at_transistor_level_dbm"] = iip3_dbm(compared)
+
+    plan = budget.summary(blocks)
+    figures["nf_cascade_db"] = plan["nf_cascade_db"]
+    for name, value in plan.items():
+        if name != "nf_cascade_db":
+            figures["budget_" + name] = value
+
+    if env["SIGNOFF_CORNER"] == "tt":
+        stop = f"{(SETTLED_S + 200e-9) * 1e9:.0f}n"
+        lines = two_tone(env, "transistor_two_tone", netlist, TRANSISTOR_LEVEL_DBM, stop)
+        figures["transistor_iip3_dbm"] = iip3_dbm(lines)
+        figures["iip3_difference_db"] = abs(figures["transistor_iip3_dbm"]
+                                            - figures["iip3_at_transistor_level_dbm"])
+
+    for name, value in params.items():
+        figures["param_" + name] = value
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (runs.RunError, sp.RecordError, budget.BudgetError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

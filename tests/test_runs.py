@@ -1,0 +1,53 @@
+# ============================================================================
+# test_runs.py    deck composition and log reading of the model bench
+# ============================================================================
+
+import pytest
+
+from model import runs
+
+
+def test_body_keeps_the_bench_and_drops_what_the_corner_supplies(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title line\n.lib cornerMOSlv.lib mos_tt\n.include ../circuits/coil.spice\n"
+                    ".param vdd=1.2\n.param emf_peak=2.8284m\nvsup vdd 0 {vdd}\n.end\n")
+    text = runs.body(str(deck))
+    assert text.splitlines() == [".param emf_peak=2.8284m", "vsup vdd 0 {vdd}"]
+
+
+def test_blocks_reads_named_values_with_spaces():
+    log = ("noise\nblock rf_900 begin\nonoise_spectrum = 4.2e-09\n"
+           "onoise_n.x1.xr1.nr1_body 1/f noise = 1.0e-10\nblock rf_900 end\nother = 3\n")
+    found = runs.blocks(log)
+    assert found == {"rf_900": {"onoise_spectrum": 4.2e-09, "onoise_n.x1.xr1.nr1_body 1/f noise": 1.0e-10}}
+
+
+def test_blocks_refuses_an_unreadable_value():
+    with pytest.raises(runs.RunError):
+        runs.blocks("block rf_900 begin\nonoise_spectrum = nan(x)\nblock rf_900 end\n")
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector vif", "tran simulation(s) aborted",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+                                  "Warning from checkvalid: vector if_p is not available or has zero length."])
+def test_failed_runs_are_recognised(line):
+    assert runs.FAILED.search("Circuit: x\n" + line + "\n")
+
+
+def test_environment_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(runs.RunError):
+        runs.environment()
+
+
+def test_bench_reads_the_fixture_lo():
+    from model import bench
+    assert bench.lo_source() == pytest.approx({"amp": 0.3, "edge": 100e-12, "period": 1.25e-9})
+
+
+def test_emf_of_minus_50_dbm():
+    from model import bench
+    # 1 mV rms across the matched port, so 2.828 mV peak EMF
+    assert bench.emf_of(-50.0) == pytest.approx(2.8284e-3, rel=1e-4)
+    assert bench.emf_of(-44.0) / bench.emf_of(-50.0) == pytest.approx(10 ** (6 / 20))
