@@ -256,7 +256,7 @@ $(SHEET)/nevrflx-%.toml: benches/crossings.toml
 	  awk -v RS= -v name='"$*"' 'index($$0, name) { print; print "" }' benches/crossings.toml; \
 	} > $@
 
-$(SHEET)/tone/%.txt: benches/tone.sp measure/tone.py $(SHEET_CONFIGS) | $(SETUP) $(MODEL) sheet-extracted
+$(SHEET)/tone/%.txt: benches/tone.sp measure/post.py $(SHEET_CONFIGS) | $(SETUP) $(MODEL) sheet-extracted
 	@mkdir -p $(@D) $(SHEET)/runs
 	@corner=$(*D); point=$(*F); mhz=$${point%%_*}; dbm=$${point#*_}; \
 	out=$(SHEET)/runs/tone-$$corner-$$point; \

@@ -1,8 +1,8 @@
 # ============================================================================
-# post.py    figures of the conv, idle and leak benches
+# post.py    figures of the conv, idle, leak and tone benches
 # ============================================================================
 """Run after a bench deck, in the project's root:
-python3 measure/post.py conv|idle|leak [run folder]. The folder defaults
+python3 measure/post.py conv|idle|leak|tone [run folder]. The folder defaults
 to $SIGNOFF_DIR. Figures are printed as 'name = number'."""
 
 import os
@@ -60,6 +60,34 @@ def conv(folder):
     }
 
 
+def tone_window_gain(time, col, start, stop):
+    """As window_gain, for an antenna tone at any frequency, which is taken
+    as the largest line of the EMF."""
+    freq, out = sp.line_spectrum(time, col["vif"], start, stop)
+    _, emf = sp.line_spectrum(time, col["vemf"], start, stop)
+    tone_hz, emf_peak = sp.largest_line(freq, emf)
+    available = emf_peak / 2
+    if_peak = sp.tone(freq, out, IF_HZ)
+    return sp.db20(if_peak / available), tone_hz, if_peak, available
+
+
+def tone(folder):
+    """Gain from an antenna tone at any frequency to the IF line, in the
+    last window and in the window before it."""
+    time, col = sp.read_wrdata(os.path.join(folder, "tone.dat"), ["vif", "vemf"])
+    start, stop = last_window(time)
+    gain, tone_hz, if_peak, available = tone_window_gain(time, col, start, stop)
+    gain_prev, _, _, _ = tone_window_gain(time, col, start - WINDOW_S, start)
+    return {
+        "tone_mhz": tone_hz / 1e6,
+        "pin_dbm": sp.dbm_in(available, ANTENNA_OHMS),
+        "gain_db": gain,
+        "gain_prev_db": gain_prev,
+        "settling_db": abs(gain - gain_prev),
+        "if_dbv": sp.dbv_rms(if_peak),
+    }
+
+
 def worst_line(freq, spectra):
     """The largest line of several named spectra, LO harmonics and DC
     left out. Returns each spectrum's largest line as (frequency, peak)
@@ -100,12 +128,12 @@ def leak(folder):
     }
 
 
-BENCHES = {"conv": conv, "idle": idle, "leak": leak}
+BENCHES = {"conv": conv, "idle": idle, "leak": leak, "tone": tone}
 
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print("usage: post.py conv|idle|leak [folder]", file=sys.stderr)
+        print("usage: post.py conv|idle|leak|tone [folder]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:

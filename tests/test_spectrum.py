@@ -202,3 +202,19 @@ def test_short_record_fails(tmp_path):
 
 def test_unknown_bench_is_a_usage_error():
     assert post.main(["post.py", "nope", "."]) == 2
+
+
+def test_tone_gain_at_the_image(tmp_path):
+    # 700 MHz tone of -50 dBm (1.414 mV available), 20 mV at 100 MHz
+    time = uneven_time(stop=250e-9)
+    write_record(tmp_path, "tone.dat",
+                 {"vif": sine(time, 20e-3, 100e6), "vemf": sine(time, 2.8284e-3, 700e6)}, time)
+    figures = post.tone(str(tmp_path))
+    assert figures["tone_mhz"] == pytest.approx(700.0)
+    assert figures["pin_dbm"] == pytest.approx(-50.0, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(20e-3 / 1.4142e-3), abs=0.05)
+    assert figures["settling_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_tone_missing_record_fails(tmp_path):
+    assert post.main(["post.py", "tone", str(tmp_path)]) == 1
