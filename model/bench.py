@@ -24,6 +24,7 @@ from model import runs
 DECKS = os.path.join(runs.ROOT, "benches", "model")
 LO_HZ = 800e6
 TWO_TONES = (895e6, 905e6)
+TWO_TONES_IF = tuple(tone - LO_HZ for tone in TWO_TONES)
 TRANSISTOR_LEVEL_DBM = -45.0
 MODEL_LEVELS_DBM = (-55.0, -65.0)
 LNA_GATE_V = 0.02
@@ -91,9 +92,8 @@ def block_runs(env, netlist):
     folder, _ = runs.simulate(env, "mixer", netlist, deck("mixer"))
     time, column = sp.read_wrdata(os.path.join(folder, "mixer.dat"), ["vrfm", "vmif", "vret"])
     start, stop = time[-1] - 200e-9, time[-1]
-    tones_if = tuple(tone - LO_HZ for tone in TWO_TONES)
-    mixer = twotone.read_lines(time, column["vmif"], column["vrfm"], TWO_TONES, tones_if, start, stop)
-    ret = twotone.read_lines(time, column["vret"], column["vmif"], tones_if, tones_if, start, stop)
+    mixer = twotone.read_lines(time, column["vmif"], column["vrfm"], TWO_TONES, TWO_TONES_IF, start, stop)
+    ret = twotone.read_lines(time, column["vret"], column["vmif"], TWO_TONES_IF, TWO_TONES_IF, start, stop)
     records["mixer"] = (mixer, ret)
 
     folder, _ = runs.simulate(env, "sweep", netlist, deck("sweep"))
@@ -125,25 +125,23 @@ def transistor_conv(env, netlist):
 MODEL_OPTIONS = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
 
-def tones(env, name, netlist, params):
-    options = MODEL_OPTIONS if "nevrflx_model" in netlist else None
+def tones(env, name, netlist, params, options=None):
     folder, _ = runs.simulate(env, name, netlist, deck("tones"), params, options)
     return sp.read_wrdata(os.path.join(folder, "tones.dat"), ["vif", "vemf"])
 
 
 def model_gain(env, netlist):
     time, column = tones(env, "model_conv", netlist,
-                         {"f1": "900meg", "emf1": CONV_EMF, "emf2": 0, "tstop": "600n"})
+                         {"f1": "900meg", "emf1": CONV_EMF, "emf2": 0, "tstop": "600n"}, MODEL_OPTIONS)
     gain, _, _ = post.window_gain(time, column, time[-1] - 100e-9, time[-1])
     return gain
 
 
-def two_tone(env, name, netlist, level_dbm, stop):
+def two_tone(env, name, netlist, level_dbm, stop, options=None):
     emf = emf_of(level_dbm)
     time, column = tones(env, name, netlist, {"f1": "895meg", "f2": "905meg",
-                                              "emf1": emf, "emf2": emf, "tstop": stop})
-    tones_if = tuple(tone - LO_HZ for tone in TWO_TONES)
-    return twotone.read_lines(time, column["vif"], column["vemf"] / 2, TWO_TONES, tones_if,
+                                              "emf1": emf, "emf2": emf, "tstop": stop}, options)
+    return twotone.read_lines(time, column["vif"], column["vemf"] / 2, TWO_TONES, TWO_TONES_IF,
                               time[-1] - 200e-9, time[-1])
 
 
@@ -180,13 +178,14 @@ def main():
     # stays in the weakly nonlinear range when the intercept falls. The
     # model is also run at the transistor run's level for the comparison.
     level, lower_level = MODEL_LEVELS_DBM
-    lines = two_tone(env, "model_two_tone", behavioural, level, "600n")
-    lower = two_tone(env, "model_two_tone_low", behavioural, lower_level, "600n")
+    lines = two_tone(env, "model_two_tone", behavioural, level, "600n", MODEL_OPTIONS)
+    lower = two_tone(env, "model_two_tone_low", behavioural, lower_level, "600n", MODEL_OPTIONS)
     fundamental_slope, im3_slope = twotone.check_slopes(lower, lines)
     figures["iip3_dbm"] = iip3_dbm(lines)
     figures["fundamental_slope"] = fundamental_slope
     figures["im3_slope"] = im3_slope
-    compared = two_tone(env, "model_two_tone_high", behavioural, TRANSISTOR_LEVEL_DBM, "600n")
+    compared = two_tone(env, "model_two_tone_high", behavioural, TRANSISTOR_LEVEL_DBM, "600n",
+                        MODEL_OPTIONS)
     figures["iip3_at_transistor_level_dbm"] = iip3_dbm(compared)
 
     plan = budget.summary(blocks)
