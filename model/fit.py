@@ -11,7 +11,6 @@ from measure import twotone
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
-ANTENNA_OHMS = 100.0
 MIXER_PREFIX = "xdut.xrx.xmix."
 RECEIVER_PREFIX = "xdut."
 
@@ -236,7 +235,7 @@ def group_density(devices, mixer):
 
 def source_density():
     """EMF noise density of the 100 ohm antenna at 290 K, V^2/Hz."""
-    return 4 * BOLTZMANN * T0 * ANTENNA_OHMS
+    return 4 * BOLTZMANN * T0 * twotone.ANTENNA_OHMS
 
 
 # ----------------------------------------------------------------------------
