@@ -83,32 +83,6 @@ model: build/model/runs/tt.txt
 	$(PYTHON) measure/twotone_plot.py $(MODEL_RUN)/transistor_two_tone/tones.dat \
 	  $(MODEL_RUN)/model_two_tone_high/tones.dat doc/plots/two_tone_tt.png
 
-# The model bench at every corner and crossing, each in its own folder,
-# recorded with the budget of each (use -j).
-MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot_low ss_bcs ff_wcs
-MODEL_RUNS    := $(MODEL_CORNERS:%=build/model/runs/%.txt)
-
-model-corners: $(MODEL_RUNS)
-	@mkdir -p doc/runs
-	@{ echo "# make model-corners: signoff sim of the model bench at each corner and crossing,"; \
-	  echo "# drawn cells extracted; figures marked param_ are the fitted model"; \
-	  echo; cat $(MODEL_RUNS); } > doc/runs/model_corners.txt
-	@cat doc/runs/model_corners.txt
-
-build/model/runs/%.txt: benches/crossings.toml $(EXTRACTED) $(MODEL) | $(SETUP)
-	@mkdir -p $(@D)
-	@toml=build/model/runs/$*.toml; \
-	{ echo 'include = "signoff/nevrflx.toml"'; echo; \
-	  grep -q 'name *= *"$*"' signoff/nevrflx.limits.toml || \
-	  awk -v RS= -v name='"$*"' 'index($$0, name) { print; print "" }' benches/crossings.toml; \
-	} > $$toml; \
-	command="signoff sim $$toml model --corner $* --out build/model/runs/$*"; \
-	$$command > build/model/runs/$*.log 2>&1; \
-	{ echo "\$$ $$command"; \
-	  grep -v '^param_' build/model/runs/$*/spec/model/$*/command.log 2>/dev/null | grep ' = ' || \
-	    echo "no figures: $$(tail -n 3 build/model/runs/$*.log)"; \
-	  echo; } > $@
-
 # -----------------------------------------------------------------------------
 # Down-conversion at typical
 # -----------------------------------------------------------------------------
@@ -255,6 +229,29 @@ $(SHEET)/nevrflx-%.toml: benches/crossings.toml
 	  grep -q 'name *= *"$*"' signoff/nevrflx.limits.toml || \
 	  awk -v RS= -v name='"$*"' 'index($$0, name) { print; print "" }' benches/crossings.toml; \
 	} > $@
+
+# --- model bench --------------------------------------------------------------
+# The model bench at every corner and crossing, each in its own folder,
+# recorded with the budget of each (use -j).
+
+MODEL_CORNERS := $(SHEET_CORNERS)
+MODEL_RUNS    := $(MODEL_CORNERS:%=build/model/runs/%.txt)
+
+model-corners: $(MODEL_RUNS)
+	@mkdir -p doc/runs
+	@{ echo "# make model-corners: signoff sim of the model bench at each corner and crossing,"; \
+	  echo "# drawn cells extracted; figures marked param_ are the fitted model"; \
+	  echo; cat $(MODEL_RUNS); } > doc/runs/model_corners.txt
+	@cat doc/runs/model_corners.txt
+
+build/model/runs/%.txt: $(SHEET)/nevrflx-%.toml $(EXTRACTED) $(MODEL) | $(SETUP)
+	@mkdir -p $(@D)
+	@command="signoff sim $(SHEET)/nevrflx-$*.toml model --corner $* --out build/model/runs/$*"; \
+	$$command > build/model/runs/$*.log 2>&1; \
+	{ echo "\$$ $$command"; \
+	  grep -v '^param_' build/model/runs/$*/spec/model/$*/command.log 2>/dev/null | grep ' = ' || \
+	    echo "no figures: $$(tail -n 3 build/model/runs/$*.log)"; \
+	  echo; } > $@
 
 $(SHEET)/tone/%.txt: benches/tone.sp measure/post.py $(SHEET_CONFIGS) | $(SETUP) $(MODEL) sheet-extracted
 	@mkdir -p $(@D) $(SHEET)/runs
