@@ -37,7 +37,7 @@ def checked(blocks):
         value = blocks[name]
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BudgetError(f"{name} is not a finite number: {value!r}")
-        if name not in ("k3",) and value < 0:
+        if name != "k3" and value < 0:
             raise BudgetError(f"{name} is negative")
     return blocks
 
