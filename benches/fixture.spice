@@ -41,3 +41,12 @@ r_n     s_n    lo_n   50
 r_l     if_p   if_n   1k
 c_l     if_p   if_n   1p
 .ends if_load
+
+* --- enable source -----------------------------------------------------------
+* A logic output on the receiver's own supply: ctl is a 0 to 1 waveform
+* with the edges of the driving gate (100 ps), high is v(vdd), and the
+* output resistance is that of a small CMOS driver.
+.subckt en_source ctl vdd en r=200
+b_en    drv    0      v = v(vdd) * v(ctl)
+r_en    drv    en     {r}
+.ends en_source
