@@ -7,14 +7,18 @@ Magic extracts a many-finger MOS as one device per finger, which makes a
 receiver transient about six times slower and gives every finger the
 model's outer fringe capacitance of a whole device. Fingers with the same model,
 length, finger width, gate, bulk and pair of source/drain nets are written
-as one device whose w, ng, ad, as, pd and ps are their sums, as the
-schematic draws it. Every other line, the wiring capacitance included, is
-copied unchanged."""
+as one device whose w and ng are their sums, as the schematic draws it.
+Magic names drain and source of each finger as it finds them, so the
+junction areas and perimeters are summed per net: the folded device's ad
+and pd hold every finger's junction on its drain net, and as and ps every
+finger's junction on its source net. Every other line, the wiring
+capacitance included, is copied unchanged."""
 
 import sys
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+JUNCTIONS = {"d": ("ad", "pd"), "s": ("as", "ps")}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -94,19 +98,31 @@ def fold(text):
         if key not in groups:
             groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model,
                            "sums": dict.fromkeys(SUMMED, 0.0), "others": others,
-                           "place": len(output)}
+                           "junctions": {}, "place": len(output)}
             order.append(key)
             output.append(None)
         sums = groups[key]["sums"]
         sums["w"] += width
         sums["ng"] += count
-        for area in ("ad", "as", "pd", "ps"):
-            if area in parameters:
-                sums[area] += number(parameters[area])
+        for net, side in ((drain, "d"), (source, "s")):
+            junction = groups[key]["junctions"].setdefault(net, {"area": 0.0, "perimeter": 0.0})
+            area, perimeter = JUNCTIONS[side]
+            junction["area"] += number(parameters[area]) if area in parameters else 0.0
+            junction["perimeter"] += number(parameters[perimeter]) if perimeter in parameters else 0.0
 
     for key in order:
         group = groups[key]
         sums = group["sums"]
+        drain, _, source, _ = group["nets"]
+        junctions = group["junctions"]
+        if drain == source:
+            # A finger shorted on itself: both junctions lie on one net,
+            # so they are split half and half.
+            total = junctions[drain]
+            junctions = {"d": {k: v / 2 for k, v in total.items()}, "s": {k: v / 2 for k, v in total.items()}}
+            drain, source = "d", "s"
+        sums["ad"], sums["pd"] = junctions[drain]["area"], junctions[drain]["perimeter"]
+        sums["as"], sums["ps"] = junctions[source]["area"], junctions[source]["perimeter"]
         fields = [group["name"], *group["nets"], group["model"],
                   f"w={sums['w']:.6g}", f"ng={round(sums['ng'])}"]
         fields += [f"{area}={sums[area]:.6g}" for area in ("ad", "as", "pd", "ps") if sums[area]]

@@ -102,3 +102,32 @@ def test_command_line(tmp_path, capsys):
     empty.write_text("Cw0 a b 1f\n")
     assert fold.main(["fold.py", str(empty), str(target)]) == 1
     assert fold.main(["fold.py"]) == 2
+
+
+# -----------------------------------------------------------------------------
+# Junctions per net
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_junctions_are_summed_per_net(order):
+    lines = ["X0 a g b vss sg13_lv_nmos w=5u l=0.13u ad=1p pd=1u as=2p ps=2u",
+             "X1 b g a vss sg13_lv_nmos w=5u l=0.13u ad=4p pd=4u as=8p ps=8u"][::order]
+    folded, fingers, count = fold.fold("\n".join(lines) + "\n")
+    assert (fingers, count) == (2, 1)
+    [device] = devices(folded)
+    values = parameters(device)
+    on_a, on_b = (9e-12, 9e-6), (6e-12, 6e-6)
+    drain, source = (on_a, on_b) if device[1] == "a" else (on_b, on_a)
+    assert device[1] == ("a" if order == 1 else "b")
+    assert float(values["ad"]) == pytest.approx(drain[0])
+    assert float(values["pd"]) == pytest.approx(drain[1])
+    assert float(values["as"]) == pytest.approx(source[0])
+    assert float(values["ps"]) == pytest.approx(source[1])
+
+
+def test_shorted_fingers_split_their_junctions():
+    text = ("X0 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ad=1p pd=1u as=3p ps=3u\n"
+            "X1 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ad=2p pd=2u as=2p ps=2u\n")
+    values = parameters(devices(fold.fold(text)[0])[0])
+    assert float(values["ad"]) == pytest.approx(4e-12) and float(values["as"]) == pytest.approx(4e-12)
+    assert float(values["pd"]) == pytest.approx(4e-6) and float(values["ps"]) == pytest.approx(4e-6)
