@@ -5,7 +5,7 @@
 # takes two rows of eight units above a tie bar and the RF pair two rows of six
 # below it. Each row has a dummy at both ends, Metal2 tracks over its Activ,
 # a vss track and two gate tracks beyond its gate strap. Metal3 straps join
-# the rows.
+# the rows, and Metal4 takes the RF pair's current to the vss pin.
 
 # -----------------------------------------------------------------------------
 # Dimensions in um
@@ -36,10 +36,20 @@ ROW_GAP      = 0.8                   # Activ to Activ between the two rows
 TIE          = 1.0                   # ptap bar
 TIE_GAP      = 0.6                   # gate track to tie bar
 CORNER       = 0.5                   # gap between tie bars at a corner
-STRAP_W      = 0.5
-VERTICAL_W   = 0.6
+# Widths for the kit's current density at the largest currents that make
+# rules finds (ff_hot_high with the LO held: 1.47 mA in one IF net, 2.94 mA
+# in vss), with 40 % or more to spare, and two cuts or more at every junction.
+IF_STRAP_W   = 1.3                   # whole IF current into the pin
+CS_STRAP_W   = 1.0                   # half an RF device each
+SHIELD_W     = 1.0                   # half the vss current each
+VERTICAL_W   = 0.8                   # two Via2 cuts on a gate track
 PAD          = 0.29                  # Metal1 under a Via1 on a strip
+GATE_PAD     = 0.74                  # two Via1 cuts on a gate track
 PIN_H        = 0.6
+
+VSS_RISER_W  = 2.0                   # Metal4 over each shield
+VSS_BUS_H    = 2.5                   # Metal4 along the bottom edge
+VSS_PIN_W    = 2.0
 
 # -----------------------------------------------------------------------------
 # Floor plan
@@ -51,8 +61,8 @@ UNIT_X0      = VERTICAL_L[1] + 0.6 + DUMMY_WIDTH + GAP
 UNIT_X1      = UNIT_X0 + 7 * COLUMN + UNIT_WIDTH
 VERTICAL_R   = (UNIT_X1 + GAP + DUMMY_WIDTH + 0.6, UNIT_X1 + GAP + DUMMY_WIDTH + 0.6 + VERTICAL_W)
 WIDTH        = VERTICAL_R[1] + CORNER + 0.1 + TIE
-SHIELD_L     = (VERTICAL_L[1] + 0.4, VERTICAL_L[1] + 0.4 + STRAP_W)
-SHIELD_R     = (VERTICAL_R[0] - 0.4 - STRAP_W, VERTICAL_R[0] - 0.4)
+SHIELD_L     = (VERTICAL_L[1] + 0.4, VERTICAL_L[1] + 0.4 + SHIELD_W)
+SHIELD_R     = (VERTICAL_R[0] - 0.4 - SHIELD_W, VERTICAL_R[0] - 0.4)
 
 # Gaps between quad columns, where the Metal3 straps run.
 STRAPS = {"cs_p": [0, 6], "if_p": [1, 5], "cs_n": [2, 8], "if_n": [3, 7]}
@@ -72,9 +82,9 @@ DEVICES = {
 }
 
 
-def strap_x(gap):
+def strap_x(gap, width):
     centre = UNIT_X0 + gap * COLUMN - GAP / 2
-    return centre - STRAP_W / 2, centre + STRAP_W / 2
+    return centre - width / 2, centre + width / 2
 
 
 # -----------------------------------------------------------------------------
@@ -135,8 +145,8 @@ class Row:
 
         centre = x + UNIT_WIDTH / 2
         y1, y2 = self.gate_track(gate)
-        self.rect("Metal1", centre - PAD / 2, GATE_METAL1[0], centre + PAD / 2, y2)
-        self.via("Metal1", "Metal2", centre - PAD / 2, y1, centre + PAD / 2, y2)
+        self.rect("Metal1", centre - GATE_PAD / 2, GATE_METAL1[0], centre + GATE_PAD / 2, y2)
+        self.via("Metal1", "Metal2", centre - GATE_PAD / 2, y1, centre + GATE_PAD / 2, y2)
 
     def dummy(self, cell, x):
         self.place(cell, x)
@@ -164,7 +174,7 @@ class Row:
                 for x1 in (TIE / 2 - 0.4, WIDTH - TIE / 2 - 0.4):
                     self.via("Metal1", "Metal2", x1, y1, x1 + 0.8, y2)
             else:
-                self.rect("Metal2", strap_x(0)[0], y1, strap_x(8)[1], y2)
+                self.rect("Metal2", strap_x(0, CS_STRAP_W)[0], y1, strap_x(8, CS_STRAP_W)[1], y2)
 
         # gate tracks
         # Both run the full width, so that each crosses the same straps and
@@ -174,9 +184,11 @@ class Row:
             self.rect("Metal2", VERTICAL_L[0], y1, VERTICAL_R[1], y2)
             self.via("Metal2", "Metal3", vertical[0], y1, vertical[1], y2)
 
+        # The RF rows' vss tracks go on up to the Metal4 risers.
+        upper = "Metal4" if "vss" in self.tracks else "Metal3"
         for x1, x2 in (SHIELD_L, SHIELD_R):
             for y1, y2 in self.tracks_of("vss") + [SHIELD]:
-                self.via("Metal2", "Metal3", x1, y1, x2, y2)
+                self.via("Metal2", upper, x1, y1, x2, y2)
         return left, right
 
 
@@ -257,7 +269,7 @@ def draw(core, top):
     cs_low = min(rf_bottom.span(*rf_bottom.track(net))[0] for net in ("cs_p", "cs_n"))
     for net, gaps in STRAPS.items():
         for gap in gaps:
-            x1, x2 = strap_x(gap)
+            x1, x2 = strap_x(gap, IF_STRAP_W if net.startswith("if") else CS_STRAP_W)
             if net.startswith("if"):
                 core.rect(top, "Metal3", x1, if_low, x2, height)
                 joined = (quad_top, quad_bottom)
@@ -279,12 +291,24 @@ def draw(core, top):
     for x1, x2 in (SHIELD_L, SHIELD_R):
         core.rect(top, "Metal3", x1, 0, x2, height)
 
+    # vss risers over the shields and the bus joining them
+    riser_top = rf_top.span(*SHIELD)[1]
+    risers = []
+    for x1, x2 in (SHIELD_L, SHIELD_R):
+        centre = (x1 + x2) / 2
+        left, right = centre - VSS_RISER_W / 2, centre + VSS_RISER_W / 2
+        core.rect(top, "Metal4", left, 0, right, riser_top)
+        core.via(top, "Metal3", "Metal4", x1, TIE_GAP / 2, x2, VSS_BUS_H)
+        risers.append((left, right))
+    core.rect(top, "Metal4", risers[0][0], 0, risers[1][1], VSS_BUS_H)
+
     # ports
-    if_p, if_n = strap_x(STRAPS["if_p"][0]), strap_x(STRAPS["if_n"][-1])
+    if_p = strap_x(STRAPS["if_p"][0], IF_STRAP_W)
+    if_n = strap_x(STRAPS["if_n"][-1], IF_STRAP_W)
     core.pin(top, "Metal3", "lo_p", VERTICAL_L[0], height - PIN_H, VERTICAL_L[1], height)
     core.pin(top, "Metal3", "lo_n", VERTICAL_R[0], height - PIN_H, VERTICAL_R[1], height)
     core.pin(top, "Metal3", "if_p", if_p[0], height - PIN_H, if_p[1], height)
     core.pin(top, "Metal3", "if_n", if_n[0], height - PIN_H, if_n[1], height)
     core.pin(top, "Metal3", "rf_p", VERTICAL_L[0], 0, VERTICAL_L[1], PIN_H)
     core.pin(top, "Metal3", "rf_n", VERTICAL_R[0], 0, VERTICAL_R[1], PIN_H)
-    core.pin(top, "Metal1", "vss", 0.1, height / 2 - 0.5, TIE - 0.1, height / 2 + 0.5)
+    core.pin(top, "Metal4", "vss", WIDTH / 2 - VSS_PIN_W / 2, 0, WIDTH / 2 + VSS_PIN_W / 2, VSS_BUS_H)

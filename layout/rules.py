@@ -812,9 +812,9 @@ class Mesh:
 
     def densities(self, voltages):
         """Per metal: the cross-section of highest current per width as
-        (width um, current A, scenario index); per cut layer: the junction of
-        highest current per cut as (cuts, current A, scenario index) and the
-        fewest cuts of any junction."""
+        (width um, current A, scenario index). Per cut layer: the most loaded
+        cut as (cuts of its junction, current of the junction A, current of
+        the cut A, scenario index) and the fewest cuts of any junction."""
         metals = {}
         for name, faces in self.faces.items():
             best = None
@@ -842,15 +842,14 @@ class Mesh:
             valid = group >= 0
             counts = np.bincount(group[valid])
             present = counts > 0
+            if not valid.all():
+                raise LayoutError(f"{self.wiring.cell.name}: {name} cuts outside both metals")
             best = None
             for column in range(voltages.shape[1]):
-                totals = np.bincount(group[valid], weights=currents[valid, column], minlength=len(counts))
-                per_cut = np.where(present, totals / np.maximum(counts, 1), 0)
-                k = int(np.argmax(per_cut))
-                if best is None or per_cut[k] > best[1] / best[0]:
-                    best = (int(counts[k]), totals[k], column)
-            if best is None or not present.any():
-                raise LayoutError(f"{self.wiring.cell.name}: {name} cuts outside both metals")
+                totals = np.bincount(group, weights=currents[:, column], minlength=len(counts))
+                k = int(np.argmax(currents[:, column]))
+                if best is None or currents[k, column] > best[2]:
+                    best = (int(counts[group[k]]), totals[group[k]], currents[k, column], column)
             cuts[name] = best + (int(counts[present].min()),)
         return metals, cuts
 
@@ -903,6 +902,10 @@ def density(path, table):
             raise TableError(f"the current table has no port {label} of {name}")
 
         metals, cuts = mesh.densities(voltages)
+        if not np.abs(sources).any():
+            fewest = ", ".join(f"{cut} {entry[-1]}" for cut, entry in cuts.items()) or "no cuts"
+            lines.append(f"{name} {label} no DC current (fewest cuts of a junction: {fewest})")
+            continue
         limits = {metal: limit for metal, _, _, limit in METALS}
         for metal, (width, current, column) in metals.items():
             value = current * 1e3 / width
@@ -916,12 +919,12 @@ def density(path, table):
             if least is None or share < least[0]:
                 least = (share, line)
         cut_limits = {cut: limit for cut, *_, limit in CUTS}
-        for cut, (count, current, column, fewest) in cuts.items():
-            value = current * 1e3 / count
+        for cut, (count, current, most, column, fewest) in cuts.items():
+            value = most * 1e3
             ok = value <= cut_limits[cut] * (1 + 1e-9)
             holds &= ok
             line = (f"{name} {label} {cut} {count} cuts, {current * 1e3:.3f} mA at {scenarios[column]}, "
-                    f"{value:.3f} mA per cut, at most {cut_limits[cut]:g} mA: "
+                    f"{value:.3f} mA in its most loaded cut, at most {cut_limits[cut]:g} mA: "
                     f"{'pass' if ok else 'FAIL'} (fewest cuts of a junction {fewest})")
             lines.append(line)
             share = 1 - value / cut_limits[cut]
