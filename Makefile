@@ -52,9 +52,13 @@ build/extracted/%.folded.spice: build/gds/%.gds circuits/%.spice layout/fold.py 
 	  { cat build/extracted/$*.log; exit 1; }
 	$(PYTHON) layout/fold.py build/extracted/$*.spice $@
 
-# The kit's LU.b and wide-metal spacing, measured apart from its deck.
+# The kit's LU.b and wide-metal spacing, measured apart from its deck, and
+# the current density of every drawn cell at currents that rules.py
+# simulates on the top's schematic at every corner (about 20 s).
 rules: $(SETUP) $(GDS)
 	$(PYTHON) layout/rules.py $(GDS)
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	$(PYTHON) layout/rules.py density --out build/rules $(GDS)
 
 layout-plot: doc/plots/layout_core.png
 

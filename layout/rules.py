@@ -1,14 +1,43 @@
 # =============================================================================
-# rules.py    latch-up tie distance and wide-metal spacing
+# rules.py    latch-up ties, wide-metal spacing and current density
 # =============================================================================
 """python3 layout/rules.py GDS [GDS ...]
+python3 layout/rules.py density [--currents TABLE] [--out FOLDER] GDS [GDS ...]
 
-Measures two of the kit's rules on drawn cells, apart from its DRC deck.
+Measures three of the kit's rules on drawn cells, apart from its DRC deck.
 LU.b asks that every part of an N+ area outside an NWell lie within
 20 um of a substrate tie, and the wide-metal rules set the space beside
 wide lines. Each cell prints its largest distance to a tie and, for each
-wide-metal rule, the least space found beside such a line. Exit 1 where
-a rule is broken, 2 where a file can't be read."""
+wide-metal rule, the least space found beside such a line.
+
+density holds every net of each cell that carries current, or has a port,
+to the average DC current density of the kit's technology LEF. The
+currents come from a simulation that the script runs itself in FOLDER
+(build/rules): the top's schematic at every corner of the configurations
+and at ff_hot_high, once with each LO pin held high, each drawn cell
+replaced by a copy that senses the current of every port and device. The
+run starts from a supply ramp and lasts 40 us, since the LNA gate island
+settles for microseconds, and the currents at its end must agree with
+those at 30 us. They are written to FOLDER/currents.txt, and --currents
+reads such a table in place of the simulation.
+
+The whole metal of a net, the strips inside the PCells included, is cut
+into a grid along its drawn edges, and a resistive solve with the kit's
+sheet and cut resistances carries the current from the device terminals
+to the port pins, each pin held at one potential. A finger's current
+enters its drain and source strips evenly along their length, and a strip
+between two fingers takes both fingers' current. The layout's devices are
+matched to the table's by their nets: labels name the ports, and the
+devices then name the inner nets. The current that the solve brings to
+each port must agree with the simulated one within 5 %. For every net the
+report gives, on each metal, the cross-section of highest current per um
+of width, and on each cut layer the most loaded cut with the cut count and
+current of its junction, each against the LEF's limit at the scenario
+where it is highest. The fewest cuts of any junction is printed and not
+judged.
+
+Exit 1 where a rule or limit is broken, 2 where a file can't be read, the
+devices don't match the table or the simulation fails."""
 
 import math
 import os
@@ -363,7 +392,7 @@ class Wiring:
             self.l2n.connect(self.cuts[name], self.metals[above])
         self.l2n.extract_netlist()
         circuit = self.l2n.netlist().circuit_by_name(cell.name)
-        self.by_id = {net.cluster_id: net for net in circuit.each_net()}
+        self.by_id = {net.cluster_id: net for net in circuit.each_net()} if circuit else {}
 
         self.names = {}
         self.pins = {}

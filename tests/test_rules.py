@@ -167,3 +167,240 @@ def test_clean_cell_exits_zero_and_broken_one(tmp_path):
     bad = draw(tmp_path / "bad.gds", [(METAL1, 0, 0, 1, 5), (METAL1, 1.2, 0, 1.4, 5)])
     assert rules.main(["rules.py", good]) == 0
     assert rules.main(["rules.py", good, bad]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Current density
+# -----------------------------------------------------------------------------
+# The test cell holds one single-finger MOS from d to s: its source strip
+# runs into a 2 um Metal1 wire to the s pin, its drain strip carries Via1
+# cuts up to a Metal2 pad and a Metal2 wire to the d pin.
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "density")
+GATPOLY, CONT, VIA1 = (5, 0), (6, 0), (19, 0)
+PIN, TEXT = 2, 25
+
+
+def table(name):
+    return os.path.join(CASES, name)
+
+
+def label(cell, layout, layer, name, x1, y1, x2, y2):
+    number, _ = layer
+    cell.shapes(layout.layer(number, PIN)).insert(db.DBox(x1, y1, x2, y2))
+    cell.shapes(layout.layer(number, TEXT)).insert(db.DText(name, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+def strap(path, widths=(0.6,), cuts=((1.35, 0.7), (1.35, 1.3))):
+    """The test cell, its Metal2 wire in segments of these widths from the
+    pad to the pin, and Via1 cuts centred at these points."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("strap")
+    device = layout.create_cell("nmos")
+
+    def box(cell, layer, x1, y1, x2, y2):
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    box(device, ACTIV, 0, 0, 1.7, 2.0)
+    box(device, GATPOLY, 0.7, -0.3, 1.0, 2.3)
+    box(device, METAL1, 0.05, 0, 0.65, 2.0)
+    box(device, METAL1, 1.05, 0, 1.65, 2.0)
+    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(0, 0)))
+
+    # gate
+    box(top, GATPOLY, 0.7, 2.3, 1.0, 2.9)
+    box(top, CONT, 0.77, 2.55, 0.93, 2.71)
+    box(top, METAL1, 0.6, 2.45, 1.1, 2.85)
+    label(top, layout, METAL1, "g", 0.6, 2.45, 1.1, 2.85)
+
+    # source
+    box(top, METAL1, -4, 0, 0.65, 2.0)
+    label(top, layout, METAL1, "s", -4, 0, -3, 2.0)
+
+    # drain
+    for x, y in cuts:
+        box(top, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(top, METAL2, 1.05, 0, 1.65, 2.0)
+    x = 1.65
+    length = (6 - x) / len(widths)
+    for width in widths:
+        box(top, METAL2, x, 1 - width / 2, x + length, 1 + width / 2)
+        x += length
+    label(top, layout, METAL2, "d", 5.5, 1 - widths[-1] / 2, 6, 1 + widths[-1] / 2)
+
+    layout.write(str(path))
+    return str(path)
+
+
+def density_lines(path, name="currents.txt"):
+    lines, holds, least = rules.density(path, rules.read_table(table(name)))
+    return {" ".join(line.split()[1:3]): line for line in lines}, holds, least
+
+
+def test_metal_width_known_answer(tmp_path):
+    lines, holds, least = density_lines(strap(tmp_path / "wide.gds", cuts=[(1.35, y) for y in (0.25, 0.75, 1.25, 1.75)]))
+    assert holds
+    line = lines["d Metal2"]
+    assert "width 0.600 um" in line and "1.000 mA at hot/lo_p" in line
+    assert "1.67 mA/um" in line and "pass" in line
+    assert "0.50 mA/um" in lines["s Metal1"]
+    assert least[0] == pytest.approx(1 - 1.0 / 0.6 / 2, abs=0.01)
+
+
+def test_metal_too_narrow_fails(tmp_path):
+    path = strap(tmp_path / "narrow.gds", widths=(0.4,), cuts=[(1.35, y) for y in (0.25, 0.75, 1.25, 1.75)])
+    lines, holds, _ = density_lines(path)
+    assert not holds
+    assert "width 0.400 um" in lines["d Metal2"] and "2.50 mA/um" in lines["d Metal2"]
+    assert "FAIL" in lines["d Metal2"]
+
+
+@pytest.mark.parametrize("widths", [(1.0, 0.6), (0.6, 1.0)])
+def test_narrowest_segment_in_both_orders(tmp_path, widths):
+    path = strap(tmp_path / "segments.gds", widths=widths, cuts=[(1.35, y) for y in (0.25, 0.75, 1.25, 1.75)])
+    lines, holds, _ = density_lines(path)
+    assert holds and "width 0.600 um" in lines["d Metal2"] and "1.67 mA/um" in lines["d Metal2"]
+
+
+@pytest.mark.parametrize("name", ["currents.txt", "currents_swapped.txt"])
+def test_worst_scenario_in_both_orders(tmp_path, name):
+    lines, _, _ = density_lines(strap(tmp_path / "order.gds"), name)
+    assert "1.000 mA at hot/lo_p" in lines["d Metal2"]
+    assert "1.000 mA at hot/lo_p" in lines["d Via1"]
+
+
+def test_two_cuts_share_the_current_and_fail(tmp_path):
+    lines, holds, least = density_lines(strap(tmp_path / "two.gds"))
+    assert not holds
+    line = lines["d Via1"]
+    assert "2 cuts" in line and "0.500 mA in its most loaded cut" in line and "FAIL" in line
+    assert "fewest cuts of a junction 2" in line
+    assert least[0] == pytest.approx(1 - 0.5 / 0.4, abs=0.01)
+
+
+def test_one_cut_takes_the_whole_current(tmp_path):
+    lines, holds, _ = density_lines(strap(tmp_path / "one.gds", cuts=[(1.35, 1.0)]))
+    assert not holds and "1 cuts" in lines["d Via1"] and "1.000 mA in its most loaded cut" in lines["d Via1"]
+
+
+def test_four_cuts_pass(tmp_path):
+    lines, holds, _ = density_lines(strap(tmp_path / "four.gds", cuts=[(1.35, y) for y in (0.25, 0.75, 1.25, 1.75)]))
+    assert holds and "4 cuts" in lines["d Via1"] and "pass" in lines["d Via1"]
+
+
+def test_gate_carries_no_current(tmp_path):
+    lines, _, _ = density_lines(strap(tmp_path / "gate.gds"))
+    assert "no DC current" in lines["g no"]
+
+
+def test_density_command_exit_codes(tmp_path):
+    wide = strap(tmp_path / "wide.gds", cuts=[(1.35, y) for y in (0.25, 0.75, 1.25, 1.75)])
+    narrow = strap(tmp_path / "narrow.gds", widths=(0.4,))
+    assert rules.main(["rules.py", "density", "--currents", table("currents.txt"), wide]) == 0
+    assert rules.main(["rules.py", "density", "--currents", table("currents.txt"), wide, narrow]) == 1
+
+
+def test_port_current_must_match_the_devices(tmp_path, capsys):
+    path = strap(tmp_path / "mismatch.gds")
+    assert rules.main(["rules.py", "density", "--currents", table("currents_port_mismatch.txt"), path]) == 2
+    assert "at its port" in capsys.readouterr().err
+
+
+def test_unmatched_device_fails(tmp_path):
+    path = strap(tmp_path / "cell.gds")
+    records = rules.read_table(table("currents.txt"))
+    for scenario in records.values():
+        scenario["strap"]["devices"]["xm1"]["g"] = "d"
+    with pytest.raises(rules.LayoutError):
+        rules.density(path, records)
+
+
+def test_density_missing_and_garbled_gds(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 20)
+    for path in (str(tmp_path / "absent.gds"), str(garbled)):
+        assert rules.main(["rules.py", "density", "--currents", table("currents.txt"), path]) == 2
+
+
+@pytest.mark.parametrize("name", ["absent.txt", "currents_garbled_number.txt", "currents_garbled_terminals.txt",
+                                  "currents_garbled_scenarios.txt", "currents_short_row.txt"])
+def test_missing_and_garbled_tables(tmp_path, name, capsys):
+    path = strap(tmp_path / "cell.gds")
+    assert rules.main(["rules.py", "density", "--currents", table(name), path]) == 2
+    assert name in capsys.readouterr().err
+
+
+def test_table_without_the_cell_fails(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("other")
+    path = str(tmp_path / "other.gds")
+    layout.write(path)
+    assert rules.main(["rules.py", "density", "--currents", table("currents.txt"), path]) == 2
+
+
+def test_table_round_trip(tmp_path):
+    records = rules.read_table(table("currents.txt"))
+    path = tmp_path / "again.txt"
+    rules.write_table(str(path), records, "test")
+    assert rules.read_table(str(path)) == records
+    assert records["hot/lo_p"]["strap"]["devices"]["xm1"]["current"] == pytest.approx(1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Current density: simulation deck
+# -----------------------------------------------------------------------------
+
+def test_sensed_cell_senses_ports_and_devices():
+    body = ["xm1 d g s vss sg13_lv_nmos w=10u l=0.13u ng=2",
+            "xr1 d vdd vss rppd w=1u l=5u b=0",
+            "xc1 d vss cap_cmim w=5u l=5u"]
+    lines, records = rules.sensed("cell", ["d", "g", "s", "vdd", "vss"], body)
+    assert "vport_d d d__in 0" in lines
+    assert "vdev_xm1 d d__xm1 0" in lines
+    assert "xm1 d__xm1 g s vss sg13_lv_nmos w=10u l=0.13u ng=2" in lines
+    assert "vdev_xr1 d d__xr1 0" in lines and "xc1 d vss cap_cmim w=5u l=5u" in lines
+    assert records["xm1"] == {"kind": "nmos", "d": "d", "g": "g", "s": "s", "b": "vss", "ng": 2}
+    assert records["xr1"] == {"kind": "res", "p": "d", "n": "vdd"}
+    with pytest.raises(rules.SimulationError):
+        rules.sensed("cell", ["a", "b", "c"], ["xq1 a b c npn13G2"])
+
+
+def test_paths_find_each_drawn_cell():
+    circuits = {"top": ("top.spice", ["a"], ["xrx a receiver"]),
+                "receiver": ("receiver.spice", ["a"], ["xmix a mixer", "xbias a bias", "r1 a 0 1k"]),
+                "mixer": ("mixer.spice", ["a"], ["xcore a gilbert"])}
+    assert rules.paths(circuits, "top", ["gilbert", "bias"]) == {
+        "gilbert": [["xrx", "xmix", "xcore"]], "bias": [["xrx", "xbias"]]}
+
+
+def write_run(path, rows):
+    path.write_text("time v1#branch v2#branch\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    return str(path)
+
+
+def test_settled_run_gives_the_final_values(tmp_path):
+    rows = [(0, 0, 0), (rules.SETTLED_AT, 1.0e-3, -2e-3), (rules.STOP, 1.0001e-3, -2e-3)]
+    values = rules.settled(write_run(tmp_path / "run.dat", rows), ["v1#branch", "v2#branch"], "tt")
+    assert values == {"v1#branch": pytest.approx(1.0001e-3), "v2#branch": pytest.approx(-2e-3)}
+
+
+def test_moving_or_short_run_fails(tmp_path):
+    moving = [(0, 0, 0), (rules.SETTLED_AT, 0.9e-3, -2e-3), (rules.STOP, 1.0e-3, -2e-3)]
+    with pytest.raises(rules.SimulationError, match="still moving"):
+        rules.settled(write_run(tmp_path / "moving.dat", moving), ["v1#branch"], "tt")
+    short = [(0, 0, 0), (rules.SETTLED_AT, 1e-3, -2e-3)]
+    with pytest.raises(rules.SimulationError, match="not a finished run"):
+        rules.settled(write_run(tmp_path / "short.dat", short), ["v1#branch"], "tt")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v1#branch\n0 0\n1e-5 nan?\n")
+    with pytest.raises(rules.SimulationError):
+        rules.settled(str(garbled), ["v1#branch"], "tt")
+    with pytest.raises(rules.SimulationError):
+        rules.settled(str(tmp_path / "absent.dat"), ["v1#branch"], "tt")
+
+
+def test_corners_hold_the_fast_hot_ones():
+    names = [corner["name"] for corner in rules.corners()]
+    assert {"tt", "ff_cold", "ff_hot_low", "ff_hot_high"} <= set(names)
+    assert len(names) == len(set(names))
