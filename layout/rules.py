@@ -241,9 +241,8 @@ CUTS = [
     ("TopVia1", (125, 0), "Metal5", "TopMetal1",  4.0, 1.4),
 ]
 
-CONT, POLY_RES, SALBLOCK = (6, 0), (128, 0), (28, 0)
+CONT, POLY_RES = (6, 0), (128, 0)
 PIN_PURPOSE, TEXT_PURPOSE = 2, 25
-LEAST_CUTS = 2
 
 # The solver's grid follows every drawn edge and is split further where a
 # piece is longer than this, so that current along a line is resolved.
@@ -444,7 +443,7 @@ class Wiring:
     def find_devices(self):
         """Every MOS and resistor placed in the top cell, with the net and
         share of each of its terminals."""
-        layout, devices, kinds = self.layout, [], {}
+        devices, kinds = [], {}
         for instance in self.cell.each_inst():
             child = instance.cell
             if child.cell_index() not in kinds:
@@ -463,8 +462,9 @@ class Wiring:
         return db.Region(cell.begin_shapes_rec(index)).merged()
 
     def device_kind(self, cell):
-        """('mos', type, strips) or ('res', None, heads), strips as
-        (box, fingers beside it), or None for a tie, capacitor or other."""
+        """('mos', type, strips, fingers) or ('res', None, heads, 0), each
+        strip or head as (box, fingers beside it), or None for a tie, a
+        capacitor or any other cell."""
         activ, poly = self.local(cell, ACTIV), self.local(cell, GATPOLY)
         metal1 = self.local(cell, METALS[0][1])
         gates = activ & poly
@@ -512,9 +512,10 @@ class Wiring:
 # -----------------------------------------------------------------------------
 
 def match_devices(wiring, records):
-    """Name every net that the table's devices reach and give each layout
-    terminal its current share, as (net name, group key, share). Parallel
-    devices of the table that share every net form one group."""
+    """Net names, device groups and layout terminals. The inner nets are
+    named from the table's devices, and each terminal is given as (box,
+    net, group, fingers beside it, role). Parallel devices of the table
+    that share every net form one group."""
     groups = {}
     for name, record in records.items():
         if record["kind"] == "res":
@@ -530,8 +531,9 @@ def match_devices(wiring, records):
     used = set(names.values())
     placed = []
     for device in wiring.devices:
+        # A device with every strip on one net (a dummy) takes no current.
         nets = {net for _, _, net in device["strips"]}
-        if device["role"] == "mos" and len(nets) == 1 and device["gate"] in nets:
+        if len(nets) == 1:
             continue
         if device["role"] == "mos" and len(nets) != 2:
             raise LayoutError(f"{wiring.cell.name}: {device['cell']} at {device['at']} has "
@@ -610,6 +612,8 @@ def match_devices(wiring, records):
             terminals.append((box, net, key, served, device["role"]))
 
     for key, group in groups.items():
+        if len(key[-1]) == 1:
+            continue
         if fingers.get(key, 0) != group["fingers"]:
             raise LayoutError(f"{wiring.cell.name}: {'/'.join(group['names'])} has {group['fingers']} "
                               f"fingers in the table and {fingers.get(key, 0)} drawn")
@@ -1277,7 +1281,7 @@ def main_density(argv):
             write_table(table_path, scenarios, "rules.py density: DC currents of the drawn cells, "
                         "schematic of the top at every corner, LO held in each static state")
         table = read_table(table_path)
-        status, margins = 0, []
+        status = 0
         for path in arguments:
             lines, holds, least = density(path, table)
             print("\n".join(lines))
