@@ -45,6 +45,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent import futures
 
 import klayout.db as db
 import numpy as np
@@ -996,6 +997,7 @@ SETTLED_AT  = 30e-6
 SETTLED     = 2e-3                           # share between SETTLED_AT and STOP
 SETTLED_FLOOR_A = 1e-7
 RUN_SECONDS = 120
+RUNS_AT_ONCE = 2                             # one thread each
 
 # Each port of the top and what the fixture hangs on it.
 TOP_PORTS = {
@@ -1139,7 +1141,7 @@ def deck(corner, cells, circuits, where):
              f".lib {models}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
              f".lib {models}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
-             ".options num_threads=1"]
+             ".options num_threads=1 method=gear reltol=1e-4"]
 
     leaves = {circuits[cell][0] for cell in cells}
     for file in sorted({entry[0] for entry in circuits.values()} - leaves):
@@ -1172,7 +1174,7 @@ def deck(corner, cells, circuits, where):
             for name in sensed(cell, circuits[cell][1], circuits[cell][2])[1]:
                 vectors[f"v.{path}.xsensed.vdev_{name}#branch"] = (state, cell, "device", name)
 
-    lines += [".control", f"tran 50n {STOP:g}", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", f"tran 200n {STOP:g}", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9", f"wrdata {where} {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
 
@@ -1193,20 +1195,31 @@ def simulate(cells, folder):
     records = {cell: sensed(cell, circuits[cell][1], circuits[cell][2])[1] for cell in cells}
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     scenarios = {}
+    decks = []
     for corner in corners():
         name = corner["name"]
         text, vectors = deck(corner, cells, circuits, f"{name}.dat")
         with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
             handle.write(text)
+        decks.append((name, vectors))
+
+    def run(name):
         try:
-            run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                 capture_output=True, text=True, timeout=RUN_SECONDS)
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                  capture_output=True, text=True, timeout=RUN_SECONDS)
         except (OSError, subprocess.TimeoutExpired) as error:
-            raise SimulationError(f"ngspice at {name}: {error}") from error
+            return f"ngspice at {name}: {error}"
         with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-            handle.write(run.stdout + run.stderr)
-        if run.returncode != 0:
-            raise SimulationError(f"ngspice at {name} failed, see {folder}/{name}.log")
+            handle.write(done.stdout + done.stderr)
+        return None if done.returncode == 0 else f"ngspice at {name} failed, see {folder}/{name}.log"
+
+    with futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        failures = list(pool.map(run, [name for name, _ in decks]))
+    for failure in failures:
+        if failure:
+            raise SimulationError(failure)
+
+    for name, vectors in decks:
         values = settled(os.path.join(folder, f"{name}.dat"), list(vectors), name)
 
         for state in LO_STATES:
@@ -1227,8 +1240,9 @@ def simulate(cells, folder):
 
 
 def settled(path, vectors, corner):
-    """Each vector's value at the end of the run, which must agree with
-    its value at SETTLED_AT."""
+    """Each vector's value at the end of the run. Every point from
+    SETTLED_AT on must agree with it, which also catches a run that rings
+    from step to step."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -1238,16 +1252,21 @@ def settled(path, vectors, corner):
     names = [name.lower() for name in header]
     if names[:1] != ["time"] or rows.shape[1] != len(names) or rows[-1, 0] < STOP * 0.999:
         raise SimulationError(f"{path}: not a finished run")
-    early = int(np.searchsorted(rows[:, 0], SETTLED_AT))
+    window = rows[:, 0] >= SETTLED_AT
+    if not np.isfinite(rows).all() or not window.any():
+        raise SimulationError(f"{path}: not a finished run")
     values = {}
     for vector in vectors:
         if vector.lower() not in names:
             raise SimulationError(f"{path}: no {vector}")
         column = names.index(vector.lower())
-        final, before = rows[-1, column], rows[early, column]
-        if abs(final - before) > SETTLED * abs(final) + SETTLED_FLOOR_A:
-            raise SimulationError(f"{vector} at {corner} is still moving: {before:.4e} A at "
-                                  f"{rows[early, 0] * 1e6:.1f} us, {final:.4e} A at the end")
+        final = rows[-1, column]
+        far = int(np.argmax(np.abs(rows[window, column] - final)))
+        other = rows[window, column][far]
+        if abs(other - final) > SETTLED * abs(final) + SETTLED_FLOOR_A:
+            when = rows[window, 0][far]
+            raise SimulationError(f"{vector} at {corner} is still moving: {other:.4e} A at "
+                                  f"{when * 1e6:.2f} us, {final:.4e} A at the end")
         values[vector] = float(final)
     return values
 

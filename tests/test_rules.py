@@ -389,7 +389,11 @@ def test_moving_or_short_run_fails(tmp_path):
     moving = [(0, 0, 0), (rules.SETTLED_AT, 0.9e-3, -2e-3), (rules.STOP, 1.0e-3, -2e-3)]
     with pytest.raises(rules.SimulationError, match="still moving"):
         rules.settled(write_run(tmp_path / "moving.dat", moving), ["v1#branch"], "tt")
-    short = [(0, 0, 0), (rules.SETTLED_AT, 1e-3, -2e-3)]
+    ringing = [(0, 0, 0), (rules.SETTLED_AT, 1.0e-3, -2e-3), ((rules.SETTLED_AT + rules.STOP) / 2, -1.0e-3, -2e-3),
+               (rules.STOP, 1.0e-3, -2e-3)]
+    with pytest.raises(rules.SimulationError, match="still moving"):
+        rules.settled(write_run(tmp_path / "ringing.dat", ringing), ["v1#branch"], "tt")
+    short = [(0, 0, 0), (rules.SETTLED_AT / 2, 1e-3, -2e-3)]
     with pytest.raises(rules.SimulationError, match="not a finished run"):
         rules.settled(write_run(tmp_path / "short.dat", short), ["v1#branch"], "tt")
     garbled = tmp_path / "garbled.dat"
