@@ -682,7 +682,7 @@ class Mesh:
     def __init__(self, wiring, net, terminals):
         self.wiring = wiring
         dbu = wiring.dbu
-        self.layers, self.index, self.size = {}, {}, 0
+        self.layers, self.size = {}, 0
         cuts = {name: list(wiring.region(net, wiring.cuts[name]).each()) for name, *_ in CUTS}
         strips = [box for box, terminal_net, *_ in terminals if terminal_net == net]
         step = round(GRID_STEP_UM / dbu)
@@ -694,9 +694,9 @@ class Mesh:
             box = region.bbox()
             xs, ys = [], []
             for polygon in region.each():
-                for point in polygon.each_point_hull():
-                    xs.append(point.x)
-                    ys.append(point.y)
+                for edge in polygon.each_edge():
+                    xs.append(edge.p1.x)
+                    ys.append(edge.p1.y)
             for cut, _, below, above, _, _ in CUTS:
                 if name in (below, above):
                     for polygon in cuts[cut]:
