@@ -139,9 +139,9 @@ dr1: $(SETUP) $(MODEL)
 # locked corner already), so runs can go side by side under make -j.
 # A run that misses or fails is recorded as it is.
 
-CROSSINGS   := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSINGS   := ss_cold ff_hot_low ff_hot_high ss_bcs ff_wcs
 CROSS_BENCH := nevrflx:conv nevrflx:loop nevrflx:nf nevrflx:s11 nevrflx:idle \
-               nevrflx:startup nevrflx:diplexer_in_z lna_core:lna_core \
+               nevrflx:startup nevrflx:headroom nevrflx:diplexer_in_z lna_core:lna_core \
                gilbert:gilbert bias:bias_step
 CROSS_RUNS  := $(foreach corner,$(CROSSINGS),$(foreach run,$(CROSS_BENCH), \
                build/crossings/$(word 1,$(subst :, ,$(run)))-$(corner)-$(word 2,$(subst :, ,$(run))).txt))
@@ -206,7 +206,7 @@ clean:
 
 SHEET            := build/sheet
 SHEET_LOCKED     := tt ss_hot ss_cold ff_cold
-SHEET_CORNERS    := $(SHEET_LOCKED) ff_hot_low ss_bcs ff_wcs
+SHEET_CORNERS    := $(SHEET_LOCKED) ff_hot_low ff_hot_high ss_bcs ff_wcs
 SHEET_CONFIGS    := $(SHEET_CORNERS:%=$(SHEET)/nevrflx-%.toml)
 SHEET_NOTE       := figures from the schematic with the drawn cells extracted
 SELECTIVITY_MHZ  := 900 700 100 850
