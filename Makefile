@@ -178,7 +178,7 @@ mismatch: $(SETUP) $(EXTRACTED) $(MODEL)
 	@mkdir -p doc/runs
 	signoff sim signoff/nevrflx.toml leak --corner tt --samples $(MISMATCH) > build/mismatch_leak.log 2>&1
 	$(PYTHON) measure/samples.py build/signoff/nevrflx.sim.leak/spec/leak \
-	  lo_if_dbv:max lo_ant_dbm:max > build/mismatch_leak.txt
+	  lo_if_dbv:max lo_mif_dbv:max lo_ant_dbm:max > build/mismatch_leak.txt
 	signoff sim signoff/nevrflx.toml loop --corner tt --samples $(MISMATCH) > build/mismatch_loop.log 2>&1
 	$(PYTHON) measure/samples.py build/signoff/nevrflx.sim.loop/spec/loop \
 	  gain_margin_db:min margin_cm_ao_db:min margin_dm_a_db:min > build/mismatch_loop.txt

@@ -21,27 +21,41 @@
 .include fixture.spice
 .param vdd=1.2
 
-* --- stimulus -----------------------------------------------------------------
-* A 1 ns kick at 20 ns, differential from the antenna source and common
-* mode at the balun centre tap, then no input. A stable loop lets it
-* die out; the largest line of the last 100 ns is reported.
-vsup    vdd    0      {vdd}
-vemf    emf    0      pulse(0 20m 20n 100p 100p 0.8n 1)
-vkick   kick   0      pulse(0 20m 20n 100p 100p 0.8n 1)
-xant    emf    kick   rf_p rf_n balun
+* --- idle case ----------------------------------------------------------------
+* One receiver after a 1 ns kick at 20 ns, differential from the antenna
+* source and common mode at the balun centre tap, then no input. With the
+* tap open (rct=1T) the common-mode kick is a current into the tap, so the
+* tap stays open. kick=0 gives the same receiver without the kick, whose
+* LO-harmonic lines post.py subtracts from those of the kicked one.
+.subckt idle_case kick=1 rct=25
+vemf    emf    0      pulse(0 {20m*kick} 20n 100p 100p 0.8n 1)
+vkick   tap    0      pulse(0 {20m*kick} 20n 100p 100p 0.8n 1)
+ikick   0      xant.ct pulse(0 {0.8m*kick*(rct>1k)} 20n 100p 100p 0.8n 1)
+xant    emf    tap    rf_p rf_n balun rct={rct}
 xlo     lo_p   lo_n   lo_source
 xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
 xload   if_p   if_n   if_load
+.ends idle_case
+
+* --- cases --------------------------------------------------------------------
+* Centre tap terminated (25 ohm) and open, each kicked and quiet.
+vsup    vdd    0      {vdd}
+xtk     idle_case kick=1
+xtq     idle_case kick=0
+xok     idle_case kick=1 rct=1e12
+xoq     idle_case kick=0 rct=1e12
 
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(if_p) v(if_n)
+save v(xtk.if_p) v(xtk.if_n) v(xtq.if_p) v(xtq.if_n) v(xok.if_p) v(xok.if_n) v(xoq.if_p) v(xoq.if_n)
 tran 5p 400n 0 5p
-let vifd = v(if_p) - v(if_n)
-let vifc = (v(if_p) + v(if_n))/2
-wrdata idle.dat vifd vifc
+foreach case tk tq ok oq
+  let vifd_{$case} = v(x{$case}.if_p) - v(x{$case}.if_n)
+  let vifc_{$case} = (v(x{$case}.if_p) + v(x{$case}.if_n))/2
+end
+wrdata idle.dat vifd_tk vifc_tk vifd_tq vifc_tq vifd_ok vifc_ok vifd_oq vifc_oq
 .endc
 .end

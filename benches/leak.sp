@@ -22,7 +22,9 @@
 .param vdd=1.2
 
 * --- stimulus -----------------------------------------------------------------
-* LO only. Mismatch draws come from the sample's seed.
+* LO only. Mismatch draws come from the sample's seed. The quad's own
+* feedthrough is read at the mixer output (mif), ahead of if_return and
+* the IF pass.
 vsup    vdd    0      {vdd}
 vemf    emf    0      dc 0
 xant    emf    0      rf_p rf_n balun
@@ -35,10 +37,11 @@ xload   if_p   if_n   if_load
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(if_p) v(if_n) v(rf_p) v(rf_n)
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.xrx.mif_p) v(xdut.xrx.mif_n)
 tran 5p 200n 0 5p
 let vifd = v(if_p) - v(if_n)
 let vant = v(rf_p) - v(rf_n)
-wrdata leak.dat vifd vant
+let vmif = v(xdut.xrx.mif_p) - v(xdut.xrx.mif_n)
+wrdata leak.dat vifd vant vmif
 .endc
 .end

@@ -8,6 +8,8 @@ to $SIGNOFF_DIR. Figures are printed as 'name = number'."""
 import os
 import sys
 
+import numpy as np
+
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -88,42 +90,64 @@ def tone(folder):
     }
 
 
-def worst_line(freq, spectra):
-    """The largest line of several named spectra, LO harmonics and DC
-    left out. Returns each spectrum's largest line as (frequency, peak)
-    by name, and the name of the worst."""
-    excluded = lo_harmonics(freq[-1])
-    peaks = {name: sp.largest_line(freq, amplitude, excluded)
-             for name, amplitude in spectra.items()}
-    worst = max(peaks, key=lambda name: peaks[name][1])
-    return peaks, worst
+IDLE_CASES = {"terminated": ("tk", "tq"), "open": ("ok", "oq")}
+
+
+def kicked_lines(time, kicked, quiet, start, stop):
+    """Line amplitudes of a kicked record. Each LO-harmonic bin holds only
+    what the kick added there, the vector difference from the same bin of
+    the record without the kick, because the LO's own lines are not a
+    sign of oscillation."""
+    freq, lines = sp.line_phasors(time, kicked, start, stop, detrend=True)
+    _, reference = sp.line_phasors(time, quiet, start, stop, detrend=True)
+    amplitude = np.abs(lines)
+    for target in lo_harmonics(freq[-1]):
+        if target < freq[-1] + (freq[1] - freq[0]) / 2:
+            index = sp.bin_of(freq, target)
+            amplitude[index] = abs(lines[index] - reference[index])
+    return freq, amplitude
 
 
 def idle(folder):
-    """Largest line of the differential and common-mode IF outputs in
-    the last window after the kick."""
-    time, col = sp.read_wrdata(os.path.join(folder, "idle.dat"), ["vifd", "vifc"])
+    """Largest line of the differential and common-mode IF outputs in the
+    last window after the kick, with the balun tap terminated and open."""
+    names = [f"vif{kind}_{run}" for pair in IDLE_CASES.values() for run in pair for kind in "dc"]
+    time, col = sp.read_wrdata(os.path.join(folder, "idle.dat"), names)
     start, stop = last_window(time)
-    freq, diff = sp.line_spectrum(time, col["vifd"], start, stop, detrend=True)
-    _, common = sp.line_spectrum(time, col["vifc"], start, stop, detrend=True)
-    peaks, worst = worst_line(freq, {"diff": diff, "cm": common})
+    peaks = {}
+    for case, (kicked, quiet) in IDLE_CASES.items():
+        for kind, label in (("d", "diff"), ("c", "cm")):
+            freq, amplitude = kicked_lines(time, col[f"vif{kind}_{kicked}"], col[f"vif{kind}_{quiet}"],
+                                           start, stop)
+            peaks[case, label] = sp.largest_line(freq, amplitude)
+    worst = max(peaks, key=lambda key: peaks[key][1])
+
+    def largest(select):
+        return sp.dbv_rms(max(peak for key, (_, peak) in peaks.items() if select(key)))
+
     return {
         "spur_dbv": sp.dbv_rms(peaks[worst][1]),
-        "spur_diff_dbv": sp.dbv_rms(peaks["diff"][1]),
-        "spur_cm_dbv": sp.dbv_rms(peaks["cm"][1]),
+        "spur_diff_dbv": largest(lambda key: key[1] == "diff"),
+        "spur_cm_dbv": largest(lambda key: key[1] == "cm"),
+        "spur_terminated_dbv": largest(lambda key: key[0] == "terminated"),
+        "spur_open_dbv": largest(lambda key: key[0] == "open"),
         "spur_mhz": peaks[worst][0] / 1e6,
-        "spur_is_cm": 1.0 if worst == "cm" else 0.0,
+        "spur_is_cm": 1.0 if worst[1] == "cm" else 0.0,
+        "spur_tap_open": 1.0 if worst[0] == "open" else 0.0,
     }
 
 
 def leak(folder):
-    """LO line at the IF output and at the antenna port."""
-    time, col = sp.read_wrdata(os.path.join(folder, "leak.dat"), ["vifd", "vant"])
+    """LO line at the IF output, at the mixer output and at the antenna
+    port."""
+    time, col = sp.read_wrdata(os.path.join(folder, "leak.dat"), ["vifd", "vant", "vmif"])
     start, stop = last_window(time)
     freq, out = sp.line_spectrum(time, col["vifd"], start, stop)
     _, antenna = sp.line_spectrum(time, col["vant"], start, stop)
+    _, mixer = sp.line_spectrum(time, col["vmif"], start, stop)
     return {
         "lo_if_dbv": sp.dbv_rms(sp.tone(freq, out, LO_HZ)),
+        "lo_mif_dbv": sp.dbv_rms(sp.tone(freq, mixer, LO_HZ)),
         "lo_ant_dbm": sp.dbm_in(sp.tone(freq, antenna, LO_HZ), ANTENNA_OHMS),
     }
 

@@ -72,8 +72,8 @@ def resample(time, value, start, stop, points):
     return np.interp(grid, time, value)
 
 
-def line_spectrum(time, value, start, stop, points=4096, detrend=False):
-    """Frequencies and peak amplitudes of every bin of the window.
+def line_phasors(time, value, start, stop, points=4096, detrend=False):
+    """Frequencies and complex peak phasors of every bin of the window.
     The window must hold a whole number of periods of each tone of
     interest, so no taper is applied. detrend subtracts the straight
     line through the values at the window's two ends, which leaves a
@@ -83,13 +83,19 @@ def line_spectrum(time, value, start, stop, points=4096, detrend=False):
     if detrend:
         end = float(np.interp(stop, time, value))
         samples = samples - (end - samples[0]) * np.arange(points) / points
-    spectrum = np.fft.rfft(samples) / points
-    amplitude = np.abs(spectrum)
-    amplitude[1:] *= 2
+    phasor = np.fft.rfft(samples) / points
+    phasor[1:] *= 2
     if points % 2 == 0:
-        amplitude[-1] /= 2
-    frequency = np.arange(len(amplitude)) / (stop - start)
-    return frequency, amplitude
+        phasor[-1] /= 2
+    frequency = np.arange(len(phasor)) / (stop - start)
+    return frequency, phasor
+
+
+def line_spectrum(time, value, start, stop, points=4096, detrend=False):
+    """Frequencies and peak amplitudes of every bin of the window, as
+    line_phasors."""
+    frequency, phasor = line_phasors(time, value, start, stop, points, detrend)
+    return frequency, np.abs(phasor)
 
 
 def bin_of(frequency, target):

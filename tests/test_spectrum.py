@@ -142,12 +142,24 @@ def test_conv_gain_below_unity_is_negative(tmp_path):
     assert post.conv(str(tmp_path))["gain_db"] == pytest.approx(-6.02, abs=0.05)
 
 
+def idle_record(folder, time, lines):
+    """idle.dat with the given lines added to every column. lines maps a
+    column to [(peak, hertz, phase)]; every run carries the same LO
+    family at 800 and 1600 MHz, and the common-mode columns sit at 0.5 V."""
+    columns = {}
+    for run in ("tk", "tq", "ok", "oq"):
+        for kind in "dc":
+            name = f"vif{kind}_{run}"
+            value = sine(time, 0.3, 800e6) + sine(time, 0.1, 1600e6, 0.4) + (0.5 if kind == "c" else 0.0)
+            for peak, hertz, phase in lines.get(name, []):
+                value = value + sine(time, peak, hertz, phase)
+            columns[name] = value
+    write_record(folder, "idle.dat", columns, time)
+
+
 @pytest.mark.parametrize("diff, common", [(3e-3, 1e-3), (1e-3, 3e-3)])
 def test_idle_reports_worse_of_diff_and_cm(tmp_path, diff, common):
-    time = uneven_time()
-    vifd = sine(time, diff, 170e6) + sine(time, 0.3, 800e6)
-    vifc = 0.5 + sine(time, common, 60e6) + sine(time, 0.1, 1600e6)
-    write_record(tmp_path, "idle.dat", {"vifd": vifd, "vifc": vifc}, time)
+    idle_record(tmp_path, uneven_time(), {"vifd_tk": [(diff, 170e6, 0.0)], "vifc_tk": [(common, 60e6, 0.0)]})
     figures = post.idle(str(tmp_path))
     worst = max(diff, common)
     assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(worst), abs=0.1)
@@ -155,16 +167,69 @@ def test_idle_reports_worse_of_diff_and_cm(tmp_path, diff, common):
     assert figures["spur_is_cm"] == (1.0 if common > diff else 0.0)
     assert figures["spur_diff_dbv"] == pytest.approx(sp.dbv_rms(diff), abs=0.1)
     assert figures["spur_cm_dbv"] == pytest.approx(sp.dbv_rms(common), abs=0.1)
+    assert figures["spur_tap_open"] == 0.0
+
+
+@pytest.mark.parametrize("terminated, open_tap", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_idle_reports_worse_of_both_taps(tmp_path, terminated, open_tap):
+    idle_record(tmp_path, uneven_time(), {"vifc_tk": [(terminated, 170e6, 0.0)],
+                                          "vifc_ok": [(open_tap, 190e6, 0.0)]})
+    figures = post.idle(str(tmp_path))
+    assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(max(terminated, open_tap)), abs=0.1)
+    assert figures["spur_mhz"] == pytest.approx(170 if terminated > open_tap else 190)
+    assert figures["spur_tap_open"] == (1.0 if open_tap > terminated else 0.0)
+    assert figures["spur_terminated_dbv"] == pytest.approx(sp.dbv_rms(terminated), abs=0.1)
+    assert figures["spur_open_dbv"] == pytest.approx(sp.dbv_rms(open_tap), abs=0.1)
+
+
+def test_idle_lo_family_alone_is_no_spur(tmp_path):
+    # The LO lines are 0.3 and 0.1 V in every run, so only the 0.1 mV line counts
+    idle_record(tmp_path, uneven_time(), {"vifd_ok": [(1e-4, 230e6, 0.0)]})
+    figures = post.idle(str(tmp_path))
+    assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(1e-4), abs=0.5)
+    assert figures["spur_mhz"] == pytest.approx(230)
+
+
+def test_idle_line_grown_on_an_lo_harmonic_counts(tmp_path):
+    # An oscillation that locks to 1600 MHz adds 2 mV to that bin of the
+    # kicked run only, so the excess is 2 mV on top of the 0.1 V LO line
+    idle_record(tmp_path, uneven_time(), {"vifd_tk": [(2e-3, 1600e6, 0.4)], "vifd_ok": [(1e-3, 170e6, 0.0)]})
+    figures = post.idle(str(tmp_path))
+    assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(2e-3), abs=0.1)
+    assert figures["spur_mhz"] == pytest.approx(1600)
+
+
+def test_idle_lo_line_moved_in_phase_counts_as_a_vector_difference(tmp_path):
+    # The same 0.3 V magnitude at 800 MHz, turned by 0.01 rad: |0.3 (e^j0.01 - 1)| = 3 mV
+    idle_record(tmp_path, uneven_time(), {"vifd_tk": [(-0.3, 800e6, 0.0), (0.3, 800e6, 0.01)]})
+    figures = post.idle(str(tmp_path))
+    assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(3e-3), abs=0.1)
+    assert figures["spur_mhz"] == pytest.approx(800)
+
+
+def test_idle_without_the_quiet_run_fails(tmp_path):
+    time = uneven_time()
+    write_record(tmp_path, "idle.dat", {"vifd_tk": sine(time, 1e-3, 170e6), "vifc_tk": sine(time, 1e-3, 60e6)},
+                 time)
+    assert post.main(["post.py", "idle", str(tmp_path)]) == 1
 
 
 def test_leak_known_answer(tmp_path):
     time = uneven_time(stop=200e-9)
     write_record(tmp_path, "leak.dat",
                  {"vifd": sine(time, 2e-3, 800e6) + sine(time, 5e-3, 1600e6),
-                  "vant": sine(time, 1e-3, 800e6)}, time)
+                  "vant": sine(time, 1e-3, 800e6),
+                  "vmif": sine(time, 8e-3, 800e6) + sine(time, 20e-3, 100e6)}, time)
     figures = post.leak(str(tmp_path))
     assert figures["lo_if_dbv"] == pytest.approx(sp.dbv_rms(2e-3), abs=0.05)
+    assert figures["lo_mif_dbv"] == pytest.approx(sp.dbv_rms(8e-3), abs=0.05)
     assert figures["lo_ant_dbm"] == pytest.approx(-53.01, abs=0.05)
+
+
+def test_leak_without_the_mixer_output_fails(tmp_path):
+    time = uneven_time(stop=200e-9)
+    write_record(tmp_path, "leak.dat", {"vifd": sine(time, 2e-3, 800e6), "vant": sine(time, 1e-3, 800e6)}, time)
+    assert post.main(["post.py", "leak", str(tmp_path)]) == 1
 
 
 # ----------------------------------------------------------------------------
