@@ -1,38 +1,53 @@
-* lna_core: transconductance of each LNA half at 2.5 mA
+* lna_core: transconductance of each LNA half in the receiver
 * ============================================================================
-* lna_core_gm.sp    gm of each half at its operating current
+* lna_core_gm.sp    gm of each half at the bias cell's current
 * ============================================================================
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../circuits/coil.spice
 .include ../circuits/lna_core.spice
+.include ../circuits/gilbert.spice
+.include ../circuits/bias.spice
+.include ../circuits/if_buffer.spice
+.include ../circuits/diplexer_in.spice
+.include ../circuits/diplexer_out.spice
+.include ../circuits/if_return.spice
+.include ../circuits/lna.spice
+.include ../circuits/mixer.spice
+.include ../circuits/receiver.spice
+.include ../circuits/nevrflx.spice
+.include fixture.spice
 .param vdd=1.2
 
-* The cascode gate is held at 0.95 V, near the bias's vcas, and the drains
-* sit at the supply. The sources are grounded, as the coil is off the core.
-vgate      gate       0          0
-vcas       cas        0          0.95
-vdrain_p   drain_p    0          {vdd}
-vdrain_n   drain_n    0          {vdd}
-xcore      gate gate 0 0 drain_p drain_n cas 0 lna_core
+* --- stimulus -----------------------------------------------------------------
+* The core sits in the receiver, biased by the bias cell at the corner and
+* loaded by its degeneration coils, gate bias and diplexer_out. The antenna
+* source drives the gates, and the LO source is silent, so the quad is
+* balanced and the differential loop is open. At 10 MHz the capacitive
+* currents of the device are below 0.2 % of gm, so the source current over
+* Vgs is gm.
+vsup    vdd    0      {vdd}
+vemf    emf    0      dc 0 ac 1
+xant    emf    0      rf_p rf_n balun
+xlo     lo_p   lo_n   lo_source amp=0
+xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xload   if_p   if_n   if_load
 
 .control
-dc vgate 0.30 0.70 1m
-let id_p = -i(vdrain_p)
-let id_n = -i(vdrain_n)
-let gm_p = deriv(id_p)
-let gm_n = deriv(id_n)
+op
+let id_ma_p = 1000*i(l.xdut.xrx.xlna.xl_s_p.lcoil)
+let id_ma_n = 1000*i(l.xdut.xrx.xlna.xl_s_n.lcoil)
+echo "id_ma = $&id_ma_p"
+echo "id_ma = $&id_ma_n"
 
-* --- each half at 2.5 mA ------------------------------------------------------
-meas dc vgs_p when id_p=2.5m cross=1
-meas dc vgs_n when id_n=2.5m cross=1
-meas dc gm_at_p find gm_p at=$&vgs_p
-meas dc gm_at_n find gm_n at=$&vgs_n
-
-let gm_ms_p = 1000*gm_at_p
-let gm_ms_n = 1000*gm_at_n
+ac lin 1 10meg 10meg
+let vgs_p = v(xdut.xrx.xlna.gate_p) - v(xdut.xrx.xlna.deg_p)
+let vgs_n = v(xdut.xrx.xlna.gate_n) - v(xdut.xrx.xlna.deg_n)
+let gm_ms_p = 1000*mag(i(l.xdut.xrx.xlna.xl_s_p.lcoil)/vgs_p)
+let gm_ms_n = 1000*mag(i(l.xdut.xrx.xlna.xl_s_n.lcoil)/vgs_n)
 echo "gm_ms = $&gm_ms_p"
 echo "gm_ms = $&gm_ms_n"
-echo "vgs_v = $&vgs_p"
-echo "vgs_v = $&vgs_n"
 .endc
 .end
