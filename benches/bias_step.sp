@@ -7,11 +7,14 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../circuits/bias.spice
+.include fixture.spice
 .param vdd=1.2
 
 * --- stimulus -----------------------------------------------------------------
 vsup    vdd    0      pwl(0 {vdd} 1u {vdd} 1.001u {1.05*vdd})
-xdut    vdd 0 vb_lna vcas vb_mix vlo_cm vb_buf bias
+vctl    ctl    0      1
+xen     ctl    vdd    en     en_source
+xdut    vdd 0 en vb_lna vcas vb_mix vlo_cm vb_buf fast bias
 
 * --- routes -------------------------------------------------------------------
 * The receiver's estimate of each output route.
@@ -20,6 +23,7 @@ cw_vcas     vcas     0        50f
 cw_vb_mix   vb_mix   0        50f
 cw_vlo_cm   vlo_cm   0        50f
 cw_vb_buf   vb_buf   0        50f
+cw_fast     fast     0        60f
 
 * --- lna load -----------------------------------------------------------------
 * Gate feed resistors of both halves, each gate about 1.3 pF.
@@ -51,6 +55,13 @@ c_lo_p      lo_p     s_lo_p   100p
 c_lo_n      lo_n     s_lo_n   100p
 r_lo_p      s_lo_p   0        50
 r_lo_n      s_lo_n   0        50
+
+* --- fast-start load ------------------------------------------------------------
+* The gates of the six switches in lna and mixer, 12 um in all.
+xms_load_a  0  fast  0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
+xms_load_b  0  fast  0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
+xms_load_c  0  fast  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1
+xms_load_d  0  fast  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1
 
 * --- buffer load --------------------------------------------------------------
 * The sinks of both followers, drains held near their operating point.

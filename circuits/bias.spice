@@ -1,8 +1,15 @@
 * ============================================================================
-* bias.spice    constant-gm reference with start-up and replicas
+* bias.spice    constant-gm reference with start-up, power-down and timer
 * ============================================================================
 
-.subckt bias vdd vss vb_lna vcas vb_mix vlo_cm vb_buf
+.subckt bias vdd vss en vb_lna vcas vb_mix vlo_cm vb_buf fast
+
+* --- enable -----------------------------------------------------------------
+* en reaches these two gates only. enb and enable run inside the cell.
+xmp_en_a    enb     en      vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xmn_en_a    enb     en      vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_en_b    enable  enb     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xmn_en_b    enable  enb     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * --- core -------------------------------------------------------------------
 * Every PMOS finger below is one 4u x 1u unit of the same mirror row. At tt a
@@ -15,24 +22,39 @@ xr_core     nres    vss     vss         rppd         w=2u   l=24u   b=0    $ 3.1
 
 * --- start-up ---------------------------------------------------------------
 * sense sits near vss once the core runs, so xmstart is off and leaks only.
-xmsense_up  sense   vss     vdd    vdd  sg13_lv_pmos w=0.3u l=10u   ng=1   $ weak pull-up, 1 uA
+* The pull-up is gated by enb, so that it draws nothing in power-down.
+xmsense_up  sense   enb     vdd    vdd  sg13_lv_pmos w=0.3u l=10u   ng=1   $ weak pull-up, 1 uA
 xmsense_dn  sense   ncore   vss    vss  sg13_lv_nmos w=10u  l=2u    ng=1   $ one core finger, overpowers the pull-up
 xmstart     pgate   sense   vss    vss  sg13_lv_nmos w=1u   l=0.5u  ng=1   $ pulls the mirror on, low leakage
 
-* --- LNA --------------------------------------------------------------------
-* xmr_lna runs at the density of the 240-finger LNA half, 2.1 units per finger,
-* plus 18 % for the 9 mV that the LNA's shared source coil drops at DC.
-* For an LNA half of N fingers, give xmp_lna 504/N units per replica finger.
-xmp_lna     vb_lna  pgate   vdd    vdd  sg13_lv_pmos w=100u l=1u    ng=25  $ 25 units, 124 uA
-xmr_lna     vb_lna  vb_lna  vss    vss  sg13_lv_nmos w=50u  l=0.13u ng=10  $ 10 LNA fingers, 2.5 mA / 24
+* --- power-down -------------------------------------------------------------
+* With en low the mirror gate goes to vdd, the core and sense nodes and
+* every output to vss. Each switch is off while en is high.
+xmp_off     pgate   enable  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xmn_off_c   ncore   enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmn_off_s   sense   enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmn_off_l   vb_lna  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmn_off_k   vcas    enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmn_off_m   vb_mix  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmn_off_o   vlo_cm  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmn_off_b   vb_buf  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 
-* vcas is one cascode Vgs above one CS Vgs, so the LNA CS device sits at the
-* Vds of xmr_lna at every corner. The cascode is half the CS width, so its
-* replica finger runs at twice the CS density. This branch runs short of
-* headroom at ss_cold, which lowers that Vds by about 20 mV there.
-xmp_cas     vcas    pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units, two CS fingers
-xmr_cas     vcas    vcas    ncas   vss  sg13_lv_nmos w=5u   l=0.13u ng=1   $ cascode finger at its density, with body effect
-xmr_casb    ncas    ncas    vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ two CS fingers
+* --- LNA --------------------------------------------------------------------
+* xmr_lna runs at 2.8 units per LNA finger, which gives each half at least
+* 42 mS of gm at the slow cold corner.
+xmp_lna     vb_lna  pgate   vdd    vdd  sg13_lv_pmos w=100u l=1u    ng=25  $ 25 units, 124 uA
+xmr_lna     vb_lna  vb_lna  vss    vss  sg13_lv_nmos w=40u  l=0.13u ng=8   $ 8 LNA fingers
+
+* vcas is one cascode Vgs above one CS Vgs. Both replicas run at a quarter
+* of their LNA densities, and xmp_cas is a wide device at a quarter of the
+* unit density, whose lower Vdsat keeps it in saturation at the slow cold
+* corner. The LNA CS device then sits below the Vds of xmr_lna, which the
+* LNA replica ratio allows for.
+xmn_cas_d   pcas    ncore   vss    vss  sg13_lv_nmos w=10u  l=2u    ng=1   $ one core finger, 19.8 uA
+xmp_cas_d   pcas    pcas    vdd    vdd  sg13_lv_pmos w=64u  l=0.5u  ng=16
+xmp_cas     vcas    pcas    vdd    vdd  sg13_lv_pmos w=64u  l=0.5u  ng=16
+xmr_cas     vcas    vcas    ncas   vss  sg13_lv_nmos w=20u  l=0.13u ng=4   $ cascode fingers, with body effect
+xmr_casb    ncas    ncas    vss    vss  sg13_lv_nmos w=40u  l=0.13u ng=8   $ CS fingers
 
 * --- mixer ------------------------------------------------------------------
 * Two 5 um fingers of the RF device at its density. The diode's Vds is close
@@ -40,21 +62,40 @@ xmr_casb    ncas    ncas    vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ two
 xmp_mix     vb_mix  pgate   vdd    vdd  sg13_lv_pmos w=60u  l=1u    ng=15  $ 15 units, 74 uA
 xmr_mix     vb_mix  vb_mix  vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ 2 of 24 RF fingers, 0.89 mA per device
 
-* vlo_cm is a quad Vgs at the LO crossing plus about 0.27 V across xr_lo.
-xmp_lo      vlo_cm  pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units, 19.8 uA
-xmr_lo      vlo_cm  vlo_cm  nlo    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   $ 1.8 x quad density (0.45 mA in 80 um), adds margin
-xr_lo       nlo     vss     vss         rppd         w=0.5u l=27u   b=0    $ 0.27 V, RF pair Vds
+* vlo_cm hangs from vdd through a scaled copy of the mixer load, so that it
+* falls with the load drop and with the supply. xmn_lo is one RF finger.
+xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=1   $ supply switch
+xr_lo       nlo     vlo_cm  vss         rppd         w=0.5u l=22u   b=0    $ 1.2 x 24 x 400 ohm
+xmn_lo      vlo_cm  vb_mix  vss    vss  sg13_lv_nmos w=5u   l=0.13u ng=1   $ 1 of 24 RF fingers
 
 * --- IF buffer --------------------------------------------------------------
 * The sinks sit about 0.1 V above this diode, which adds 5 % to their current.
 xmp_buf     vb_buf  pgate   vdd    vdd  sg13_lv_pmos w=24u  l=1u    ng=6   $ 6 units, 29.8 uA
 xmr_buf     vb_buf  vb_buf  vss    vss  sg13_lv_nmos w=2u   l=0.26u ng=1   $ one sink finger, 38 in each sink
 
+* --- fast start -------------------------------------------------------------
+* fast is high from en rising until one mirror unit has charged xc_tim to
+* the threshold of the first sense inverter. The timer starts only once the
+* core runs, because its unit is a mirror output.
+xmp_tim     tim     pgate   vdd    vdd  sg13_lv_pmos w=4u   l=1u    ng=1   $ 1 unit
+xmn_tim     tim     enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ reset while en is low
+xc_tim      tim     vss     cap_cmim w=54u l=54u                           $ 4.4 pF, 0.43 us at tt
+xmp_tim_a   tim_a   tim     vdd    vdd  sg13_lv_pmos w=0.5u l=1u    ng=1   $ long L limits the current of the slow edge
+xmn_tim_a   tim_a   tim     vss    vss  sg13_lv_nmos w=0.5u l=1u    ng=1
+xmp_tim_b   tim_b   tim_a   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xmn_tim_b   tim_b   tim_a   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* fast = NOR(tim_b, enb)
+xmp_fast_a  fast_m  enb     vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xmp_fast_b  fast    tim_b   fast_m vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xmn_fast_a  fast    enb     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmn_fast_b  fast    tim_b   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * --- decoupling -------------------------------------------------------------
 xc_lna      vb_lna  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, replica noise filter
 xc_cas      vcas    vss     cap_cmim w=30u l=30u                           $ 1.35 pF, 16 MHz pole with 7.2 kohm
 xc_mix      vb_mix  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, replica noise filter
-xc_lo       vlo_cm  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, returns LO common mode, 18 kohm
+xc_lo       vlo_cm  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, returns LO common mode
 xc_buf      vb_buf  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, 37 MHz pole with 3.1 kohm
 
 .ends bias

@@ -2,7 +2,7 @@
 * mixer.spice    Gilbert cell with loads, bias and decoupling
 * ============================================================================
 
-.subckt mixer rf_p rf_n lo_p lo_n if_p if_n vb_mix vlo_cm vdd vss
+.subckt mixer rf_p rf_n lo_p lo_n if_p if_n vb_mix vlo_cm fast vdd vss
 
 xcore   rf_p rf_n lo_p lo_n if_p if_n vss  gilbert
 
@@ -19,6 +19,14 @@ xrb_n   vb_mix  rf_n    vss  rppd  w=0.5u  l=40u    b=0   $ 20 kohm, negligible 
 * state with DC.
 xrlo_p  vlo_cm  lo_p    vss  rppd  w=1u    l=11.3u  b=0   $ 3 kohm
 xrlo_n  vlo_cm  lo_n    vss  rppd  w=1u    l=11.3u  b=0   $ 3 kohm
+
+* --- fast start -------------------------------------------------------------
+* The LO pins sit behind the bench's 100 pF coupling caps, 300 ns through
+* xrlo, and the RF gates behind the DC blocks of diplexer_out.
+xms_rb_p  vb_mix  fast  rf_p  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ about 1 kohm on
+xms_rb_n  vb_mix  fast  rf_n  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ about 1 kohm on
+xms_lo_p  vlo_cm  fast  lo_p  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 0.5 kohm at the LO common mode
+xms_lo_n  vlo_cm  fast  lo_n  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 0.5 kohm at the LO common mode
 
 * --- decoupling -------------------------------------------------------------
 xcd_vb  vb_mix  vss     cap_cmim  w=36u  l=36u            $ 1.9 pF
