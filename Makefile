@@ -9,7 +9,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 SETUP   := build/.setup
 CONV    := build/signoff/nevrflx.sim.conv/spec/conv/tt
 
-.PHONY: all conv test pytest rules signoff gds extracted layout-plot model model-corners crossings mismatch gm3 dr1 clean
+.PHONY: all conv test pytest rules signoff gds extracted layout-plot model model-corners crossings settle mismatch gm3 dr1 clean
 
 all: conv
 
@@ -167,6 +167,37 @@ build/crossings/%.txt: benches/crossings.toml $(EXTRACTED) $(MODEL) | $(SETUP)
 	  grep -E "^$$bench $$corner:|^row |^Not a sign-off" build/crossings/$*.log || \
 	    echo "no figures: $$(tail -n 3 build/crossings/$*.log)"; \
 	  echo; } > $@
+
+# -----------------------------------------------------------------------------
+# Settled figures
+# -----------------------------------------------------------------------------
+# conv as CI runs it and again to 5 us at tt and ss_cold. Each figure of the
+# CI run is set beside its value in the last window of the long run, and
+# the target fails where one is further from it than 0.1 dB (0.5 mV for
+# the gates).
+
+SETTLE_CORNERS := tt ss_cold
+SETTLE_STOP    := 5u
+SETTLE         := build/settle
+
+settle: $(SETUP) $(EXTRACTED) $(MODEL)
+	@mkdir -p $(SETTLE) doc/runs
+	@status=0; \
+	{ echo "# make settle: signoff sim signoff/nevrflx.toml conv --corner CORNER, and again"; \
+	  echo "# with --at tstop=$(SETTLE_STOP); drawn cells extracted. A figure agrees within 0.1 dB"; \
+	  echo "# of its value in the last 100 ns of the long run (0.5 mV for the gates)."; } > $(SETTLE)/settle.txt; \
+	for corner in $(SETTLE_CORNERS); do \
+	  for run in short long; do \
+	    at=; [ $$run = long ] && at="--at tstop=$(SETTLE_STOP)"; \
+	    command="signoff sim signoff/nevrflx.toml conv --corner $$corner $$at -j 1 --out $(SETTLE)/$$run-$$corner"; \
+	    echo "$$command"; $$command > $(SETTLE)/$$run-$$corner.log 2>&1; \
+	  done; \
+	  { echo; echo "$$corner"; echo; \
+	    $(PYTHON) measure/settle.py $(SETTLE)/short-$$corner/spec/conv/$$corner \
+	      $$(ls -d $(SETTLE)/long-$$corner/spec/conv/*/ | head -n 1) 2>&1 || status=1; \
+	  } >> $(SETTLE)/settle.txt; \
+	done; \
+	cp $(SETTLE)/settle.txt doc/runs/settle.txt; cat doc/runs/settle.txt; exit $$status
 
 # -----------------------------------------------------------------------------
 # Mismatch

@@ -22,42 +22,50 @@
 .param vdd=1.2
 
 * --- stimulus -----------------------------------------------------------------
-* -50 dBm available in 100 ohm is 1 mV rms, so the EMF is 2 mV rms.
+* -50 dBm available in 100 ohm is 1 mV rms, so the EMF is 2 mV rms. The
+* receiver starts powered down with the LO running, and en rises at 10 ns.
 .param emf_peak=2.8284m
+.param tstop=1600n
 vsup    vdd    0      {vdd}
+vctl    ctl    0      pwl(0 0 10n 0 10.1n 1)
+xen     ctl    vdd    en     en_source
 vemf    emf    0      sin(0 {emf_peak} 900meg)
 xant    emf    0      rf_p rf_n balun
 xlo     lo_p   lo_n   lo_source
-xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
-* After the LO starts, the mixer output moves the DC of the LNA gate
-* through the IF branch, and the gate settles through its 52 kohm bias
-* with about 1.3 us. The run is long enough for the last two windows to
-* agree, and 10 ps steps keep its cost near that of a 400 ns run at 5 ps.
+* The fast start sets the LNA gate islands to vb_lna within about 0.5 us
+* of en, so the last two windows of 1.6 us see a settled gate; gate_drift_mv
+* shows it in every run. tstop=5u (make settle) gives the long record.
+.csparam tstop={tstop}
+.csparam wstart={tstop-100n}
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(if_p) v(if_n) v(emf) v(vdd) i(vsup) v(xdut.xrx.xlna.gate_p) v(xdut.xrx.xlna.gate_n)
-tran 10p 1600n 0 10p
+save v(if_p) v(if_n) v(emf) v(en) v(vdd) i(vsup) v(xdut.xrx.xlna.gate_p) v(xdut.xrx.xlna.gate_n)
+tran 10p $&tstop 0 10p
 
 * supply power over the FFT window
 let psup = -i(vsup)*v(vdd)
-meas tran psup_avg avg psup from=1500n to=1600n
+meas tran psup_avg avg psup from=$&wstart to=$&tstop
 let supply_mw = psup_avg*1000
 echo "supply_mw = $&supply_mw"
 
 * lna gate dc
-meas tran gate_p avg v(xdut.xrx.xlna.gate_p) from=1500n to=1600n
-meas tran gate_n avg v(xdut.xrx.xlna.gate_n) from=1500n to=1600n
+meas tran gate_p avg v(xdut.xrx.xlna.gate_p) from=$&wstart to=$&tstop
+meas tran gate_n avg v(xdut.xrx.xlna.gate_n) from=$&wstart to=$&tstop
 echo "gate_p_v = $&gate_p"
 echo "gate_n_v = $&gate_n"
 
-* record for the fft
+* record for the fft, the wake-up and the gate drift
 let vif = v(if_p) - v(if_n)
 let vemf = v(emf)
-wrdata conv.dat vif vemf
+let ven = v(en)/v(vdd)
+let vgate_p = v(xdut.xrx.xlna.gate_p)
+let vgate_n = v(xdut.xrx.xlna.gate_n)
+wrdata conv.dat vif vemf ven vgate_p vgate_n
 .endc
 .end

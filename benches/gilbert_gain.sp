@@ -29,10 +29,12 @@
 * nodes, whose source impedance is diplexer_out's RF branch, and the
 * antenna is terminated and silent.
 vsup    vdd    0              {vdd}
+vctl    ctl    0              dc 1
+xen     ctl    vdd            en     en_source
 vemf    emf    0              dc 0
 xant    emf    0              rf_p rf_n balun
 xlo     lo_p   lo_n           lo_static state=1
-xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n           if_load
 irf_p   0      xdut.xrx.rfm_p dc 0 ac  0.5m
 irf_n   0      xdut.xrx.rfm_n dc 0 ac -0.5m

@@ -25,10 +25,12 @@
 * As nf.sp and s11.sp: silent LO, noise at the mixer RF input, and a
 * 100 ohm source of EMF 1, so that S11 = 2 v(port) - 1.
 vsup    vdd    0      {vdd}
+vctl    ctl    0      dc 1
+xen     ctl    vdd    en     en_source
 vemf    emf    0      dc 0 ac 1
 xant    emf    0      rf_p rf_n balun
 xlo     lo_p   lo_n   lo_source amp=0
-xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
 * 1 MHz steps, so that 880 to 920 MHz falls on the 41 points of s11.sp

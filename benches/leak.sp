@@ -22,23 +22,27 @@
 .param vdd=1.2
 
 * --- stimulus -----------------------------------------------------------------
-* LO only. Mismatch draws come from the sample's seed. The quad's own
-* feedthrough is read at the mixer output (mif), ahead of if_return and
-* the IF pass.
+* LO only, en rising at 10 ns. Mismatch draws come from the sample's seed.
+* The quad's own feedthrough is read at the mixer output (mif), ahead of
+* if_return and the IF pass.
 vsup    vdd    0      {vdd}
+vctl    ctl    0      pwl(0 0 10n 0 10.1n 1)
+xen     ctl    vdd    en     en_source
 vemf    emf    0      dc 0
 xant    emf    0      rf_p rf_n balun
 xlo     lo_p   lo_n   lo_source
-xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
+* The last 100 ns start 0.6 us after the fast start has ended at the
+* slowest corner.
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.xrx.mif_p) v(xdut.xrx.mif_n)
-tran 5p 200n 0 5p
+tran 10p 1200n 0 10p
 let vifd = v(if_p) - v(if_n)
 let vant = v(rf_p) - v(rf_n)
 let vmif = v(xdut.xrx.mif_p) - v(xdut.xrx.mif_n)

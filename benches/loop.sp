@@ -29,10 +29,12 @@
 * differential case and +0.5 on both lines for a common-mode case.
 .subckt loop_case state=1 rct=25 vac_p=0 vac_n=0 iac_p=0 iac_n=0
 vsup    vdd    0      {vdd}
+vctl    ctl    0      dc 1
+xen     ctl    vdd    en     en_source
 vemf    emf    0      dc 0
 xant    emf    0      rf_p rf_n balun rct={rct}
 xlo     lo_p   lo_n   lo_static state={state}
-xrx     rf_p rf_n lo_p lo_n if_p if_n x_p x_n y_p y_n vdd 0 receiver
+xrx     rf_p rf_n lo_p lo_n if_p if_n x_p x_n y_p y_n en vdd 0 receiver
 xload   if_p   if_n   if_load
 vz_p    x_p    y_p    dc 0 ac {vac_p}
 vz_n    x_n    y_n    dc 0 ac {vac_n}

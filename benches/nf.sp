@@ -25,10 +25,12 @@
 * The LO source is silent, so the quad is balanced and passes no
 * differential return. Output taken at the mixer RF input.
 vsup    vdd    0      {vdd}
+vctl    ctl    0      dc 1
+xen     ctl    vdd    en     en_source
 vemf    emf    0      dc 0 ac 1
 xant    emf    0      rf_p rf_n balun
 xlo     lo_p   lo_n   lo_source amp=0
-xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
 .control

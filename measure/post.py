@@ -19,6 +19,8 @@ RF_HZ = 900e6
 LO_HZ = 800e6
 IF_HZ = 100e6
 WINDOW_S = 100e-9
+WAKE_DB = 1.0
+SETTLED_DB = 0.05
 ANTENNA_OHMS = 100.0
 
 
@@ -36,30 +38,99 @@ def lo_harmonics(top_hz):
 # Benches
 # ----------------------------------------------------------------------------
 
-def window_gain(time, col, start, stop):
+def window_gain(time, col, start, stop, floor=False):
     """Gain from the available source voltage (half the differential
-    EMF) to the differential IF line, and the IF line, in one window."""
+    EMF) to the differential IF line, and the IF line, in one window.
+    With floor, a window with no IF line at all reads as -400 dB, as a
+    powered-down receiver may give."""
     freq, out = sp.line_spectrum(time, col["vif"], start, stop)
     _, emf = sp.line_spectrum(time, col["vemf"], start, stop)
     available = sp.tone(freq, emf, RF_HZ) / 2
     if_peak = sp.tone(freq, out, IF_HZ)
+    if floor:
+        if_peak = max(if_peak, 1e-20 * available)
     return sp.db20(if_peak / available), if_peak, available
 
 
+class NotSettled(sp.RecordError):
+    """A record whose gain is still moving at its end."""
+
+
+def en_rise(time, enable):
+    """Time at which en, as a fraction of the supply, first rises through
+    one half."""
+    above = enable >= 0.5
+    if above[0]:
+        raise sp.RecordError("en is high at the start of the record, so it has no rising edge")
+    if not above.any():
+        raise sp.RecordError("en never rises")
+    index = int(np.argmax(above))
+    fraction = (0.5 - enable[index - 1]) / (enable[index] - enable[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def wake_time(time, col):
+    """Time from en rising to the end of the first of the 100 ns windows
+    from which the gain stays within WAKE_DB of the last window's. The
+    windows are counted back from the end of the record. The last two
+    windows must agree within SETTLED_DB, since the last one stands for
+    the settled gain."""
+    rise = en_rise(time, col["ven"])
+    stop = time[-1]
+    ends = []
+    while stop - (len(ends) + 1) * WINDOW_S >= rise:
+        ends.append(stop - len(ends) * WINDOW_S)
+    if len(ends) < 2:
+        raise sp.RecordError("fewer than two windows after en rises")
+    gains = [window_gain(time, col, end - WINDOW_S, end, floor=True)[0] for end in ends]
+    if abs(gains[0] - gains[1]) > SETTLED_DB:
+        raise NotSettled(f"the last two windows differ by {abs(gains[0] - gains[1]):.3f} dB, "
+                         "so the record holds no settled gain")
+    settled = 0
+    while settled + 1 < len(gains) and abs(gains[settled + 1] - gains[0]) <= WAKE_DB:
+        settled += 1
+    return ends[settled] - rise
+
+
+def gate_drift(time, col, start):
+    """Largest move of either LNA gate, in volts, from the first IF period
+    after start to the last IF period of the record. A whole IF period
+    holds whole periods of the RF tone and the LO, so the ripple averages
+    out."""
+    period = 1 / IF_HZ
+    stop = time[-1]
+    if start < time[0] or start + period > stop - period:
+        raise sp.RecordError("the record is too short for the gate drift")
+    grid = np.linspace(0, period, 201)
+    drift = 0.0
+    for name in ("vgate_p", "vgate_n"):
+        early = np.mean(np.interp(start + grid, time, col[name]))
+        late = np.mean(np.interp(stop - period + grid, time, col[name]))
+        drift = max(drift, abs(late - early))
+    return drift
+
+
 def conv(folder):
-    """Conversion gain in the last window, and in the window before it
-    to show that the tone has settled."""
-    time, col = sp.read_wrdata(os.path.join(folder, "conv.dat"), ["vif", "vemf"])
+    """Conversion gain in the last window and in the window before it, the
+    wake-up time from en and the gate drift over both windows."""
+    names = ["vif", "vemf", "ven", "vgate_p", "vgate_n"]
+    time, col = sp.read_wrdata(os.path.join(folder, "conv.dat"), names)
     start, stop = last_window(time)
     gain, if_peak, available = window_gain(time, col, start, stop)
     gain_prev, _, _ = window_gain(time, col, start - WINDOW_S, start)
-    return {
+    figures = {
         "gain_db": gain,
         "gain_prev_db": gain_prev,
         "settling_db": abs(gain - gain_prev),
         "if_tone_mv": 1e3 * if_peak,
         "available_mv": 1e3 * available,
+        "gate_drift_mv": 1e3 * gate_drift(time, col, start - WINDOW_S),
     }
+    try:
+        figures["wake_us"] = 1e6 * wake_time(time, col)
+    except NotSettled as error:
+        print(f"post.py: no wake_us: {error}", file=sys.stderr)
+    return figures
 
 
 def tone_window_gain(time, col, start, stop):
@@ -75,8 +146,8 @@ def tone_window_gain(time, col, start, stop):
 
 def tone(folder):
     """Gain from an antenna tone at any frequency to the IF line, in the
-    last window and in the window before it."""
-    time, col = sp.read_wrdata(os.path.join(folder, "tone.dat"), ["vif", "vemf"])
+    last window and in the window before it, and the gate drift over both."""
+    time, col = sp.read_wrdata(os.path.join(folder, "tone.dat"), ["vif", "vemf", "vgate_p", "vgate_n"])
     start, stop = last_window(time)
     gain, tone_hz, if_peak, available = tone_window_gain(time, col, start, stop)
     gain_prev, _, _, _ = tone_window_gain(time, col, start - WINDOW_S, start)
@@ -87,6 +158,7 @@ def tone(folder):
         "gain_prev_db": gain_prev,
         "settling_db": abs(gain - gain_prev),
         "if_dbv": sp.dbv_rms(if_peak),
+        "gate_drift_mv": 1e3 * gate_drift(time, col, start - WINDOW_S),
     }
 
 
@@ -110,9 +182,10 @@ def kicked_lines(time, kicked, quiet, start, stop):
 
 def idle(folder):
     """Largest line of the differential and common-mode IF outputs in the
-    last window after the kick, with the balun tap terminated and open."""
+    last window after the kick, with the balun tap terminated and open,
+    and the gate drift of the quiet terminated run over that window."""
     names = [f"vif{kind}_{run}" for pair in IDLE_CASES.values() for run in pair for kind in "dc"]
-    time, col = sp.read_wrdata(os.path.join(folder, "idle.dat"), names)
+    time, col = sp.read_wrdata(os.path.join(folder, "idle.dat"), names + ["vgate_p", "vgate_n"])
     start, stop = last_window(time)
     peaks = {}
     for case, (kicked, quiet) in IDLE_CASES.items():
@@ -134,6 +207,7 @@ def idle(folder):
         "spur_mhz": peaks[worst][0] / 1e6,
         "spur_is_cm": 1.0 if worst[1] == "cm" else 0.0,
         "spur_tap_open": 1.0 if worst[0] == "open" else 0.0,
+        "gate_drift_mv": 1e3 * gate_drift(time, col, start),
     }
 
 

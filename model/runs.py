@@ -58,9 +58,10 @@ def transistors(env):
 
 def model(card):
     """The Verilog-A model in place of the transistors, as subcircuit
-    nevrflx with the same ports."""
+    nevrflx with the same ports. The model has no power-down, so en is
+    left unconnected inside."""
     return "\n".join([
-        ".subckt nevrflx rf_p rf_n lo_p lo_n if_p if_n vdd vss",
+        ".subckt nevrflx rf_p rf_n lo_p lo_n if_p if_n en vdd vss",
         "nmodel rf_p rf_n lo_p lo_n if_p if_n vdd vss nevrflx_fit",
         ".ends nevrflx",
         card])

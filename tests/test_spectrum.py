@@ -14,10 +14,10 @@ from measure import spectrum as sp
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def uneven_time(stop=400e-9, seed=7):
-    """A time axis with steps of 1 to 9 ps, as a transient gives."""
+def uneven_time(stop=400e-9, seed=7, largest=9e-12):
+    """A time axis with steps of 1 ps to largest, as a transient gives."""
     rng = np.random.default_rng(seed)
-    steps = rng.uniform(1e-12, 9e-12, int(stop / 4e-12))
+    steps = rng.uniform(1e-12, largest, int(2 * stop / (1e-12 + largest)))
     time = np.concatenate([[0.0], np.cumsum(steps)])
     return np.append(time[time < stop - 1e-12], stop)
 
@@ -104,11 +104,22 @@ def test_units_and_signs():
 # Bench figures
 # ----------------------------------------------------------------------------
 
+def conv_record(folder, time, vif, vemf, gate_p=None, gate_n=None):
+    """conv.dat with en rising at 10 ns over 100 ps and both gates at
+    0.5 V unless given."""
+    enable = np.clip((time - 10e-9) / 100e-12, 0.0, 1.0)
+    flat = np.full(len(time), 0.5)
+    write_record(folder, "conv.dat",
+                 {"vif": vif, "vemf": vemf, "ven": enable,
+                  "vgate_p": flat if gate_p is None else gate_p,
+                  "vgate_n": flat if gate_n is None else gate_n}, time)
+
+
 def test_conv_gain_known_answer(tmp_path):
     time = uneven_time()
     emf = sine(time, 2e-3, 900e6)
     out = sine(time, 25e-3, 100e6, 1.0) + sine(time, 4e-3, 900e6)
-    write_record(tmp_path, "conv.dat", {"vif": out, "vemf": emf}, time)
+    conv_record(tmp_path, time, out, emf)
     figures = post.conv(str(tmp_path))
     assert figures["gain_db"] == pytest.approx(20 * math.log10(25), abs=0.05)
     assert figures["available_mv"] == pytest.approx(1.0, rel=5e-3)
@@ -118,9 +129,7 @@ def test_conv_gain_known_answer(tmp_path):
 def test_conv_prints_gain_of_both_windows(tmp_path, early, late):
     time = uneven_time()
     amplitude = np.where(time < 300e-9, early, late)
-    write_record(tmp_path, "conv.dat",
-                 {"vif": amplitude * np.sin(2 * math.pi * 100e6 * time),
-                  "vemf": sine(time, 2e-3, 900e6)}, time)
+    conv_record(tmp_path, time, amplitude * np.sin(2 * math.pi * 100e6 * time), sine(time, 2e-3, 900e6))
     figures = post.conv(str(tmp_path))
     assert figures["gain_db"] == pytest.approx(20 * math.log10(late / 1e-3), abs=0.05)
     assert figures["gain_prev_db"] == pytest.approx(20 * math.log10(early / 1e-3), abs=0.05)
@@ -129,17 +138,86 @@ def test_conv_prints_gain_of_both_windows(tmp_path, early, late):
 
 def test_conv_record_shorter_than_two_windows_fails(tmp_path):
     time = uneven_time(stop=150e-9)
-    write_record(tmp_path, "conv.dat",
-                 {"vif": sine(time, 25e-3, 100e6), "vemf": sine(time, 2e-3, 900e6)}, time)
+    conv_record(tmp_path, time, sine(time, 25e-3, 100e6), sine(time, 2e-3, 900e6))
     with pytest.raises(sp.RecordError):
         post.conv(str(tmp_path))
 
 
 def test_conv_gain_below_unity_is_negative(tmp_path):
     time = uneven_time()
-    write_record(tmp_path, "conv.dat",
-                 {"vif": sine(time, 0.5e-3, 100e6), "vemf": sine(time, 2e-3, 900e6)}, time)
+    conv_record(tmp_path, time, sine(time, 0.5e-3, 100e6), sine(time, 2e-3, 900e6))
     assert post.conv(str(tmp_path))["gain_db"] == pytest.approx(-6.02, abs=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up and gate drift
+# ----------------------------------------------------------------------------
+# Records of 1610 ns, so that the 100 ns windows counted back from the end
+# meet a step at 710 ns on a window edge. en rises through one half at
+# 10.05 ns, and the first settled window ends at 810 ns.
+
+def long_time():
+    return uneven_time(stop=1610e-9, largest=25e-12)
+
+
+@pytest.mark.parametrize("before, end_us", [(0.5, 0.81), (1.5, 0.81), (0.87, 0.81), (0.9, 0.21), (1.1, 0.21)])
+def test_wake_known_answer(tmp_path, before, end_us):
+    # 0.87 is 1.2 dB low and 1.5 is 3.5 dB high, both outside 1 dB, while
+    # 0.9 and 1.1 are within it, so the gain counts as settled from the
+    # first window after en, which ends at 210 ns
+    time = long_time()
+    amplitude = np.where(time < 710e-9, before * 20e-3, 20e-3)
+    conv_record(tmp_path, time, amplitude * np.sin(2 * math.pi * 100e6 * time), sine(time, 2e-3, 900e6))
+    figures = post.conv(str(tmp_path))
+    assert figures["wake_us"] == pytest.approx(end_us - 0.01005, abs=1e-3)
+
+
+def test_record_that_never_settles_prints_no_wake(tmp_path, capsys):
+    time = long_time()
+    amplitude = 20e-3 * (0.2 + 0.8 * time / time[-1])
+    conv_record(tmp_path, time, amplitude * np.sin(2 * math.pi * 100e6 * time), sine(time, 2e-3, 900e6))
+    assert post.main(["post.py", "conv", str(tmp_path)]) == 0
+    printed = capsys.readouterr()
+    assert "wake_us" not in printed.out
+    assert "gain_db = " in printed.out
+    assert "no settled gain" in printed.err
+
+
+@pytest.mark.parametrize("enable", ["never", "high"])
+def test_wake_without_an_en_edge_fails(tmp_path, enable):
+    time = long_time()
+    conv_record(tmp_path, time, sine(time, 20e-3, 100e6), sine(time, 2e-3, 900e6))
+    text = (tmp_path / "conv.dat").read_text().splitlines()
+    column = text[0].split().index("ven")
+    rows = [text[0]]
+    for line in text[1:]:
+        fields = line.split()
+        fields[column] = "0.0" if enable == "never" else "1.0"
+        rows.append(" ".join(fields))
+    (tmp_path / "conv.dat").write_text("\n".join(rows) + "\n")
+    assert post.main(["post.py", "conv", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("moving", ["p", "n"])
+@pytest.mark.parametrize("slope", [3e3, -3e3])
+def test_gate_drift_known_answer(tmp_path, moving, slope):
+    # 3 mV/us over the 190 ns between the middles of the first IF period
+    # of the two windows and the last IF period of the record is 0.57 mV;
+    # the 2 mV of 100 MHz ripple averages out
+    time = long_time()
+    ripple = sine(time, 2e-3, 100e6)
+    ramp = 0.5 + slope * time + ripple
+    still = 0.5 + ripple
+    conv_record(tmp_path, time, sine(time, 20e-3, 100e6), sine(time, 2e-3, 900e6),
+                gate_p=ramp if moving == "p" else still, gate_n=still if moving == "p" else ramp)
+    assert post.conv(str(tmp_path))["gate_drift_mv"] == pytest.approx(0.57, abs=0.01)
+
+
+def test_conv_without_the_gate_record_fails(tmp_path):
+    time = uneven_time()
+    write_record(tmp_path, "conv.dat", {"vif": sine(time, 20e-3, 100e6), "vemf": sine(time, 2e-3, 900e6),
+                                        "ven": np.ones(len(time))}, time)
+    assert post.main(["post.py", "conv", str(tmp_path)]) == 1
 
 
 def idle_record(folder, time, lines):
@@ -154,6 +232,7 @@ def idle_record(folder, time, lines):
             for peak, hertz, phase in lines.get(name, []):
                 value = value + sine(time, peak, hertz, phase)
             columns[name] = value
+    columns["vgate_p"] = columns["vgate_n"] = np.full(len(time), 0.5)
     write_record(folder, "idle.dat", columns, time)
 
 
@@ -251,16 +330,14 @@ def test_garbled_file_fails(tmp_path, case):
 def test_time_going_back_fails(tmp_path):
     time = uneven_time()
     time[100], time[101] = time[101], time[100]
-    write_record(tmp_path, "conv.dat",
-                 {"vif": sine(time, 1e-3, 100e6), "vemf": sine(time, 1e-3, 900e6)}, time)
+    conv_record(tmp_path, time, sine(time, 1e-3, 100e6), sine(time, 1e-3, 900e6))
     with pytest.raises(sp.RecordError):
         post.conv(str(tmp_path))
 
 
 def test_short_record_fails(tmp_path):
     time = uneven_time(stop=80e-9)
-    write_record(tmp_path, "conv.dat",
-                 {"vif": sine(time, 1e-3, 100e6), "vemf": sine(time, 1e-3, 900e6)}, time)
+    conv_record(tmp_path, time, sine(time, 1e-3, 100e6), sine(time, 1e-3, 900e6))
     with pytest.raises(sp.RecordError):
         post.conv(str(tmp_path))
 
@@ -273,12 +350,15 @@ def test_tone_gain_at_the_image(tmp_path):
     # 700 MHz tone of -50 dBm (1.414 mV available), 20 mV at 100 MHz
     time = uneven_time(stop=250e-9)
     write_record(tmp_path, "tone.dat",
-                 {"vif": sine(time, 20e-3, 100e6), "vemf": sine(time, 2.8284e-3, 700e6)}, time)
+                 {"vif": sine(time, 20e-3, 100e6), "vemf": sine(time, 2.8284e-3, 700e6),
+                  "vgate_p": 0.5 + 1e3 * time, "vgate_n": np.full(len(time), 0.5)}, time)
     figures = post.tone(str(tmp_path))
     assert figures["tone_mhz"] == pytest.approx(700.0)
     assert figures["pin_dbm"] == pytest.approx(-50.0, abs=0.05)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(20e-3 / 1.4142e-3), abs=0.05)
     assert figures["settling_db"] == pytest.approx(0.0, abs=0.01)
+    # 1 mV/us over the 190 ns from the first IF period of the two windows
+    assert figures["gate_drift_mv"] == pytest.approx(0.19, abs=0.005)
 
 
 def test_tone_missing_record_fails(tmp_path):

@@ -9,10 +9,12 @@
 
 * --- stimulus -----------------------------------------------------------------
 vsup    vdd          0             {vdd}
+vctl    ctl          0             dc 1
+xen     ctl          vdd           en     en_source
 vemf    emf          0             dc 0 ac 1
 xant    emf          0             rf_p rf_n balun
 xlo     lo_p         lo_n          lo_source amp=0
-xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p         if_n          if_load
 iret_p  0            xdut.ret_p    dc 0 ac 0
 iret_n  0            xdut.ret_n    dc 0 ac 0

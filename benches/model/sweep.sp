@@ -6,7 +6,9 @@
 * receiver. Drains sit at vdd as they do through the tank coils.
 
 vsup    vdd       0        {vdd}
-xbias   vdd 0 vb_lna vcas vb_mix vlo_cm vb_buf  bias
+vctl    ctl       0        dc 1
+xen     ctl       vdd      en        en_source
+xbias   vdd 0 en vb_lna vcas vb_mix vlo_cm vb_buf fast  bias
 vdiff   diff      0        dc 0
 e_p     gate_p    vb_lna   diff 0  0.5
 e_n     gate_n    vb_lna   diff 0 -0.5

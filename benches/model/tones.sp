@@ -11,11 +11,13 @@
 
 * --- stimulus -----------------------------------------------------------------
 vsup    vdd    0      {vdd}
+vctl    ctl    0      pwl(0 0 10n 0 10.1n 1)
+xen     ctl    vdd    en     en_source
 vemf1   emf    mid    sin(0 {emf1} {f1})
 vemf2   mid    0      sin(0 {emf2} {f2})
 xant    emf    0      rf_p rf_n balun
 xlo     lo_p   lo_n   lo_source
-xdut    rf_p rf_n lo_p lo_n if_p if_n vdd 0 nevrflx
+xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
 .options method=gear reltol=1e-4
