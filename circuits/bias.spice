@@ -6,16 +6,17 @@
 
 * --- enable -----------------------------------------------------------------
 * en reaches these two gates only. enb and enable run inside the cell.
-xmp_en_a    enb     en      vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xmn_en_a    enb     en      vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmp_en_b    enable  enb     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xmn_en_b    enable  enb     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_en_a    enb     en      vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xmn_en_a    enb     en      vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmp_en_b    enable  enb     vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xmn_en_b    enable  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * --- core -------------------------------------------------------------------
 * Every PMOS finger below is one 4u x 1u unit of the same mirror row. At tt a
 * unit carries 4.96 uA.
 xmp_core_a  ncore   pgate   vdd    vdd  sg13_lv_pmos w=32u  l=1u    ng=8   $ 8 units, 39.7 uA per branch
 xmp_core_b  pgate   pgate   vdd    vdd  sg13_lv_pmos w=32u  l=1u    ng=8   $ 8 units, diode of the mirror
+xmp_spare   vdd     pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units of row fill, drain on vdd
 xmn_core_a  ncore   ncore   vss    vss  sg13_lv_nmos w=20u  l=2u    ng=2   $ long L against DIBL, supply rejection
 xmn_core_b  pgate   ncore   nres   vss  sg13_lv_nmos w=160u l=2u    ng=16  $ K = 8, 0.12 V across the resistor
 xr_core     nres    vss     vss         rppd         w=2u   l=24u   b=0    $ 3.1 kohm sets the unit current
@@ -80,16 +81,16 @@ xmr_buf     vb_buf  vb_buf  vss    vss  sg13_lv_nmos w=2u   l=0.26u ng=1   $ one
 xmp_tim     tim     pgate   vdd    vdd  sg13_lv_pmos w=4u   l=1u    ng=1   $ 1 unit
 xmn_tim     tim     enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ reset while en is low
 xc_tim      tim     vss     cap_cmim w=54u l=54u                           $ 4.4 pF, 0.43 us at tt
-xmp_tim_a   tim_a   tim     vdd    vdd  sg13_lv_pmos w=0.5u l=1u    ng=1   $ long L limits the current of the slow edge
-xmn_tim_a   tim_a   tim     vss    vss  sg13_lv_nmos w=0.5u l=1u    ng=1
-xmp_tim_b   tim_b   tim_a   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xmn_tim_b   tim_b   tim_a   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp_tim_a   tim_a   tim     vdd    vdd  sg13_lv_pmos w=1u   l=1u    ng=1   $ long L limits the current of the slow edge
+xmn_tim_a   tim_a   tim     vss    vss  sg13_lv_nmos w=1u   l=1u    ng=1
+xmp_tim_b   tim_b   tim_a   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xmn_tim_b   tim_b   tim_a   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * fast = NOR(tim_b, enb)
 xmp_fast_a  fast_m  enb     vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 xmp_fast_b  fast    tim_b   fast_m vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
-xmn_fast_a  fast    enb     vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xmn_fast_b  fast    tim_b   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmn_fast_a  fast    enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmn_fast_b  fast    tim_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * --- decoupling -------------------------------------------------------------
 xc_lna      vb_lna  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, replica noise filter

@@ -27,8 +27,8 @@ xr_b_n     vb_lna  gate_n  vss       rppd     w=0.5u  l=102u  b=0
 * The switches short the bias resistors while fast is high, so that the
 * gate islands (about 25 pF) settle in tens of ns. 1 um keeps their charge
 * injection near 50 uV and their junctions a few fF on the gates.
-xms_b_p    vb_lna  fast    gate_p  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ about 1.2 kohm on
-xms_b_n    vb_lna  fast    gate_n  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ about 1.2 kohm on
+xms_b_p    vb_lna  fast    gate_p  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 2 kohm on at ss_cold
+xms_b_n    vb_lna  fast    gate_n  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 2 kohm on at ss_cold
 
 * --- cascode gate -----------------------------------------------------------
 xr_cas     vcas    cas     vss       rppd     w=0.5u  l=20u   b=0

@@ -19,10 +19,11 @@ BAR_H        = 0.29
 WIRE         = 0.30          # Metal3 columns
 TRACK        = 0.40          # Metal2 tracks
 MIN_AREA     = 0.16          # Metal2 and Metal3 take 0.144 um2
+PAIR         = 0.72          # side of a stack that holds two cuts
+STRIP_VIA    = 0.26          # Metal1 and Metal2 on a strip beside a contacted one
 
 PMOS_Y       = 21.0          # mirror row Activ
 NTAP_Y       = 26.0
-NWELL        = (-0.5, 20.5, 120.3, 27.5)
 BACKBONE_Y   = -2.2          # ptap under the NMOS row
 UPPER_TIE_Y  = 16.0          # ptap over it
 BOTTOM_Y     = -53.0         # ptap under the capacitors
@@ -34,11 +35,31 @@ CAP_X        = [0.0, 33.0, 66.0, 99.0, 132.0]
 CAP_Y        = -49.0
 CAP_SIZE     = 30.0
 
-# Metal3 columns from each mirror output down to its NMOS
-COLUMNS      = {"buf": 5.79, "mix": 21.66, "lo": 36.16, "core_a": 43.03,
-                "core_b": 60.0, "lna": 97.68, "cas": 104.41}
-REPLICAS     = ["buf", "mix", "lo", "lna", "cas"]
+# Metal3 columns from each mirror output down to its NMOS, and the output
+# columns down to the capacitors
+COLUMNS      = {"buf": 5.79, "mix": 21.66, "core_a": 43.03, "core_b": 60.0,
+                "lna": 97.68, "tim": 99.6}
+OUTPUTS      = {"buf": 5.79, "mix": 21.66, "lo": 36.16, "lna": 97.68, "cas": 104.41}
+REPLICAS     = ["buf", "mix", "lna", "cas"]
 PORTS        = {"buf": "vb_buf", "mix": "vb_mix", "lo": "vlo_cm", "lna": "vb_lna", "cas": "vcas"}
+
+# Metal2 tracks from the mirror row to the switch and timer block
+ENB_TRACK    = 17.4
+TIM_TRACK    = 18.2
+NCORE_TRACK  = 19.0
+PGATE_LINE   = 19.8
+ENABLE_TRACK = 11.0
+PCAS_TRACK   = 11.0
+TIM_A_TRACK  = 11.8
+TIM_B_TRACK  = 14.2
+FAST_TRACK   = 15.0
+
+BLOCK_X      = 124.0         # switch and timer block
+SLOT         = 2.8
+RIGHT_X      = 181.0         # end of the ties and the well
+TIMER_X      = 182.0
+TIMER_SIZE   = 54.0
+NWELL        = (-0.5, 20.3, RIGHT_X - 0.5, 27.5)
 
 
 # -----------------------------------------------------------------------------
@@ -109,13 +130,22 @@ def column(core, top, x, y1, y2, metal="Metal3"):
     core.rect(top, metal, x - WIRE / 2, min(y1, y2), x + WIRE / 2, max(y1, y2))
 
 
-def drop(core, top, x, y1, y2, bottom="Metal2", upper="Metal3"):
-    """A via stack WIRE wide at x between y1 and y2."""
-    core.via(top, bottom, upper, x - WIRE / 2, y1, x + WIRE / 2, y2)
+def drop(core, top, x, y1, y2, bottom="Metal2", upper="Metal3", width=WIRE):
+    """A via stack at x between y1 and y2, with two cuts or more a level."""
+
+    # A stack too small for two cuts grows along a track, or across a bar
+    x1, x2 = x - width / 2, x + width / 2
+    if y2 - y1 < PAIR and x2 - x1 < PAIR:
+        if TRACK - 0.01 <= y2 - y1 < 0.5:
+            middle = (y1 + y2) / 2
+            y1, y2 = middle - PAIR / 2, middle + PAIR / 2
+        else:
+            x1, x2 = x - PAIR / 2, x + PAIR / 2
+    core.via(top, bottom, upper, x1, y1, x2, y2)
 
     # Short stacks are widened to the minimum metal area
-    half = grid(max(WIRE, MIN_AREA / (y2 - y1)) / 2)
-    if half > WIRE / 2:
+    half = grid(max(x2 - x1, MIN_AREA / (y2 - y1)) / 2)
+    if half > (x2 - x1) / 2:
         metals = ["Metal1", "Metal2", "Metal3"]
         for metal in metals[metals.index(bottom):metals.index(upper) + 1]:
             core.rect(top, metal, x - half, y1, x + half, y2)
@@ -135,6 +165,26 @@ def nmos_buses(mos):
     return source, drain
 
 
+
+def strap_below(core, top, mos, left=None, right=None):
+    """gate_strap mirrored under the Activ, for a PMOS whose sources rise to the tie."""
+    x1, x2 = mos.gate(0)[0], mos.gate(mos.ng - 1)[1]
+    centre = (x1 + x2) / 2
+    x1, x2 = min(x1, centre - 0.2), max(x2, centre + 0.2)
+    y2 = mos.y - STRAP_GAP
+    core.rect(top, "GatPoly", x1, y2 - STRAP_H, x2, y2)
+    count = max(1, int((x2 - x1 - 0.14 + CONT_PITCH - CONT) // CONT_PITCH))
+    start = (x1 + x2 - count * CONT_PITCH + CONT_PITCH - CONT) / 2
+    for i in range(count):
+        cx = start + i * CONT_PITCH
+        core.rect(top, "Cont", cx, y2 - 0.07 - CONT, cx + CONT, y2 - 0.07)
+    bar = (mos.y - BAR_LOW - BAR_H, mos.y - BAR_LOW)
+    left = x1 if left is None else min(left, x1)
+    right = x2 if right is None else max(right, x2)
+    core.rect(top, "Metal1", left, bar[0], right, bar[1])
+    return bar
+
+
 # -----------------------------------------------------------------------------
 # Drawing
 # -----------------------------------------------------------------------------
@@ -143,12 +193,13 @@ def draw(core, top):
     pmos_rows(core, top)
     nmos_rows(core, top)
     passives(core, top)
+    block(core, top)
 
 
 def pmos_rows(core, top):
     y = PMOS_Y
-    row = [("dummy", 2), ("buf", 6), ("mix", 15), ("lo", 4), ("core_a", 8),
-           ("core_b", 8), ("lna", 25), ("cas", 4), ("dummy", 2)]
+    row = [("dummy", 2), ("buf", 6), ("mix", 15), ("spare", 4), ("core_a", 8),
+           ("core_b", 8), ("lna", 25), ("tim", 1), ("dummy", 2)]
 
     # Mirror row, 4u x 1u units
     devices = []
@@ -170,34 +221,48 @@ def pmos_rows(core, top):
             centre = mos.strip(1)
             core.rect(top, "Metal1", centre - 0.15, mos.top - 0.1, centre + 0.15, NTAP_Y + 0.5)
             continue
-        bus(core, top, mos.strips(0), *source)
-        xs = mos.strips(1) + [COLUMNS[name]]
-        bus(core, top, mos.strips(1), *drain, left=min(xs) - VIA_W / 2, right=max(xs) + VIA_W / 2)
+
+        # The spare keeps the pitch of the row where a unit was taken out.
+        # Its gate is on the mirror line, its drain and source on vdd.
+        if name == "spare":
+            bus(core, top, mos.strips(0) + mos.strips(1), *source)
+        else:
+            bus(core, top, mos.strips(0), *source)
+            xs = mos.strips(1) + [COLUMNS[name]]
+            bus(core, top, mos.strips(1), *drain, left=min(xs) - VIA_W / 2, right=max(xs) + VIA_W / 2)
         pgate_bar = gate_strap(core, top, mos, mirror[0].gate(0)[0], mirror[-1].gate(mirror[-1].ng - 1)[1])
 
     # Supply bus and well
     core.rect(top, "Metal2", 0.0, source[0], 109.25, source[1])
     core.rect(top, "NWell", *NWELL)
     core.rect(top, "pSD", -0.18, y - 0.3, devices[-1][1].x + devices[-1][1].width + 0.18, y + 4.3)
-    tap_strip(core, top, "ntap1", 0.0, NTAP_Y, 120.0)
+    tap_strip(core, top, "ntap1", 0.0, NTAP_Y, RIGHT_X - 0.8)
 
-    # Start-up pull-up
+    # Start-up pull-up, gated by enb
     sense_up = Mos(core, top, "pmos", 109.0, 21.6, 0.3, 10.0, 1)
-    core.via(top, "Metal1", "Metal2", 108.95, 21.6, 109.25, 21.9)
+    drop(core, top, 109.15, 21.6, 21.9, "Metal1", "Metal2")
     drop(core, top, 119.6, 21.6, 21.9, "Metal1", "Metal3")
     bar = gate_strap(core, top, sense_up)
-    drop(core, top, 114.0, bar[0], bar[1], "Metal1", "Metal3")
-    column(core, top, 114.0, bar[1], BACKBONE_Y + 0.2)
+    drop(core, top, 117.0, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, 117.0, bar[1], ENB_TRACK)
+    drop(core, top, 117.0, ENB_TRACK, ENB_TRACK + TRACK)
     column(core, top, 119.6, 21.9, SENSE_TRACK)
     drop(core, top, 119.6, SENSE_TRACK, SENSE_TRACK + TRACK)
 
     # Replica and core columns, PMOS drain end
-    for x in COLUMNS.values():
+    for name in ["buf", "mix", "core_a", "core_b", "lna"]:
+        x = COLUMNS[name]
         drop(core, top, x, *drain)
         column(core, top, x, drain[1], 9.0)
     x = COLUMNS["core_b"]
     drop(core, top, x, pgate_bar[0], pgate_bar[1], "Metal1", "Metal3")
     column(core, top, x, pgate_bar[1], drain[1])
+
+    # Timer unit, down to its track
+    x = COLUMNS["tim"]
+    drop(core, top, x, *drain)
+    column(core, top, x, drain[1], TIM_TRACK)
+    drop(core, top, x, TIM_TRACK, TIM_TRACK + TRACK)
 
     # Ports
     core.pin(top, "Metal2", "vdd", 0.0, source[0], 1.0, source[1])
@@ -208,26 +273,25 @@ def nmos_rows(core, top):
     specs = {
         "buf":      (5.0,   2.0,   0.26, 1),
         "mix":      (21.0,  10.0,  0.13, 2),
-        "lo":       (35.5,  2.0,   0.13, 1),
         "core_a":   (40.5,  20.0,  2.0,  2),
         "sense_dn": (47.5,  10.0,  2.0,  1),
         "start":    (52.2,  1.0,   0.5,  1),
         "core_b":   (55.4,  160.0, 2.0,  16),
-        "lna":      (96.0,  50.0,  0.13, 10),
-        "cas":      (104.0, 5.0,   0.13, 1),
-        "casb":     (107.0, 10.0,  0.13, 2),
+        "lna":      (96.0,  40.0,  0.13, 8),
+        "cas":      (104.0, 20.0,  0.13, 4),
+        "casb":     (107.4, 40.0,  0.13, 8),
     }
     devices = {}
     for name, (x, w, l, ng) in specs.items():
         devices[name] = Mos(core, top, "nmos", x, 0.0, w, l, ng)
 
-    # Substrate ties above and below
-    tap_strip(core, top, "ptap1", LEFT_X, BACKBONE_Y, 119.0)
-    tap_strip(core, top, "ptap1", LEFT_X, UPPER_TIE_Y, 119.0)
+    # Substrate ties above and below, joined at both ends of the rows
+    tap_strip(core, top, "ptap1", LEFT_X, BACKBONE_Y, RIGHT_X - LEFT_X)
+    tap_strip(core, top, "ptap1", LEFT_X, UPPER_TIE_Y, RIGHT_X - LEFT_X)
     for x in [-2.0, 114.0]:
         drop(core, top, x, UPPER_TIE_Y + 0.2, UPPER_TIE_Y + 0.8)
         drop(core, top, x, BACKBONE_Y + 0.2, BACKBONE_Y + 0.8)
-    column(core, top, -2.0, BACKBONE_Y + 0.2, UPPER_TIE_Y + 0.8)
+        column(core, top, x, BACKBONE_Y + 0.2, UPPER_TIE_Y + 0.8)
 
     # Sources to the backbone
     for name in ["buf", "mix", "core_a", "sense_dn", "start", "lna", "casb"]:
@@ -239,7 +303,7 @@ def nmos_rows(core, top):
 
     # Diode replicas
     for name in REPLICAS:
-        mos, x = devices[name], COLUMNS[name]
+        mos, x = devices[name], OUTPUTS[name]
         _, drain = nmos_buses(mos)
         xs = mos.strips(1)
         bus(core, top, xs, *drain, left=min(min(xs), x) - VIA_W / 2, right=max(max(xs), x) + VIA_W / 2)
@@ -251,13 +315,14 @@ def nmos_rows(core, top):
 
     # Cascode stack
     cas, casb = devices["cas"], devices["casb"]
+    link = 106.85
     source, _ = nmos_buses(cas)
-    bus(core, top, cas.strips(0), *source, right=106.15)
+    bus(core, top, cas.strips(0), *source, right=link + VIA_W / 2)
     _, drain = nmos_buses(casb)
-    bus(core, top, casb.strips(1), *drain, left=105.85)
-    drop(core, top, 106.0, *source)
-    drop(core, top, 106.0, *drain)
-    column(core, top, 106.0, source[0], drain[1])
+    bus(core, top, casb.strips(1), *drain, left=link - VIA_W / 2)
+    drop(core, top, link, *source)
+    drop(core, top, link, *drain)
+    column(core, top, link, source[0], drain[1])
     bar = gate_strap(core, top, casb)
     x = casb.strip(1)
     drop(core, top, x, *drain)
@@ -281,7 +346,7 @@ def nmos_rows(core, top):
 
     # Start-up
     # sense runs on a Metal2 track over the NMOS row to the pull-up at the
-    # far end of the mirror row.
+    # far end of the mirror row, and on to its power-down switch.
     bus(core, top, sense_dn.strips(1), *drain)
     drop(core, top, 50.03, *drain)
     column(core, top, 50.03, drain[0], SENSE_TRACK + TRACK)
@@ -299,50 +364,291 @@ def nmos_rows(core, top):
     column(core, top, 52.5, bar[0], SENSE_TRACK + TRACK)
     drop(core, top, 52.5, SENSE_TRACK, SENSE_TRACK + TRACK)
 
-    # Bias of the LO replica
-    lo = devices["lo"]
-    source, _ = nmos_buses(lo)
-    bus(core, top, lo.strips(0), *source, left=35.13)
-    drop(core, top, 35.28, *source)
-    column(core, top, 35.28, source[1], -7.28)
-
 
 def passives(core, top):
-    # Resistors, laid along x
-    # xr_core sits under core_b and xr_lo under the LO replica, with their
-    # vss ends taken up to the backbone on Metal2.
+    # Resistor, laid along x
+    # xr_core sits under core_b, with its vss end taken up to the backbone
+    # on Metal2.
     core.place(top, core.device("rppd", w="2u", l="24u", b="0"), 58.0, -3.3, rotation=270)
     drop(core, top, 57.72, -5.28, -3.32, "Metal1", "Metal3")
     drop(core, top, 82.28, -5.28, -3.32, "Metal1", "Metal2")
     core.rect(top, "Metal2", 82.13, -5.28, 82.43, BACKBONE_Y + 0.5)
-    core.place(top, core.device("rppd", w="0.5u", l="27u", b="0"), 8.0, -6.8, rotation=270)
-    drop(core, top, 35.28, -7.28, -6.82, "Metal1", "Metal3")
-    drop(core, top, 7.72, -7.28, -6.82, "Metal1", "Metal2")
-    core.rect(top, "Metal2", 7.57, -7.28, 7.87, BACKBONE_Y + 0.5)
 
     # Decoupling capacitors
     # Each output jogs to its capacitor on Metal2 at its own height. PLUS is
     # the TopMetal1 plate, MINUS the Metal5 plate, tied to the bottom ties.
-    for name, jog, left in zip(REPLICAS, JOG_Y, CAP_X):
-        x = COLUMNS[name]
+    for name, jog, left in zip(OUTPUTS, JOG_Y, CAP_X):
+        x = OUTPUTS[name]
         centre = left + CAP_SIZE / 2
         core.place(top, core.device("cmim", w=f"{CAP_SIZE:g}u", l=f"{CAP_SIZE:g}u"), left, CAP_Y)
-        column(core, top, x, 9.0, jog)
+        column(core, top, x, -8.0 if name == "lo" else 9.0, jog)
         drop(core, top, x, jog, jog + TRACK)
         core.rect(top, "Metal2", min(x, centre) - WIRE / 2, jog, max(x, centre) + WIRE / 2, jog + TRACK)
         drop(core, top, centre, jog, jog + TRACK)
-        cap_top = CAP_Y + CAP_SIZE
-        column(core, top, centre, jog + TRACK, cap_top + 3.4)
-        core.via(top, "Metal3", "Metal5", centre - 0.5, cap_top + 1.4, centre + 0.5, cap_top + 3.4)
-        core.via(top, "Metal5", "TopMetal1", centre - 1.0, cap_top + 1.4, centre + 1.0, cap_top + 3.4)
-        core.rect(top, "TopMetal1", centre - 1.0, cap_top - 1.0, centre + 1.0, cap_top + 3.4)
-        core.via(top, "Metal2", "Metal5", centre - 0.5, CAP_Y - 2.8, centre + 0.5, CAP_Y - 0.5)
+        plate(core, top, centre, jog + TRACK, CAP_Y + CAP_SIZE)
         core.pin(top, "Metal3", PORTS[name], x - WIRE / 2, -8.6, x + WIRE / 2, -8.0)
 
     # Bottom ties and the vss return
-    tap_strip(core, top, "ptap1", LEFT_X, BOTTOM_Y, 166.0)
-    core.rect(top, "Metal2", LEFT_X, BOTTOM_Y, LEFT_X + 166.0, CAP_Y - 2.0)
+    length = TIMER_X + TIMER_SIZE + 3.0 - LEFT_X
+    tap_strip(core, top, "ptap1", LEFT_X, BOTTOM_Y, length)
+    core.rect(top, "Metal2", LEFT_X, BOTTOM_Y, LEFT_X + length, CAP_Y - 2.0)
     drop(core, top, -2.0, BOTTOM_Y + 0.2, BOTTOM_Y + 0.8)
     drop(core, top, -2.0, BACKBONE_Y + 0.2, BACKBONE_Y + 0.8)
     column(core, top, -2.0, BOTTOM_Y + 0.2, BACKBONE_Y + 0.8)
     core.pin(top, "Metal2", "vss", LEFT_X, BACKBONE_Y + 0.17, LEFT_X + 1.0, BACKBONE_Y + 0.83)
+
+
+def plate(core, top, centre, y, cap_top):
+    """Column from y down to a capacitor's PLUS plate, MINUS to the bottom ties."""
+    column(core, top, centre, y, cap_top + 3.4)
+    core.via(top, "Metal3", "Metal5", centre - 0.5, cap_top + 1.4, centre + 0.5, cap_top + 3.4)
+    core.via(top, "Metal5", "TopMetal1", centre - 1.5, cap_top + 1.4, centre + 1.5, cap_top + 3.4)
+    core.rect(top, "TopMetal1", centre - 1.5, cap_top - 1.0, centre + 1.5, cap_top + 3.4)
+    core.via(top, "Metal2", "Metal5", centre - 0.5, CAP_Y - 2.8, centre + 0.5, CAP_Y - 0.5)
+
+
+# -----------------------------------------------------------------------------
+# Switch and timer block
+# -----------------------------------------------------------------------------
+# One-finger devices stand in slots, NMOS in the lower row and PMOS above.
+# Each slot has a drain column on its right strip and gate columns beside
+# it. Internal nets run on Metal2 tracks between the rows, the outputs on
+# the capacitor jogs below.
+
+class Slot:
+    def __init__(self, x, l=0.13):
+        self.x = x
+        self.l = l
+        self.drain = x + 0.15 + l + STRIP_SHIFT
+        self.gate_n = self.drain + 0.8
+        self.gate_p = self.gate_n + 0.8
+
+
+def strip_drop(core, top, mos, k, upper="Metal3"):
+    x = mos.strip(k)
+    drop(core, top, x, mos.y + 0.05, mos.top - 0.05, "Metal1", upper, width=STRIP_VIA)
+    return x
+
+
+def to_ground(core, top, mos):
+    x = mos.strip(0)
+    core.rect(top, "Metal1", x - 0.15, BACKBONE_Y + 0.5, x + 0.15, mos.y + 0.1)
+
+
+def to_supply(core, top, mos):
+    for x in mos.strips(0):
+        core.rect(top, "Metal1", x - 0.15, mos.top - 0.1, x + 0.15, NTAP_Y + 0.5)
+
+
+def nmos_gate(core, top, mos, x):
+    bar = gate_strap(core, top, mos, right=x + PAIR / 2)
+    drop(core, top, x, bar[0], bar[1], "Metal1", "Metal3")
+    return bar
+
+
+def pmos_gate(core, top, mos, x, left=None, right=None):
+    bar = strap_below(core, top, mos, left=left, right=x + PAIR / 2 if right is None else right)
+    drop(core, top, x, bar[0], bar[1], "Metal1", "Metal3")
+    return bar
+
+
+def tap(core, top, x, y):
+    """A column meets a Metal2 track."""
+    drop(core, top, x, y, y + TRACK)
+
+
+def track(core, top, y, xs):
+    core.rect(top, "Metal2", min(xs) - WIRE / 2, y, max(xs) + WIRE / 2, y + TRACK)
+    for x in xs:
+        tap(core, top, x, y)
+
+
+def inverter(core, top, slot, wn, wp):
+    """An inverter on one slot, its gate and output each one column."""
+    n = Mos(core, top, "nmos", slot.x, 0.0, wn, slot.l, 1)
+    p = Mos(core, top, "pmos", slot.x, PMOS_Y, wp, slot.l, 1)
+    to_ground(core, top, n)
+    to_supply(core, top, p)
+    strip_drop(core, top, n, 1)
+    strip_drop(core, top, p, 1)
+    column(core, top, slot.drain, n.y + 0.05, p.top - 0.05)
+    low = nmos_gate(core, top, n, slot.gate_n)
+    high = pmos_gate(core, top, p, slot.gate_n)
+    column(core, top, slot.gate_n, low[0], high[1])
+    return n, p
+
+
+def block(core, top):
+    slots = []
+    x = BLOCK_X
+    for l in [0.13, 0.13, 1.0, 0.13, 0.13, 0.13, 0.13, 0.13, 0.13,
+              0.13, 0.13, 0.13, 0.13, 0.13, 0.13, 2.0]:
+        slots.append(Slot(x, l))
+        x += SLOT + l - 0.13
+    en_a, en_b, tim_a, tim_b, nor_a, nor_b, reset, off, sense_off = slots[:9]
+    pull_downs = dict(zip(["buf", "mix", "lo", "lna", "cas"], slots[9:14]))
+    sink, cas_d = slots[14:16]
+
+    # Enable inverters, en to enb to enable
+    inverter(core, top, en_a, 1.0, 2.0)
+    inverter(core, top, en_b, 1.0, 2.0)
+    core.pin(top, "Metal3", "en", en_a.gate_n - WIRE / 2, 5.0, en_a.gate_n + WIRE / 2, 6.0)
+
+    # Timer sense inverters, tim to tim_a to tim_b
+    inverter(core, top, tim_a, 1.0, 1.0)
+    inverter(core, top, tim_b, 1.0, 2.0)
+
+    # fast = NOR(tim_b, enb), PMOS in series through a Metal2 link
+    n_a = Mos(core, top, "nmos", nor_a.x, 0.0, 1.0, 0.13, 1)
+    p_a = Mos(core, top, "pmos", nor_a.x, PMOS_Y, 2.0, 0.13, 1)
+    n_b = Mos(core, top, "nmos", nor_b.x, 0.0, 1.0, 0.13, 1)
+    p_b = Mos(core, top, "pmos", nor_b.x, PMOS_Y, 2.0, 0.13, 1)
+    for n in [n_a, n_b]:
+        to_ground(core, top, n)
+        strip_drop(core, top, n, 1)
+    to_supply(core, top, p_a)
+    strip_drop(core, top, p_a, 1, "Metal2")
+    strip_drop(core, top, p_b, 0, "Metal2")
+    strip_drop(core, top, p_b, 1)
+    core.rect(top, "Metal2", p_a.strip(1) - STRIP_VIA / 2, PMOS_Y + 0.3,
+              p_b.strip(0) + STRIP_VIA / 2, PMOS_Y + 0.7)
+    column(core, top, nor_a.drain, n_a.y + 0.05, FAST_TRACK + TRACK)
+    column(core, top, nor_b.drain, n_b.y + 0.05, p_b.top - 0.05)
+    for slot, n, p in [(nor_a, n_a, p_a), (nor_b, n_b, p_b)]:
+        low = nmos_gate(core, top, n, slot.gate_n)
+        high = pmos_gate(core, top, p, slot.gate_n)
+        column(core, top, slot.gate_n, low[0], high[1])
+    core.pin(top, "Metal3", "fast", nor_b.drain - WIRE / 2, 5.0, nor_b.drain + WIRE / 2, 6.0)
+
+    # Timer reset under the supply switch of the vlo_cm load
+    # Both gates are on enb. nlo leaves the PMOS drain on a Metal2 stub to a
+    # column beside the slot, down to xr_lo.
+    n = Mos(core, top, "nmos", reset.x, 0.0, 1.0, 0.13, 1)
+    p = Mos(core, top, "pmos", reset.x, PMOS_Y, 4.0, 0.13, 1)
+    to_ground(core, top, n)
+    to_supply(core, top, p)
+    strip_drop(core, top, n, 1)
+    column(core, top, reset.drain, n.y + 0.05, TIM_TRACK + TRACK)
+    strip_drop(core, top, p, 1, "Metal2")
+    nlo = reset.gate_p + 0.15
+    core.rect(top, "Metal2", p.strip(1) - STRIP_VIA / 2, PMOS_Y + 0.3, nlo + WIRE / 2, PMOS_Y + 0.7)
+    drop(core, top, nlo, PMOS_Y + 0.3, PMOS_Y + 0.7)
+    low = nmos_gate(core, top, n, reset.gate_n)
+    high = pmos_gate(core, top, p, reset.gate_n)
+    column(core, top, reset.gate_n, low[0], high[1])
+
+    # Core and mirror switches
+    n = Mos(core, top, "nmos", off.x, 0.0, 1.0, 0.13, 1)
+    p = Mos(core, top, "pmos", off.x, PMOS_Y, 1.0, 0.13, 1)
+    to_ground(core, top, n)
+    to_supply(core, top, p)
+    strip_drop(core, top, n, 1)
+    column(core, top, off.drain, n.y + 0.05, NCORE_TRACK + TRACK)
+
+    # pgate leaves on a stub to the free column over the next slot, since
+    # the ncore column below takes this one
+    strip_drop(core, top, p, 1, "Metal2")
+    pgate = sense_off.drain
+    core.rect(top, "Metal2", p.strip(1) - STRIP_VIA / 2, PMOS_Y + 0.3, pgate + WIRE / 2, PMOS_Y + 0.7)
+    drop(core, top, pgate, PMOS_Y + 0.3, PMOS_Y + 0.7)
+    column(core, top, pgate, PGATE_LINE, PMOS_Y + 0.7)
+    low = nmos_gate(core, top, n, off.gate_n)
+    column(core, top, off.gate_n, low[0], ENB_TRACK + TRACK)
+    high = pmos_gate(core, top, p, off.gate_p)
+    column(core, top, off.gate_p, ENABLE_TRACK, high[1])
+
+    n = Mos(core, top, "nmos", sense_off.x, 0.0, 1.0, 0.13, 1)
+    to_ground(core, top, n)
+    strip_drop(core, top, n, 1)
+    column(core, top, sense_off.drain, n.y + 0.05, SENSE_TRACK + TRACK)
+    low = nmos_gate(core, top, n, sense_off.gate_n)
+    column(core, top, sense_off.gate_n, low[0], ENB_TRACK + TRACK)
+    core.rect(top, "Metal2", 119.6, SENSE_TRACK, sense_off.drain + WIRE / 2, SENSE_TRACK + TRACK)
+    tap(core, top, sense_off.drain, SENSE_TRACK)
+
+    # Output pull-downs, drains down to the capacitor jogs
+    for name, slot in pull_downs.items():
+        n = Mos(core, top, "nmos", slot.x, 0.0, 1.0, 0.13, 1)
+        to_ground(core, top, n)
+        strip_drop(core, top, n, 1)
+        jog = JOG_Y[list(OUTPUTS).index(name)]
+        column(core, top, slot.drain, jog, n.top - 0.05)
+        tap(core, top, slot.drain, jog)
+        low = nmos_gate(core, top, n, slot.gate_n)
+        column(core, top, slot.gate_n, low[0], ENB_TRACK + TRACK)
+
+    # vlo_cm sink, gate on vb_mix and drain on vlo_cm, both from below
+    n = Mos(core, top, "nmos", sink.x, 0.0, 5.0, 0.13, 1)
+    to_ground(core, top, n)
+    strip_drop(core, top, n, 1)
+    lo_jog, mix_jog = JOG_Y[2], JOG_Y[1]
+    column(core, top, sink.drain, lo_jog, n.top - 0.05)
+    tap(core, top, sink.drain, lo_jog)
+    low = nmos_gate(core, top, n, sink.gate_n)
+    column(core, top, sink.gate_n, mix_jog, low[1])
+    tap(core, top, sink.gate_n, mix_jog)
+
+    # xr_lo, laid along x under the block, from nlo to vlo_cm
+    start = nlo + 0.28
+    core.place(top, core.device("rppd", w="0.5u", l="22u", b="0"), start, -6.8, rotation=270)
+    drop(core, top, nlo, -7.28, -6.82, "Metal1", "Metal3")
+    column(core, top, nlo, -7.28, PMOS_Y + 0.7)
+    end = start + 22.28
+    drop(core, top, end, -7.28, -6.82, "Metal1", "Metal3")
+    column(core, top, end, lo_jog, -6.82)
+    tap(core, top, end, lo_jog)
+
+    # vcas source, a wide diode and its copy at a quarter of the unit density
+    n = Mos(core, top, "nmos", cas_d.x, 0.0, 10.0, 2.0, 1)
+    to_ground(core, top, n)
+    strip_drop(core, top, n, 1)
+    column(core, top, cas_d.drain, n.y + 0.05, PCAS_TRACK + TRACK)
+    low = nmos_gate(core, top, n, cas_d.gate_n)
+    column(core, top, cas_d.gate_n, low[0], NCORE_TRACK + TRACK)
+    diode = Mos(core, top, "pmos", pull_downs["buf"].x, PMOS_Y, 64.0, 0.5, 16)
+    copy = Mos(core, top, "pmos", diode.x + diode.width + 0.6, PMOS_Y, 64.0, 0.5, 16)
+    drain = (PMOS_Y + 2.6, PMOS_Y + 3.8)
+    pcas, vcas = diode.x + 2.5, copy.x + 10.0
+    for mos, x in [(diode, pcas), (copy, vcas)]:
+        to_supply(core, top, mos)
+        xs = mos.strips(1) + [x]
+        bus(core, top, mos.strips(1), *drain, left=min(xs) - VIA_W / 2, right=max(xs) + VIA_W / 2)
+        drop(core, top, x, *drain)
+    core.rect(top, "pSD", diode.x - 0.18, PMOS_Y - 0.3, copy.x + copy.width + 0.18, PMOS_Y + 4.3)
+    pmos_gate(core, top, diode, pcas, right=copy.gate(copy.ng - 1)[1])
+    strap_below(core, top, copy)
+    column(core, top, pcas, PCAS_TRACK, drain[1])
+    cas_jog = JOG_Y[4]
+    column(core, top, vcas, cas_jog, drain[1])
+    tap(core, top, vcas, cas_jog)
+
+    # Tracks
+    track(core, top, ENB_TRACK, [en_a.drain, en_b.gate_n, nor_a.gate_n, reset.gate_n, off.gate_n,
+                                 sense_off.gate_n] + [slot.gate_n for slot in pull_downs.values()])
+    core.rect(top, "Metal2", 117.0, ENB_TRACK, en_a.drain, ENB_TRACK + TRACK)
+    track(core, top, ENABLE_TRACK, [en_b.drain, off.gate_p])
+    track(core, top, TIM_A_TRACK, [tim_a.drain, tim_b.gate_n])
+    track(core, top, TIM_B_TRACK, [tim_b.drain, nor_b.gate_n])
+    track(core, top, FAST_TRACK, [nor_a.drain, nor_b.drain])
+    track(core, top, PCAS_TRACK, [pcas, cas_d.drain])
+    timer_centre = TIMER_X + TIMER_SIZE / 2
+    track(core, top, TIM_TRACK, [tim_a.gate_n, reset.drain, timer_centre])
+    core.rect(top, "Metal2", COLUMNS["tim"], TIM_TRACK, tim_a.gate_n, TIM_TRACK + TRACK)
+    track(core, top, NCORE_TRACK, [off.drain, cas_d.gate_n])
+    core.rect(top, "Metal2", COLUMNS["core_a"], NCORE_TRACK, off.drain, NCORE_TRACK + TRACK)
+    tap(core, top, COLUMNS["core_a"], NCORE_TRACK)
+    track(core, top, PGATE_LINE, [pgate])
+    core.rect(top, "Metal2", COLUMNS["core_b"], PGATE_LINE, pgate, PGATE_LINE + TRACK)
+    tap(core, top, COLUMNS["core_b"], PGATE_LINE)
+
+    # Jogs of the outputs, on to the block
+    ends = {"buf": [pull_downs["buf"].drain], "mix": [pull_downs["mix"].drain, sink.gate_n],
+            "lo": [pull_downs["lo"].drain, sink.drain, end], "lna": [pull_downs["lna"].drain],
+            "cas": [pull_downs["cas"].drain, vcas]}
+    for name, jog in zip(OUTPUTS, JOG_Y):
+        x = OUTPUTS[name]
+        core.rect(top, "Metal2", x, jog, max(ends[name]) + WIRE / 2, jog + TRACK)
+
+    # Timer capacitor
+    core.place(top, core.device("cmim", w=f"{TIMER_SIZE:g}u", l=f"{TIMER_SIZE:g}u"), TIMER_X, CAP_Y)
+    plate(core, top, timer_centre, TIM_TRACK + TRACK, CAP_Y + TIMER_SIZE)
