@@ -9,7 +9,7 @@ CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 SETUP   := build/.setup
 CONV    := build/signoff/nevrflx.sim.conv/spec/conv/tt
 
-.PHONY: all conv test pytest rules signoff gds extracted layout-plot model model-corners crossings mismatch gm3 dr1 clean
+.PHONY: all conv test pytest rules signoff gds extracted layout-plot model model-corners crossings settle mismatch gm3 dr1 clean
 
 all: conv
 
@@ -143,9 +143,9 @@ dr1: $(SETUP) $(MODEL)
 # locked corner already), so runs can go side by side under make -j.
 # A run that misses or fails is recorded as it is.
 
-CROSSINGS   := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSINGS   := ss_cold ff_hot_low ff_hot_high ss_bcs ff_wcs
 CROSS_BENCH := nevrflx:conv nevrflx:loop nevrflx:nf nevrflx:s11 nevrflx:idle \
-               nevrflx:startup nevrflx:diplexer_in_z lna_core:lna_core \
+               nevrflx:startup nevrflx:headroom nevrflx:diplexer_in_z lna_core:lna_core \
                gilbert:gilbert bias:bias_step
 CROSS_RUNS  := $(foreach corner,$(CROSSINGS),$(foreach run,$(CROSS_BENCH), \
                build/crossings/$(word 1,$(subst :, ,$(run)))-$(corner)-$(word 2,$(subst :, ,$(run))).txt))
@@ -173,6 +173,37 @@ build/crossings/%.txt: benches/crossings.toml $(EXTRACTED) $(MODEL) | $(SETUP)
 	  echo; } > $@
 
 # -----------------------------------------------------------------------------
+# Settled figures
+# -----------------------------------------------------------------------------
+# conv as CI runs it and again to 5 us at tt and ss_cold. Each figure of the
+# CI run is set beside its value in the last window of the long run, and
+# the target fails where one is further from it than 0.1 dB (0.5 mV for
+# the gates).
+
+SETTLE_CORNERS := tt ss_cold
+SETTLE_STOP    := 5u
+SETTLE         := build/settle
+
+settle: $(SETUP) $(EXTRACTED) $(MODEL)
+	@mkdir -p $(SETTLE) doc/runs
+	@status=0; \
+	{ echo "# make settle: signoff sim signoff/nevrflx.toml conv --corner CORNER, and again"; \
+	  echo "# with --at tstop=$(SETTLE_STOP); drawn cells extracted. A figure agrees within 0.1 dB"; \
+	  echo "# of its value in the last 100 ns of the long run (0.5 mV for the gates)."; } > $(SETTLE)/settle.txt; \
+	for corner in $(SETTLE_CORNERS); do \
+	  for run in short long; do \
+	    at=; [ $$run = long ] && at="--at tstop=$(SETTLE_STOP)"; \
+	    command="signoff sim signoff/nevrflx.toml conv --corner $$corner $$at -j 1 --out $(SETTLE)/$$run-$$corner"; \
+	    echo "$$command"; $$command > $(SETTLE)/$$run-$$corner.log 2>&1; \
+	  done; \
+	  { echo; echo "$$corner"; echo; \
+	    $(PYTHON) measure/settle.py $(SETTLE)/short-$$corner/spec/conv/$$corner \
+	      $$(ls -d $(SETTLE)/long-$$corner/spec/conv/*/ | head -n 1) 2>&1 || status=1; \
+	  } >> $(SETTLE)/settle.txt; \
+	done; \
+	cp $(SETTLE)/settle.txt doc/runs/settle.txt; cat doc/runs/settle.txt; exit $$status
+
+# -----------------------------------------------------------------------------
 # Mismatch
 # -----------------------------------------------------------------------------
 
@@ -182,7 +213,7 @@ mismatch: $(SETUP) $(EXTRACTED) $(MODEL)
 	@mkdir -p doc/runs
 	signoff sim signoff/nevrflx.toml leak --corner tt --samples $(MISMATCH) > build/mismatch_leak.log 2>&1
 	$(PYTHON) measure/samples.py build/signoff/nevrflx.sim.leak/spec/leak \
-	  lo_if_dbv:max lo_ant_dbm:max > build/mismatch_leak.txt
+	  lo_if_dbv:max lo_mif_dbv:max lo_ant_dbm:max > build/mismatch_leak.txt
 	signoff sim signoff/nevrflx.toml loop --corner tt --samples $(MISMATCH) > build/mismatch_loop.log 2>&1
 	$(PYTHON) measure/samples.py build/signoff/nevrflx.sim.loop/spec/loop \
 	  gain_margin_db:min margin_cm_ao_db:min margin_dm_a_db:min > build/mismatch_loop.txt
@@ -210,7 +241,7 @@ clean:
 
 SHEET            := build/sheet
 SHEET_LOCKED     := tt ss_hot ss_cold ff_cold
-SHEET_CORNERS    := $(SHEET_LOCKED) ff_hot_low ss_bcs ff_wcs
+SHEET_CORNERS    := $(SHEET_LOCKED) ff_hot_low ff_hot_high ss_bcs ff_wcs
 SHEET_CONFIGS    := $(SHEET_CORNERS:%=$(SHEET)/nevrflx-%.toml)
 SHEET_NOTE       := figures from the schematic with the drawn cells extracted
 SELECTIVITY_MHZ  := 900 700 100 850
