@@ -57,11 +57,11 @@ r_lo_p      s_lo_p   0        50
 r_lo_n      s_lo_n   0        50
 
 * --- fast-start load ------------------------------------------------------------
-* The gates of the six switches in lna and mixer, 12 um in all.
+* The gates of the switches and the inverter in lna and mixer, 22 um in all.
 xms_load_a  0  fast  0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
 xms_load_b  0  fast  0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
-xms_load_c  0  fast  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1
-xms_load_d  0  fast  0  0  sg13_lv_nmos  w=2u  l=0.13u  ng=1
+xms_load_c  0  fast  0  0  sg13_lv_nmos  w=8u  l=0.13u  ng=1
+xms_load_d  0  fast  0  0  sg13_lv_nmos  w=6u  l=0.13u  ng=1
 
 * --- buffer load --------------------------------------------------------------
 * The sinks of both followers, drains held near their operating point.

@@ -64,10 +64,12 @@ xmp_mix     vb_mix  pgate   vdd    vdd  sg13_lv_pmos w=60u  l=1u    ng=15  $ 15 
 xmr_mix     vb_mix  vb_mix  vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ 2 of 24 RF fingers, 0.89 mA per device
 
 * vlo_cm hangs from vdd through a scaled copy of the mixer load, so that it
-* falls with the load drop and with the supply. xmn_lo is one RF finger.
-xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=1   $ supply switch
-xr_lo       nlo     vlo_cm  vss         rppd         w=0.5u l=22u   b=0    $ 1.2 x 24 x 400 ohm
-xmn_lo      vlo_cm  vb_mix  vss    vss  sg13_lv_nmos w=5u   l=0.13u ng=1   $ 1 of 24 RF fingers
+* falls with the load drop and with the supply. The copy runs at ten RF
+* fingers, so that vlo_cm charges the LO pins' coupling caps (100 pF each
+* on the bench) within the fast start.
+xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=20u  l=0.13u ng=5   $ supply switch, 0.1 kohm
+xr_lo       nlo     vlo_cm  vss         rppd         w=2u   l=8u    b=0    $ with the switch 1.2 x 2.4 x 400 ohm
+xmn_lo      vlo_cm  vb_mix  vss    vss  sg13_lv_nmos w=50u  l=0.13u ng=10  $ 10 of 24 RF fingers, 0.37 mA
 
 * --- IF buffer --------------------------------------------------------------
 * The sinks sit about 0.1 V above this diode, which adds 5 % to their current.
@@ -80,7 +82,7 @@ xmr_buf     vb_buf  vb_buf  vss    vss  sg13_lv_nmos w=2u   l=0.26u ng=1   $ one
 * core runs, because its unit is a mirror output.
 xmp_tim     tim     pgate   vdd    vdd  sg13_lv_pmos w=4u   l=1u    ng=1   $ 1 unit
 xmn_tim     tim     enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ reset while en is low
-xc_tim      tim     vss     cap_cmim w=54u l=54u                           $ 4.4 pF, 0.43 us at tt
+xc_tim      tim     vss     cap_cmim w=80u l=53u                           $ 6.4 pF, 0.5 us at tt
 xmp_tim_a   tim_a   tim     vdd    vdd  sg13_lv_pmos w=1u   l=1u    ng=1   $ long L limits the current of the slow edge
 xmn_tim_a   tim_a   tim     vss    vss  sg13_lv_nmos w=1u   l=1u    ng=1
 xmp_tim_b   tim_b   tim_a   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1

@@ -56,9 +56,10 @@ FAST_TRACK   = 15.0
 
 BLOCK_X      = 124.0         # switch and timer block
 SLOT         = 2.8
-RIGHT_X      = 181.0         # end of the ties and the well
-TIMER_X      = 182.0
-TIMER_SIZE   = 54.0
+RIGHT_X      = 185.0         # end of the ties and the well
+TIMER_X      = 186.0
+TIMER_W      = 80.0          # along x
+TIMER_L      = 53.0
 NWELL        = (-0.5, 20.3, RIGHT_X - 0.5, 27.5)
 
 
@@ -389,7 +390,7 @@ def passives(core, top):
         core.pin(top, "Metal3", PORTS[name], x - WIRE / 2, -8.6, x + WIRE / 2, -8.0)
 
     # Bottom ties and the vss return
-    length = TIMER_X + TIMER_SIZE + 3.0 - LEFT_X
+    length = TIMER_X + TIMER_W + 3.0 - LEFT_X
     tap_strip(core, top, "ptap1", LEFT_X, BOTTOM_Y, length)
     core.rect(top, "Metal2", LEFT_X, BOTTOM_Y, LEFT_X + length, CAP_Y - 2.0)
     drop(core, top, -2.0, BOTTOM_Y + 0.2, BOTTOM_Y + 0.8)
@@ -482,12 +483,13 @@ def block(core, top):
     slots = []
     x = BLOCK_X
     for l in [0.13, 0.13, 1.0, 0.13, 0.13, 0.13, 0.13, 0.13, 0.13,
-              0.13, 0.13, 0.13, 0.13, 0.13, 0.13, 2.0]:
+              0.13, 0.13, 0.13, 0.13, 0.13]:
         slots.append(Slot(x, l))
         x += SLOT + l - 0.13
     en_a, en_b, tim_a, tim_b, nor_a, nor_b, reset, off, sense_off = slots[:9]
     pull_downs = dict(zip(["buf", "mix", "lo", "lna", "cas"], slots[9:14]))
-    sink, cas_d = slots[14:16]
+    sink_x = x
+    cas_d = Slot(sink_x + 7.5, 2.0)
 
     # Enable inverters, en to enb to enable
     inverter(core, top, en_a, 1.0, 2.0)
@@ -520,22 +522,13 @@ def block(core, top):
         column(core, top, slot.gate_n, low[0], high[1])
     core.pin(top, "Metal3", "fast", nor_b.drain - WIRE / 2, 5.0, nor_b.drain + WIRE / 2, 6.0)
 
-    # Timer reset under the supply switch of the vlo_cm load
-    # Both gates are on enb. nlo leaves the PMOS drain on a Metal2 stub to a
-    # column beside the slot, down to xr_lo.
+    # Timer reset
     n = Mos(core, top, "nmos", reset.x, 0.0, 1.0, 0.13, 1)
-    p = Mos(core, top, "pmos", reset.x, PMOS_Y, 4.0, 0.13, 1)
     to_ground(core, top, n)
-    to_supply(core, top, p)
     strip_drop(core, top, n, 1)
     column(core, top, reset.drain, n.y + 0.05, TIM_TRACK + TRACK)
-    strip_drop(core, top, p, 1, "Metal2")
-    nlo = reset.gate_p + 0.15
-    core.rect(top, "Metal2", p.strip(1) - STRIP_VIA / 2, PMOS_Y + 0.3, nlo + WIRE / 2, PMOS_Y + 0.7)
-    drop(core, top, nlo, PMOS_Y + 0.3, PMOS_Y + 0.7)
     low = nmos_gate(core, top, n, reset.gate_n)
-    high = pmos_gate(core, top, p, reset.gate_n)
-    column(core, top, reset.gate_n, low[0], high[1])
+    column(core, top, reset.gate_n, low[0], ENB_TRACK + TRACK)
 
     # Core and mirror switches
     n = Mos(core, top, "nmos", off.x, 0.0, 1.0, 0.13, 1)
@@ -578,25 +571,22 @@ def block(core, top):
         column(core, top, slot.gate_n, low[0], ENB_TRACK + TRACK)
 
     # vlo_cm sink, gate on vb_mix and drain on vlo_cm, both from below
-    n = Mos(core, top, "nmos", sink.x, 0.0, 5.0, 0.13, 1)
-    to_ground(core, top, n)
-    strip_drop(core, top, n, 1)
+    n = Mos(core, top, "nmos", sink_x, 0.0, 50.0, 0.13, 10)
+    source, drain = nmos_buses(n)
+    bus(core, top, n.strips(0), *source)
+    xs = n.strips(0)
+    core.rect(top, "Metal2", min(xs) - VIA_W / 2, BACKBONE_Y + 0.5, max(xs) + VIA_W / 2, source[1])
+    sink_drain = n.x + n.width + 0.3
+    sink_gate = sink_drain + 0.8
+    bus(core, top, n.strips(1), *drain, right=sink_drain + WIRE / 2)
     lo_jog, mix_jog = JOG_Y[2], JOG_Y[1]
-    column(core, top, sink.drain, lo_jog, n.top - 0.05)
-    tap(core, top, sink.drain, lo_jog)
-    low = nmos_gate(core, top, n, sink.gate_n)
-    column(core, top, sink.gate_n, mix_jog, low[1])
-    tap(core, top, sink.gate_n, mix_jog)
-
-    # xr_lo, laid along x under the block, from nlo to vlo_cm
-    start = nlo + 0.28
-    core.place(top, core.device("rppd", w="0.5u", l="22u", b="0"), start, -6.8, rotation=270)
-    drop(core, top, nlo, -7.28, -6.82, "Metal1", "Metal3")
-    column(core, top, nlo, -7.28, PMOS_Y + 0.7)
-    end = start + 22.28
-    drop(core, top, end, -7.28, -6.82, "Metal1", "Metal3")
-    column(core, top, end, lo_jog, -6.82)
-    tap(core, top, end, lo_jog)
+    drop(core, top, sink_drain, *drain)
+    column(core, top, sink_drain, lo_jog, drain[1])
+    tap(core, top, sink_drain, lo_jog)
+    bar = gate_strap(core, top, n, right=sink_gate + PAIR / 2)
+    drop(core, top, sink_gate, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, sink_gate, mix_jog, bar[1])
+    tap(core, top, sink_gate, mix_jog)
 
     # vcas source, a wide diode and its copy at a quarter of the unit density
     n = Mos(core, top, "nmos", cas_d.x, 0.0, 10.0, 2.0, 1)
@@ -608,7 +598,7 @@ def block(core, top):
     diode = Mos(core, top, "pmos", pull_downs["buf"].x, PMOS_Y, 64.0, 0.5, 16)
     copy = Mos(core, top, "pmos", diode.x + diode.width + 0.6, PMOS_Y, 64.0, 0.5, 16)
     drain = (PMOS_Y + 2.6, PMOS_Y + 3.8)
-    pcas, vcas = diode.x + 2.5, copy.x + 10.0
+    pcas, vcas = diode.x + 2.5, copy.x + 12.0
     for mos, x in [(diode, pcas), (copy, vcas)]:
         to_supply(core, top, mos)
         xs = mos.strips(1) + [x]
@@ -622,16 +612,36 @@ def block(core, top):
     column(core, top, vcas, cas_jog, drain[1])
     tap(core, top, vcas, cas_jog)
 
+    # Supply switch of the vlo_cm load, at the end of the PMOS row, and xr_lo
+    # laid along x under it, from nlo to vlo_cm
+    switch = Mos(core, top, "pmos", copy.x + copy.width + 0.6, PMOS_Y, 20.0, 0.13, 5)
+    core.rect(top, "pSD", copy.x + copy.width, PMOS_Y - 0.3, switch.x + switch.width + 0.18, PMOS_Y + 4.3)
+    to_supply(core, top, switch)
+    nlo = switch.x + switch.width + 0.3
+    switch_gate = nlo + 0.8
+    bus(core, top, switch.strips(1), PMOS_Y + 0.3, PMOS_Y + 1.5, right=nlo + WIRE / 2)
+    drop(core, top, nlo, PMOS_Y + 0.3, PMOS_Y + 1.5)
+    pmos_gate(core, top, switch, switch_gate)
+    column(core, top, switch_gate, ENB_TRACK, PMOS_Y - BAR_LOW)
+    start = nlo - 8.28
+    core.place(top, core.device("rppd", w="2u", l="8u", b="0"), start, -3.6, rotation=270)
+    drop(core, top, nlo, -5.58, -3.62, "Metal1", "Metal3")
+    column(core, top, nlo, -5.58, PMOS_Y + 1.5)
+    end = start - 0.28
+    drop(core, top, end, -5.58, -3.62, "Metal1", "Metal3")
+    column(core, top, end, lo_jog, -3.62)
+    tap(core, top, end, lo_jog)
+
     # Tracks
     track(core, top, ENB_TRACK, [en_a.drain, en_b.gate_n, nor_a.gate_n, reset.gate_n, off.gate_n,
-                                 sense_off.gate_n] + [slot.gate_n for slot in pull_downs.values()])
+                                 sense_off.gate_n, switch_gate] + [slot.gate_n for slot in pull_downs.values()])
     core.rect(top, "Metal2", 117.0, ENB_TRACK, en_a.drain, ENB_TRACK + TRACK)
     track(core, top, ENABLE_TRACK, [en_b.drain, off.gate_p])
     track(core, top, TIM_A_TRACK, [tim_a.drain, tim_b.gate_n])
     track(core, top, TIM_B_TRACK, [tim_b.drain, nor_b.gate_n])
     track(core, top, FAST_TRACK, [nor_a.drain, nor_b.drain])
     track(core, top, PCAS_TRACK, [pcas, cas_d.drain])
-    timer_centre = TIMER_X + TIMER_SIZE / 2
+    timer_centre = TIMER_X + TIMER_W / 2
     track(core, top, TIM_TRACK, [tim_a.gate_n, reset.drain, timer_centre])
     core.rect(top, "Metal2", COLUMNS["tim"], TIM_TRACK, tim_a.gate_n, TIM_TRACK + TRACK)
     track(core, top, NCORE_TRACK, [off.drain, cas_d.gate_n])
@@ -642,13 +652,13 @@ def block(core, top):
     tap(core, top, COLUMNS["core_b"], PGATE_LINE)
 
     # Jogs of the outputs, on to the block
-    ends = {"buf": [pull_downs["buf"].drain], "mix": [pull_downs["mix"].drain, sink.gate_n],
-            "lo": [pull_downs["lo"].drain, sink.drain, end], "lna": [pull_downs["lna"].drain],
+    ends = {"buf": [pull_downs["buf"].drain], "mix": [pull_downs["mix"].drain, sink_gate],
+            "lo": [pull_downs["lo"].drain, sink_drain, end], "lna": [pull_downs["lna"].drain],
             "cas": [pull_downs["cas"].drain, vcas]}
     for name, jog in zip(OUTPUTS, JOG_Y):
         x = OUTPUTS[name]
         core.rect(top, "Metal2", x, jog, max(ends[name]) + WIRE / 2, jog + TRACK)
 
     # Timer capacitor
-    core.place(top, core.device("cmim", w=f"{TIMER_SIZE:g}u", l=f"{TIMER_SIZE:g}u"), TIMER_X, CAP_Y)
-    plate(core, top, timer_centre, TIM_TRACK + TRACK, CAP_Y + TIMER_SIZE)
+    core.place(top, core.device("cmim", w=f"{TIMER_W:g}u", l=f"{TIMER_L:g}u"), TIMER_X, CAP_Y)
+    plate(core, top, timer_centre, TIM_TRACK + TRACK, CAP_Y + TIMER_L)
