@@ -58,8 +58,9 @@ BLOCK_X      = 124.0         # switch and timer block
 SLOT         = 2.8
 RIGHT_X      = 185.0         # end of the ties and the well
 TIMER_X      = 186.0
-TIMER_W      = 80.0          # along x
-TIMER_L      = 53.0
+TIMER_W      = 58.0          # along x, two of them
+TIMER_L      = 55.0
+TIMER_PITCH  = 61.0
 NWELL        = (-0.5, 20.3, RIGHT_X - 0.5, 27.5)
 
 
@@ -390,7 +391,7 @@ def passives(core, top):
         core.pin(top, "Metal3", PORTS[name], x - WIRE / 2, -8.6, x + WIRE / 2, -8.0)
 
     # Bottom ties and the vss return
-    length = TIMER_X + TIMER_W + 3.0 - LEFT_X
+    length = TIMER_X + TIMER_PITCH + TIMER_W + 3.0 - LEFT_X
     tap_strip(core, top, "ptap1", LEFT_X, BOTTOM_Y, length)
     core.rect(top, "Metal2", LEFT_X, BOTTOM_Y, LEFT_X + length, CAP_Y - 2.0)
     drop(core, top, -2.0, BOTTOM_Y + 0.2, BOTTOM_Y + 0.8)
@@ -641,8 +642,8 @@ def block(core, top):
     track(core, top, TIM_B_TRACK, [tim_b.drain, nor_b.gate_n])
     track(core, top, FAST_TRACK, [nor_a.drain, nor_b.drain])
     track(core, top, PCAS_TRACK, [pcas, cas_d.drain])
-    timer_centre = TIMER_X + TIMER_W / 2
-    track(core, top, TIM_TRACK, [tim_a.gate_n, reset.drain, timer_centre])
+    timers = [TIMER_X + TIMER_W / 2, TIMER_X + TIMER_PITCH + TIMER_W / 2]
+    track(core, top, TIM_TRACK, [tim_a.gate_n, reset.drain] + timers)
     core.rect(top, "Metal2", COLUMNS["tim"], TIM_TRACK, tim_a.gate_n, TIM_TRACK + TRACK)
     track(core, top, NCORE_TRACK, [off.drain, cas_d.gate_n])
     core.rect(top, "Metal2", COLUMNS["core_a"], NCORE_TRACK, off.drain, NCORE_TRACK + TRACK)
@@ -659,6 +660,8 @@ def block(core, top):
         x = OUTPUTS[name]
         core.rect(top, "Metal2", x, jog, max(ends[name]) + WIRE / 2, jog + TRACK)
 
-    # Timer capacitor
-    core.place(top, core.device("cmim", w=f"{TIMER_W:g}u", l=f"{TIMER_L:g}u"), TIMER_X, CAP_Y)
-    plate(core, top, timer_centre, TIM_TRACK + TRACK, CAP_Y + TIMER_L)
+    # Timer capacitors
+    for centre in timers:
+        left = centre - TIMER_W / 2
+        core.place(top, core.device("cmim", w=f"{TIMER_W:g}u", l=f"{TIMER_L:g}u"), left, CAP_Y)
+        plate(core, top, centre, TIM_TRACK + TRACK, CAP_Y + TIMER_L)
