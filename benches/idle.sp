@@ -31,6 +31,7 @@
 * the kicked one.
 .param kick_at=900n
 .subckt idle_case kick=1 rct=25
+vsup    vdd    0      {vdd}
 vctl    ctl    0      pwl(0 0 10n 0 10.1n 1)
 xen     ctl    vdd    en     en_source
 vemf    emf    0      pulse(0 {20m*kick} {kick_at} 100p 100p 0.8n 1)
@@ -43,8 +44,8 @@ xload   if_p   if_n   if_load
 .ends idle_case
 
 * --- cases --------------------------------------------------------------------
-* Centre tap terminated (25 ohm) and open, each kicked and quiet.
-vsup    vdd    0      {vdd}
+* Centre tap terminated (25 ohm) and open, each kicked and quiet. Each
+* case has its own supply source, because vdd is not a global node.
 xtk     idle_case kick=1
 xtq     idle_case kick=0
 xok     idle_case kick=1 rct=1e12
@@ -57,7 +58,7 @@ xoq     idle_case kick=0 rct=1e12
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(xtk.if_p) v(xtk.if_n) v(xtq.if_p) v(xtq.if_n) v(xok.if_p) v(xok.if_n) v(xoq.if_p) v(xoq.if_n) v(xtq.xdut.xrx.xlna.gate_p) v(xtq.xdut.xrx.xlna.gate_n)
+save v(xtk.if_p) v(xtk.if_n) v(xtq.if_p) v(xtq.if_n) v(xok.if_p) v(xok.if_n) v(xoq.if_p) v(xoq.if_n) v(xtq.xdut.xrx.xlna.gate_p) v(xtq.xdut.xrx.xlna.gate_n) i(v.xtq.vsup)
 tran 10p 1300n 0 10p
 foreach case tk tq ok oq
   let vifd_{$case} = v(x{$case}.if_p) - v(x{$case}.if_n)
@@ -65,6 +66,7 @@ foreach case tk tq ok oq
 end
 let vgate_p = v(xtq.xdut.xrx.xlna.gate_p)
 let vgate_n = v(xtq.xdut.xrx.xlna.gate_n)
-wrdata idle.dat vifd_tk vifc_tk vifd_tq vifc_tq vifd_ok vifc_ok vifd_oq vifc_oq vgate_p vgate_n
+let isup = -i(v.xtq.vsup)
+wrdata idle.dat vifd_tk vifc_tk vifd_tq vifc_tq vifd_ok vifc_ok vifd_oq vifc_oq vgate_p vgate_n isup
 .endc
 .end

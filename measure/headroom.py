@@ -197,7 +197,8 @@ def main():
     with open(DECK) as handle:
         body = handle.read() + "\n" + control(devices)
 
-    print(f"covered: {len(devices)} devices of {', '.join(PATHS)}")
+    print(f"covered: {len(devices)} devices of {', '.join(PATHS)}, listed with their "
+          "channel, gate and channel nets")
     entries = []
     for state in STATES:
         _, output = runs.simulate(env, f"state_{'p' if state > 0 else 'n'}", runs.transistors(env),
@@ -205,8 +206,8 @@ def main():
         supply_ma, pairs = margins(output, devices)
         print(f"lo state {state:+d}: supply {supply_ma:.3f} mA")
         for (cell, device, what), (vds, vdsat) in zip(devices, pairs):
-            print(f"  {cell:<9} {device.name:<8} {what:<22} d {device.drain:<7} g {device.gate:<7} "
-                  f"s {device.source:<7} vds {vds:.3f} V  vdsat {vdsat:.3f} V  "
+            print(f"  {cell:<9} {device.name:<8} {what:<22} {device.drain:<7} {device.gate:<7} "
+                  f"{device.source:<7} vds {vds:.3f} V  vdsat {vdsat:.3f} V  "
                   f"margin {1e3 * (vds - vdsat):.0f} mV")
             entries.append((f"{cell} {device.name} {what}, lo state {state:+d}", vds, vdsat))
 

@@ -19,6 +19,7 @@ RF_HZ = 900e6
 LO_HZ = 800e6
 IF_HZ = 100e6
 WINDOW_S = 100e-9
+LEAST_SUPPLY_MA = 5.0
 WAKE_DB = 1.0
 SETTLED_DB = 0.05
 ANTENNA_OHMS = 100.0
@@ -185,8 +186,12 @@ def idle(folder):
     last window after the kick, with the balun tap terminated and open,
     and the gate drift of the quiet terminated run over that window."""
     names = [f"vif{kind}_{run}" for pair in IDLE_CASES.values() for run in pair for kind in "dc"]
-    time, col = sp.read_wrdata(os.path.join(folder, "idle.dat"), names + ["vgate_p", "vgate_n"])
+    time, col = sp.read_wrdata(os.path.join(folder, "idle.dat"), names + ["vgate_p", "vgate_n", "isup"])
     start, stop = last_window(time)
+    supply_ma = 1e3 * float(np.mean(sp.resample(time, col["isup"], start, stop, 1024)))
+    if not supply_ma >= LEAST_SUPPLY_MA:
+        raise sp.RecordError(f"supply current {supply_ma:.3g} mA in the last window, so the receiver "
+                             "is not running and a quiet output proves nothing")
     peaks = {}
     for case, (kicked, quiet) in IDLE_CASES.items():
         for kind, label in (("d", "diff"), ("c", "cm")):
@@ -208,6 +213,7 @@ def idle(folder):
         "spur_is_cm": 1.0 if worst[1] == "cm" else 0.0,
         "spur_tap_open": 1.0 if worst[0] == "open" else 0.0,
         "gate_drift_mv": 1e3 * gate_drift(time, col, start),
+        "supply_ma": supply_ma,
     }
 
 

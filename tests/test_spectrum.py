@@ -220,7 +220,7 @@ def test_conv_without_the_gate_record_fails(tmp_path):
     assert post.main(["post.py", "conv", str(tmp_path)]) == 1
 
 
-def idle_record(folder, time, lines):
+def idle_record(folder, time, lines, supply=9e-3):
     """idle.dat with the given lines added to every column. lines maps a
     column to [(peak, hertz, phase)]; every run carries the same LO
     family at 800 and 1600 MHz, and the common-mode columns sit at 0.5 V."""
@@ -233,6 +233,7 @@ def idle_record(folder, time, lines):
                 value = value + sine(time, peak, hertz, phase)
             columns[name] = value
     columns["vgate_p"] = columns["vgate_n"] = np.full(len(time), 0.5)
+    columns["isup"] = np.full(len(time), supply)
     write_record(folder, "idle.dat", columns, time)
 
 
@@ -284,6 +285,12 @@ def test_idle_lo_line_moved_in_phase_counts_as_a_vector_difference(tmp_path):
     figures = post.idle(str(tmp_path))
     assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(3e-3), abs=0.1)
     assert figures["spur_mhz"] == pytest.approx(800)
+
+
+@pytest.mark.parametrize("supply", [2e-6, 2.5e-3])
+def test_idle_of_a_receiver_that_is_not_running_fails(tmp_path, supply):
+    idle_record(tmp_path, uneven_time(), {}, supply=supply)
+    assert post.main(["post.py", "idle", str(tmp_path)]) == 1
 
 
 def test_idle_without_the_quiet_run_fails(tmp_path):

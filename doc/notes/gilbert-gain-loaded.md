@@ -1,0 +1,46 @@
+# Gilbert gain with its next stage
+
+## Failure
+
+The gilbert bench gave 14.8 dB at ss_cold with ideal current sources for
+its bias, an ideal RF drive and the 400 ohm loads alone. Loaded by
+if_return, as it is in the receiver, the cell has much less gain, and the
+row's 12 dB is missed at every corner.
+
+## Cause
+
+At 100 MHz the first pole of if_return (3.2 pF at the mixer output) and the
+second pole, which feeds the IF branch of diplexer_in and the LNA gate, are
+in parallel with the loads. Held static, the cell is a plain gm R amplifier,
+so the gain falls with the load impedance. The architecture's budget has the
+same figure, +5.9 dB for the held quad loaded by if_return.
+
+## Fix
+
+The bench now runs the cell inside the receiver at the corner: the bias
+cell, the mixer's loads, gate bias and decoupling, and if_return into
+diplexer_in and the LNA gates. One static LO state is held through 50 ohm
+per side, the RF gates are driven by currents into the mixer input nodes
+(whose source impedance is diplexer_out's RF branch), and the gain is the
+mixer output over the RF gates at 100 MHz. The table gives the figure on
+the schematic with the bias cell of the power-down design (signoff sim
+signoff/gilbert.toml gilbert --corner CORNER --schematic, crossings through
+a copy of the configuration with benches/crossings.toml).
+
+| Corner | Gain |
+|---|---|
+| tt | 5.82 dB |
+| ss_hot | 3.90 dB |
+| ss_cold | 3.23 dB |
+| ff_cold | 7.84 dB |
+| ff_hot_low | 7.97 dB |
+| ff_hot_high | 8.58 dB |
+| ss_bcs | 6.54 dB |
+| ff_wcs | 4.62 dB |
+
+The row stays at 12 dB and fails. Reaching it loaded needs about 6 dB more
+gm R from the cell: twice the RF pair's gm (about twice its width and
+current, 2.2 mW more at tt), or a return whose first pole presents a higher
+impedance at 100 MHz, which costs 900 MHz rejection in the reflex loop.
+Doubling the loads is not open, because the quad's headroom is already
+set by their drop.
