@@ -48,8 +48,8 @@ xc_mix_vb   vb_mix   0           cap_cmim  w=36u   l=36u
 
 * The LO pins return through the bench source's 100 pF coupling caps and
 * 50 ohm, which dominate the quad gates.
-xr_lo_p     vlo_cm   lo_p     0  rppd      w=1u    l=11.3u b=0
-xr_lo_n     vlo_cm   lo_n     0  rppd      w=1u    l=11.3u b=0
+xr_lo_p     vlo_cm   lo_p     0  rppd      w=2u    l=3.8u  b=0
+xr_lo_n     vlo_cm   lo_n     0  rppd      w=2u    l=3.8u  b=0
 xc_lo       vlo_cm   0           cap_cmim  w=52u   l=52u
 c_lo_p      lo_p     s_lo_p   100p
 c_lo_n      lo_n     s_lo_n   100p
@@ -57,11 +57,11 @@ r_lo_p      s_lo_p   0        50
 r_lo_n      s_lo_n   0        50
 
 * --- fast-start load ------------------------------------------------------------
-* The gates of the switches and the inverter in lna and mixer, 22 um in all.
+* The gates of the four switches in lna and mixer.
 xms_load_a  0  fast  0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
 xms_load_b  0  fast  0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
-xms_load_c  0  fast  0  0  sg13_lv_nmos  w=8u  l=0.13u  ng=1
-xms_load_d  0  fast  0  0  sg13_lv_nmos  w=6u  l=0.13u  ng=1
+xms_load_c  0  fast  0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
+xms_load_d  0  fast  0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
 
 * --- buffer load --------------------------------------------------------------
 * The sinks of both followers, drains held near their operating point.

@@ -16,7 +16,6 @@ xmn_en_b    enable  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 * unit carries 4.96 uA.
 xmp_core_a  ncore   pgate   vdd    vdd  sg13_lv_pmos w=32u  l=1u    ng=8   $ 8 units, 39.7 uA per branch
 xmp_core_b  pgate   pgate   vdd    vdd  sg13_lv_pmos w=32u  l=1u    ng=8   $ 8 units, diode of the mirror
-xmp_spare   vdd     pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units of row fill, drain on vdd
 xmn_core_a  ncore   ncore   vss    vss  sg13_lv_nmos w=20u  l=2u    ng=2   $ long L against DIBL, supply rejection
 xmn_core_b  pgate   ncore   nres   vss  sg13_lv_nmos w=160u l=2u    ng=16  $ K = 8, 0.12 V across the resistor
 xr_core     nres    vss     vss         rppd         w=2u   l=24u   b=0    $ 3.1 kohm sets the unit current
@@ -64,12 +63,15 @@ xmp_mix     vb_mix  pgate   vdd    vdd  sg13_lv_pmos w=60u  l=1u    ng=15  $ 15 
 xmr_mix     vb_mix  vb_mix  vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ 2 of 24 RF fingers, 0.89 mA per device
 
 * vlo_cm hangs from vdd through a scaled copy of the mixer load, so that it
-* falls with the load drop and with the supply. The copy runs at ten RF
+* falls with the load drop and with the supply. The copy runs at 20 RF
 * fingers, so that vlo_cm charges the LO pins' coupling caps (100 pF each
-* on the bench) within the fast start.
-xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=20u  l=0.13u ng=5   $ supply switch, 0.1 kohm
-xr_lo       nlo     vlo_cm  vss         rppd         w=2u   l=8u    b=0    $ with the switch 1.2 x 2.4 x 400 ohm
-xmn_lo      vlo_cm  vb_mix  vss    vss  sg13_lv_nmos w=50u  l=0.13u ng=10  $ 10 of 24 RF fingers, 0.37 mA
+* on the bench) within the fast start. Its sink has a diode of its own,
+* since vb_mix charges the RF gate islands for most of the fast start.
+xmp_lo      vb_lo   pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units, 19.8 uA
+xmr_lo      vb_lo   vb_lo   vss    vss  sg13_lv_nmos w=2.5u l=0.13u ng=1   $ half an RF finger at its density
+xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=40u  l=0.13u ng=10  $ supply switch, 50 ohm
+xr_lo       nlo     vlo_cm  vss         rppd         w=4u   l=8u    b=0    $ with the switch 1.2 x 400 ohm / 20
+xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=100u l=0.13u ng=20  $ 20 of 24 RF fingers, 0.75 mA
 
 * --- IF buffer --------------------------------------------------------------
 * The sinks sit about 0.1 V above this diode, which adds 5 % to their current.

@@ -15,24 +15,16 @@ xrb_p   vb_mix  rf_p    vss  rppd  w=0.5u  l=40u    b=0   $ 20 kohm, negligible 
 xrb_n   vb_mix  rf_n    vss  rppd  w=0.5u  l=40u    b=0   $ 20 kohm, negligible noise at the gate
 
 * --- lo self-bias -----------------------------------------------------------
-* Kept at a few kohm so that a 50 ohm source can force either static LO
-* state with DC.
-xrlo_p  vlo_cm  lo_p    vss  rppd  w=1u    l=11.3u  b=0   $ 3 kohm
-xrlo_n  vlo_cm  lo_n    vss  rppd  w=1u    l=11.3u  b=0   $ 3 kohm
+* Low enough that the LO pins' bench coupling caps (100 pF each) charge to
+* vlo_cm within a microsecond of en rising, and still ten times a 50 ohm
+* source, which can force either static LO state with DC.
+xrlo_p  vlo_cm  lo_p    vss  rppd  w=2u    l=3.8u   b=0   $ 0.5 kohm
+xrlo_n  vlo_cm  lo_n    vss  rppd  w=2u    l=3.8u   b=0   $ 0.5 kohm
 
 * --- fast start -------------------------------------------------------------
-* The LO pins sit behind the bench's 100 pF coupling caps, 300 ns through
-* xrlo, and the RF gates behind the trap caps of diplexer_out. The LO
-* switches are transmission gates, since an NMOS alone is off at vlo_cm at
-* the slow cold corner.
-xms_rb_p  vb_mix  fast   rf_p  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1
-xms_rb_n  vb_mix  fast   rf_n  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1
-xms_lo_p  vlo_cm  fast   lo_p  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1
-xms_lo_n  vlo_cm  fast   lo_n  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1
-xmt_lo_p  vlo_cm  fastb  lo_p  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=2
-xmt_lo_n  vlo_cm  fastb  lo_n  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=2
-xmi_p     fastb   fast   vdd   vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
-xmi_n     fastb   fast   vss   vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
+* The RF gates sit behind the trap caps of diplexer_out, about 18 pF each.
+xms_rb_p  vb_mix  fast   rf_p  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 1 kohm on
+xms_rb_n  vb_mix  fast   rf_n  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 1 kohm on
 
 * --- decoupling -------------------------------------------------------------
 xcd_vb  vb_mix  vss     cap_cmim  w=36u  l=36u            $ 1.9 pF

@@ -37,8 +37,8 @@ CAP_SIZE     = 30.0
 
 # Metal3 columns from each mirror output down to its NMOS, and the output
 # columns down to the capacitors
-COLUMNS      = {"buf": 5.79, "mix": 21.66, "core_a": 43.03, "core_b": 60.0,
-                "lna": 97.68, "tim": 99.6}
+COLUMNS      = {"buf": 5.79, "mix": 21.66, "lo": 36.16, "core_a": 43.03,
+                "core_b": 60.0, "lna": 97.68, "tim": 99.6}
 OUTPUTS      = {"buf": 5.79, "mix": 21.66, "lo": 36.16, "lna": 97.68, "cas": 104.41}
 REPLICAS     = ["buf", "mix", "lna", "cas"]
 PORTS        = {"buf": "vb_buf", "mix": "vb_mix", "lo": "vlo_cm", "lna": "vb_lna", "cas": "vcas"}
@@ -53,11 +53,12 @@ PCAS_TRACK   = 11.0
 TIM_A_TRACK  = 11.8
 TIM_B_TRACK  = 14.2
 FAST_TRACK   = 15.0
+VB_LO_TRACK  = -6.2          # under the backbone, to the vlo_cm sink
 
 BLOCK_X      = 124.0         # switch and timer block
 SLOT         = 2.8
-RIGHT_X      = 185.0         # end of the ties and the well
-TIMER_X      = 186.0
+RIGHT_X      = 188.0         # end of the ties and the well
+TIMER_X      = 189.0
 TIMER_W      = 58.0          # along x, two of them
 TIMER_L      = 55.0
 TIMER_PITCH  = 61.0
@@ -200,7 +201,7 @@ def draw(core, top):
 
 def pmos_rows(core, top):
     y = PMOS_Y
-    row = [("dummy", 2), ("buf", 6), ("mix", 15), ("spare", 4), ("core_a", 8),
+    row = [("dummy", 2), ("buf", 6), ("mix", 15), ("lo", 4), ("core_a", 8),
            ("core_b", 8), ("lna", 25), ("tim", 1), ("dummy", 2)]
 
     # Mirror row, 4u x 1u units
@@ -224,14 +225,9 @@ def pmos_rows(core, top):
             core.rect(top, "Metal1", centre - 0.15, mos.top - 0.1, centre + 0.15, NTAP_Y + 0.5)
             continue
 
-        # The spare keeps the pitch of the row where a unit was taken out.
-        # Its gate is on the mirror line, its drain and source on vdd.
-        if name == "spare":
-            bus(core, top, mos.strips(0) + mos.strips(1), *source)
-        else:
-            bus(core, top, mos.strips(0), *source)
-            xs = mos.strips(1) + [COLUMNS[name]]
-            bus(core, top, mos.strips(1), *drain, left=min(xs) - VIA_W / 2, right=max(xs) + VIA_W / 2)
+        bus(core, top, mos.strips(0), *source)
+        xs = mos.strips(1) + [COLUMNS[name]]
+        bus(core, top, mos.strips(1), *drain, left=min(xs) - VIA_W / 2, right=max(xs) + VIA_W / 2)
         pgate_bar = gate_strap(core, top, mos, mirror[0].gate(0)[0], mirror[-1].gate(mirror[-1].ng - 1)[1])
 
     # Supply bus and well
@@ -252,7 +248,7 @@ def pmos_rows(core, top):
     drop(core, top, 119.6, SENSE_TRACK, SENSE_TRACK + TRACK)
 
     # Replica and core columns, PMOS drain end
-    for name in ["buf", "mix", "core_a", "core_b", "lna"]:
+    for name in ["buf", "mix", "lo", "core_a", "core_b", "lna"]:
         x = COLUMNS[name]
         drop(core, top, x, *drain)
         column(core, top, x, drain[1], 9.0)
@@ -275,6 +271,7 @@ def nmos_rows(core, top):
     specs = {
         "buf":      (5.0,   2.0,   0.26, 1),
         "mix":      (21.0,  10.0,  0.13, 2),
+        "lo":       (35.5,  2.5,   0.13, 1),
         "core_a":   (40.5,  20.0,  2.0,  2),
         "sense_dn": (47.5,  10.0,  2.0,  1),
         "start":    (52.2,  1.0,   0.5,  1),
@@ -296,7 +293,7 @@ def nmos_rows(core, top):
         column(core, top, x, BACKBONE_Y + 0.2, UPPER_TIE_Y + 0.8)
 
     # Sources to the backbone
-    for name in ["buf", "mix", "core_a", "sense_dn", "start", "lna", "casb"]:
+    for name in ["buf", "mix", "lo", "core_a", "sense_dn", "start", "lna", "casb"]:
         mos = devices[name]
         source, _ = nmos_buses(mos)
         bus(core, top, mos.strips(0), *source)
@@ -304,8 +301,8 @@ def nmos_rows(core, top):
         core.rect(top, "Metal2", min(xs) - VIA_W / 2, BACKBONE_Y + 0.5, max(xs) + VIA_W / 2, source[1])
 
     # Diode replicas
-    for name in REPLICAS:
-        mos, x = devices[name], OUTPUTS[name]
+    for name in REPLICAS + ["lo"]:
+        mos, x = devices[name], COLUMNS.get(name, OUTPUTS[name])
         _, drain = nmos_buses(mos)
         xs = mos.strips(1)
         bus(core, top, xs, *drain, left=min(min(xs), x) - VIA_W / 2, right=max(max(xs), x) + VIA_W / 2)
@@ -314,6 +311,11 @@ def nmos_rows(core, top):
         drop(core, top, x, *drain)
         drop(core, top, x, bar[0], bar[1], "Metal1", "Metal3")
         column(core, top, x, drain[0], 9.0)
+
+    # The vlo_cm sink's diode goes on down to its own track
+    _, drain = nmos_buses(devices["lo"])
+    column(core, top, COLUMNS["lo"], VB_LO_TRACK, drain[0])
+    tap(core, top, COLUMNS["lo"], VB_LO_TRACK)
 
     # Cascode stack
     cas, casb = devices["cas"], devices["casb"]
@@ -490,7 +492,7 @@ def block(core, top):
     en_a, en_b, tim_a, tim_b, nor_a, nor_b, reset, off, sense_off = slots[:9]
     pull_downs = dict(zip(["buf", "mix", "lo", "lna", "cas"], slots[9:14]))
     sink_x = x
-    cas_d = Slot(sink_x + 7.5, 2.0)
+    cas_d = Slot(sink_x + 12.6, 2.0)
 
     # Enable inverters, en to enb to enable
     inverter(core, top, en_a, 1.0, 2.0)
@@ -572,7 +574,7 @@ def block(core, top):
         column(core, top, slot.gate_n, low[0], ENB_TRACK + TRACK)
 
     # vlo_cm sink, gate on vb_mix and drain on vlo_cm, both from below
-    n = Mos(core, top, "nmos", sink_x, 0.0, 50.0, 0.13, 10)
+    n = Mos(core, top, "nmos", sink_x, 0.0, 100.0, 0.13, 20)
     source, drain = nmos_buses(n)
     bus(core, top, n.strips(0), *source)
     xs = n.strips(0)
@@ -586,8 +588,8 @@ def block(core, top):
     tap(core, top, sink_drain, lo_jog)
     bar = gate_strap(core, top, n, right=sink_gate + PAIR / 2)
     drop(core, top, sink_gate, bar[0], bar[1], "Metal1", "Metal3")
-    column(core, top, sink_gate, mix_jog, bar[1])
-    tap(core, top, sink_gate, mix_jog)
+    column(core, top, sink_gate, VB_LO_TRACK, bar[1])
+    tap(core, top, sink_gate, VB_LO_TRACK)
 
     # vcas source, a wide diode and its copy at a quarter of the unit density
     n = Mos(core, top, "nmos", cas_d.x, 0.0, 10.0, 2.0, 1)
@@ -599,7 +601,7 @@ def block(core, top):
     diode = Mos(core, top, "pmos", pull_downs["buf"].x, PMOS_Y, 64.0, 0.5, 16)
     copy = Mos(core, top, "pmos", diode.x + diode.width + 0.6, PMOS_Y, 64.0, 0.5, 16)
     drain = (PMOS_Y + 2.6, PMOS_Y + 3.8)
-    pcas, vcas = diode.x + 2.5, copy.x + 12.0
+    pcas, vcas = diode.x + 2.5, copy.x + 1.0
     for mos, x in [(diode, pcas), (copy, vcas)]:
         to_supply(core, top, mos)
         xs = mos.strips(1) + [x]
@@ -615,7 +617,7 @@ def block(core, top):
 
     # Supply switch of the vlo_cm load, at the end of the PMOS row, and xr_lo
     # laid along x under it, from nlo to vlo_cm
-    switch = Mos(core, top, "pmos", copy.x + copy.width + 0.6, PMOS_Y, 20.0, 0.13, 5)
+    switch = Mos(core, top, "pmos", copy.x + copy.width + 0.6, PMOS_Y, 40.0, 0.13, 10)
     core.rect(top, "pSD", copy.x + copy.width, PMOS_Y - 0.3, switch.x + switch.width + 0.18, PMOS_Y + 4.3)
     to_supply(core, top, switch)
     nlo = switch.x + switch.width + 0.3
@@ -624,13 +626,15 @@ def block(core, top):
     drop(core, top, nlo, PMOS_Y + 0.3, PMOS_Y + 1.5)
     pmos_gate(core, top, switch, switch_gate)
     column(core, top, switch_gate, ENB_TRACK, PMOS_Y - BAR_LOW)
+    # The via stacks take the upper part of each head, clear of the vb_lo
+    # track that passes under the left one.
     start = nlo - 8.28
-    core.place(top, core.device("rppd", w="2u", l="8u", b="0"), start, -3.6, rotation=270)
-    drop(core, top, nlo, -5.58, -3.62, "Metal1", "Metal3")
-    column(core, top, nlo, -5.58, PMOS_Y + 1.5)
+    core.place(top, core.device("rppd", w="4u", l="8u", b="0"), start, -2.8, rotation=270)
+    drop(core, top, nlo, -4.3, -2.82, "Metal1", "Metal3")
+    column(core, top, nlo, -4.3, PMOS_Y + 1.5)
     end = start - 0.28
-    drop(core, top, end, -5.58, -3.62, "Metal1", "Metal3")
-    column(core, top, end, lo_jog, -3.62)
+    drop(core, top, end, -4.3, -2.82, "Metal1", "Metal3")
+    column(core, top, end, lo_jog, -2.82)
     tap(core, top, end, lo_jog)
 
     # Tracks
@@ -649,11 +653,12 @@ def block(core, top):
     core.rect(top, "Metal2", COLUMNS["core_a"], NCORE_TRACK, off.drain, NCORE_TRACK + TRACK)
     tap(core, top, COLUMNS["core_a"], NCORE_TRACK)
     track(core, top, PGATE_LINE, [pgate])
+    core.rect(top, "Metal2", COLUMNS["lo"], VB_LO_TRACK, sink_gate + WIRE / 2, VB_LO_TRACK + TRACK)
     core.rect(top, "Metal2", COLUMNS["core_b"], PGATE_LINE, pgate, PGATE_LINE + TRACK)
     tap(core, top, COLUMNS["core_b"], PGATE_LINE)
 
     # Jogs of the outputs, on to the block
-    ends = {"buf": [pull_downs["buf"].drain], "mix": [pull_downs["mix"].drain, sink_gate],
+    ends = {"buf": [pull_downs["buf"].drain], "mix": [pull_downs["mix"].drain],
             "lo": [pull_downs["lo"].drain, sink_drain, end], "lna": [pull_downs["lna"].drain],
             "cas": [pull_downs["cas"].drain, vcas]}
     for name, jog in zip(OUTPUTS, JOG_Y):
