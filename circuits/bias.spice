@@ -63,15 +63,15 @@ xmp_mix     vb_mix  pgate   vdd    vdd  sg13_lv_pmos w=60u  l=1u    ng=15  $ 15 
 xmr_mix     vb_mix  vb_mix  vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ 2 of 24 RF fingers, 0.89 mA per device
 
 * vlo_cm hangs from vdd through a scaled copy of the mixer load, so that it
-* falls with the load drop and with the supply. The copy runs at 20 RF
+* falls with the load drop and with the supply. The copy runs at 15 RF
 * fingers, so that vlo_cm charges the LO pins' coupling caps (100 pF each
 * on the bench) within the fast start. Its sink has a diode of its own,
 * since vb_mix charges the RF gate islands for most of the fast start.
 xmp_lo      vb_lo   pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units, 19.8 uA
 xmr_lo      vb_lo   vb_lo   vss    vss  sg13_lv_nmos w=2.5u l=0.13u ng=1   $ half an RF finger at its density
 xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=40u  l=0.13u ng=10  $ supply switch, 50 ohm
-xr_lo       nlo     vlo_cm  vss         rppd         w=4u   l=8u    b=0    $ with the switch 1.2 x 400 ohm / 20
-xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=100u l=0.13u ng=20  $ 20 of 24 RF fingers, 0.75 mA
+xr_lo       nlo     vlo_cm  vss         rppd         w=4u   l=9.2u  b=0    $ with the switch and heads 0.67 kohm
+xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=75u  l=0.13u ng=15  $ 15 RF fingers, 0.76 mA at tt
 
 * --- IF buffer --------------------------------------------------------------
 * The sinks sit about 0.1 V above this diode, which adds 5 % to their current.

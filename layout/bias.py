@@ -574,7 +574,7 @@ def block(core, top):
         column(core, top, slot.gate_n, low[0], ENB_TRACK + TRACK)
 
     # vlo_cm sink, gate on vb_mix and drain on vlo_cm, both from below
-    n = Mos(core, top, "nmos", sink_x, 0.0, 100.0, 0.13, 20)
+    n = Mos(core, top, "nmos", sink_x, 0.0, 75.0, 0.13, 15)
     source, drain = nmos_buses(n)
     bus(core, top, n.strips(0), *source)
     xs = n.strips(0)
@@ -628,8 +628,8 @@ def block(core, top):
     column(core, top, switch_gate, ENB_TRACK, PMOS_Y - BAR_LOW)
     # The via stacks take the upper part of each head, clear of the vb_lo
     # track that passes under the left one.
-    start = nlo - 8.28
-    core.place(top, core.device("rppd", w="4u", l="8u", b="0"), start, -2.8, rotation=270)
+    start = nlo - 9.48
+    core.place(top, core.device("rppd", w="4u", l="9.2u", b="0"), start, -2.8, rotation=270)
     drop(core, top, nlo, -4.3, -2.82, "Metal1", "Metal3")
     column(core, top, nlo, -4.3, PMOS_Y + 1.5)
     end = start - 0.28
