@@ -19,8 +19,10 @@ BAR_H        = 0.29
 WIRE         = 0.30          # Metal3 columns
 TRACK        = 0.40          # Metal2 tracks
 MIN_AREA     = 0.16          # Metal2 and Metal3 take 0.144 um2
-PAIR         = 0.72          # side of a stack that holds two cuts
+PAIR         = 0.76          # side of a stack that holds two cuts
 STRIP_VIA    = 0.26          # Metal1 and Metal2 on a strip beside a contacted one
+WIDE         = 0.8           # Metal2 and Metal3 of the vlo_cm load, 1.1 mA at ff_hot_high
+RAIL_W       = 1.0           # Metal4 supply and ground rails to the block
 
 PMOS_Y       = 21.0          # mirror row Activ
 NTAP_Y       = 26.0
@@ -60,7 +62,7 @@ SLOT         = 2.8
 RIGHT_X      = 188.0         # end of the ties and the well
 TIMER_X      = 189.0
 TIMER_W      = 58.0          # along x, two of them
-TIMER_L      = 55.0
+TIMER_L      = 37.0
 TIMER_PITCH  = 61.0
 NWELL        = (-0.5, 20.3, RIGHT_X - 0.5, 27.5)
 
@@ -129,8 +131,8 @@ def bus(core, top, xs, y1, y2, left=None, right=None):
     core.rect(top, "Metal2", left, y1, right, y2)
 
 
-def column(core, top, x, y1, y2, metal="Metal3"):
-    core.rect(top, metal, x - WIRE / 2, min(y1, y2), x + WIRE / 2, max(y1, y2))
+def column(core, top, x, y1, y2, metal="Metal3", width=WIRE):
+    core.rect(top, metal, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
 
 
 def drop(core, top, x, y1, y2, bottom="Metal2", upper="Metal3", width=WIRE):
@@ -162,6 +164,11 @@ def tap_strip(core, top, kind, x, y, length):
 
 def nmos_buses(mos):
     """Source and drain bus heights of an NMOS, from its Activ bottom."""
+
+    # One finger has its source and drain on separate strips, so each bus
+    # takes the whole strip and holds two cuts
+    if mos.ng == 1:
+        return (mos.y + 0.05, mos.top - 0.05), (mos.y + 0.05, mos.top - 0.05)
     height = min(1.2, 0.3 * mos.height)
     source = (mos.y + 0.05, mos.y + 0.05 + height)
     drain = (mos.top - 0.05 - height, mos.top - 0.05)
@@ -363,10 +370,10 @@ def nmos_rows(core, top):
     drop(core, top, 53.23, PGATE_TRACK, PGATE_TRACK + TRACK)
     drop(core, top, 60.0, PGATE_TRACK, PGATE_TRACK + TRACK)
     core.rect(top, "Metal2", 53.08, PGATE_TRACK, 60.15, PGATE_TRACK + TRACK)
-    bar = gate_strap(core, top, start, left=52.35)
-    drop(core, top, 52.5, bar[0], bar[1], "Metal1", "Metal3")
-    column(core, top, 52.5, bar[0], SENSE_TRACK + TRACK)
-    drop(core, top, 52.5, SENSE_TRACK, SENSE_TRACK + TRACK)
+    bar = gate_strap(core, top, start, left=52.25)
+    drop(core, top, 52.4, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, 52.4, bar[0], SENSE_TRACK + TRACK)
+    drop(core, top, 52.4, SENSE_TRACK, SENSE_TRACK + TRACK)
 
 
 def passives(core, top):
@@ -579,13 +586,13 @@ def block(core, top):
     bus(core, top, n.strips(0), *source)
     xs = n.strips(0)
     core.rect(top, "Metal2", min(xs) - VIA_W / 2, BACKBONE_Y + 0.5, max(xs) + VIA_W / 2, source[1])
-    sink_drain = n.x + n.width + 0.3
-    sink_gate = sink_drain + 0.8
-    bus(core, top, n.strips(1), *drain, right=sink_drain + WIRE / 2)
-    lo_jog, mix_jog = JOG_Y[2], JOG_Y[1]
-    drop(core, top, sink_drain, *drain)
-    column(core, top, sink_drain, lo_jog, drain[1])
-    tap(core, top, sink_drain, lo_jog)
+    sink_drain = n.x + n.width + 0.5
+    sink_gate = sink_drain + 1.2
+    bus(core, top, n.strips(1), *drain, right=sink_drain + WIDE / 2)
+    lo_jog = JOG_Y[2]
+    drop(core, top, sink_drain, *drain, width=WIDE)
+    column(core, top, sink_drain, lo_jog, drain[1], width=WIDE)
+    drop(core, top, sink_drain, lo_jog - 0.2, lo_jog + 0.6, width=WIDE)
     bar = gate_strap(core, top, n, right=sink_gate + PAIR / 2)
     drop(core, top, sink_gate, bar[0], bar[1], "Metal1", "Metal3")
     column(core, top, sink_gate, VB_LO_TRACK, bar[1])
@@ -620,22 +627,36 @@ def block(core, top):
     switch = Mos(core, top, "pmos", copy.x + copy.width + 0.6, PMOS_Y, 40.0, 0.13, 10)
     core.rect(top, "pSD", copy.x + copy.width, PMOS_Y - 0.3, switch.x + switch.width + 0.18, PMOS_Y + 4.3)
     to_supply(core, top, switch)
-    nlo = switch.x + switch.width + 0.3
-    switch_gate = nlo + 0.8
-    bus(core, top, switch.strips(1), PMOS_Y + 0.3, PMOS_Y + 1.5, right=nlo + WIRE / 2)
-    drop(core, top, nlo, PMOS_Y + 0.3, PMOS_Y + 1.5)
+    nlo = switch.x + switch.width + 0.5
+    switch_gate = nlo + 1.2
+    bus(core, top, switch.strips(1), PMOS_Y + 0.3, PMOS_Y + 1.5, right=nlo + WIDE / 2)
+    drop(core, top, nlo, PMOS_Y + 0.3, PMOS_Y + 1.5, width=WIDE)
     pmos_gate(core, top, switch, switch_gate)
     column(core, top, switch_gate, ENB_TRACK, PMOS_Y - BAR_LOW)
     # The via stacks take the upper part of each head, clear of the vb_lo
     # track that passes under the left one.
     start = nlo - 9.48
     core.place(top, core.device("rppd", w="4u", l="9.2u", b="0"), start, -2.8, rotation=270)
-    drop(core, top, nlo, -4.3, -2.82, "Metal1", "Metal3")
-    column(core, top, nlo, -4.3, PMOS_Y + 1.5)
+    drop(core, top, nlo, -4.3, -2.82, "Metal1", "Metal3", width=WIDE)
+    column(core, top, nlo, -4.3, PMOS_Y + 1.5, width=WIDE)
     end = start - 0.28
-    drop(core, top, end, -4.3, -2.82, "Metal1", "Metal3")
-    column(core, top, end, lo_jog, -2.82)
-    tap(core, top, end, lo_jog)
+    drop(core, top, end, -4.3, -2.82, "Metal1", "Metal3", width=WIDE)
+    column(core, top, end, lo_jog - 0.2, -2.82, width=WIDE)
+    drop(core, top, end, lo_jog - 0.2, lo_jog + 0.6, width=WIDE)
+    core.rect(top, "Metal2", sink_drain - WIDE / 2, lo_jog - 0.2, end + WIDE / 2, lo_jog + 0.6)
+
+    # Metal4 rails carry the load's supply and ground current past the thin
+    # tie straps, from the pins to the switch and the sink
+    rail = (NTAP_Y + 0.1, NTAP_Y + 0.1 + RAIL_W)
+    core.rect(top, "Metal4", 0.1, PMOS_Y + 0.2, 1.1, rail[1])
+    core.via(top, "Metal2", "Metal4", 0.1, PMOS_Y + 0.2, 1.1, PMOS_Y + 1.4)
+    core.rect(top, "Metal4", 0.1, rail[0], switch.x + switch.width, rail[1])
+    core.via(top, "Metal2", "Metal4", switch.x, NTAP_Y + 0.17, switch.x + switch.width - 0.2, NTAP_Y + 0.83)
+    ground = (BACKBONE_Y, BACKBONE_Y + RAIL_W)
+    core.rect(top, "Metal4", LEFT_X, ground[0], sink_drain - WIDE, ground[1])
+    core.rect(top, "Metal2", LEFT_X, ground[0], 0.35, ground[1])
+    core.via(top, "Metal2", "Metal4", -1.25, ground[0], 0.35, ground[1])
+    core.via(top, "Metal2", "Metal4", vcas + 0.6, BACKBONE_Y + 0.17, sink_drain - WIDE, BACKBONE_Y + 0.83)
 
     # Tracks
     track(core, top, ENB_TRACK, [en_a.drain, en_b.gate_n, nor_a.gate_n, reset.gate_n, off.gate_n,
@@ -659,7 +680,7 @@ def block(core, top):
 
     # Jogs of the outputs, on to the block
     ends = {"buf": [pull_downs["buf"].drain], "mix": [pull_downs["mix"].drain],
-            "lo": [pull_downs["lo"].drain, sink_drain, end], "lna": [pull_downs["lna"].drain],
+            "lo": [pull_downs["lo"].drain, sink_drain], "lna": [pull_downs["lna"].drain],
             "cas": [pull_downs["cas"].drain, vcas]}
     for name, jog in zip(OUTPUTS, JOG_Y):
         x = OUTPUTS[name]
