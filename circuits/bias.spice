@@ -84,8 +84,8 @@ xmr_buf     vb_buf  vb_buf  vss    vss  sg13_lv_nmos w=2u   l=0.26u ng=1   $ one
 * core runs, because its unit is a mirror output.
 xmp_tim     tim     pgate   vdd    vdd  sg13_lv_pmos w=4u   l=1u    ng=1   $ 1 unit
 xmn_tim     tim     enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ reset while en is low
-xc_tim_a    tim     vss     cap_cmim w=58u l=37u                           $ 2 x 3.2 pF, 0.6 us at tt
-xc_tim_b    tim     vss     cap_cmim w=58u l=37u
+xc_tim_a    tim     vss     cap_cmim w=58u l=46u                           $ 2 x 4.0 pF, 0.75 us at tt
+xc_tim_b    tim     vss     cap_cmim w=58u l=46u
 xmp_tim_a   tim_a   tim     vdd    vdd  sg13_lv_pmos w=1u   l=1u    ng=1   $ long L limits the current of the slow edge
 xmn_tim_a   tim_a   tim     vss    vss  sg13_lv_nmos w=1u   l=1u    ng=1
 xmp_tim_b   tim_b   tim_a   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1

@@ -62,7 +62,7 @@ SLOT         = 2.8
 RIGHT_X      = 188.0         # end of the ties and the well
 TIMER_X      = 189.0
 TIMER_W      = 58.0          # along x, two of them
-TIMER_L      = 37.0
+TIMER_L      = 46.0
 TIMER_PITCH  = 61.0
 NWELL        = (-0.5, 20.3, RIGHT_X - 0.5, 27.5)
 
