@@ -69,7 +69,7 @@ xmr_mix     vb_mix  vb_mix  vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ 2 o
 * since vb_mix charges the RF gate islands for most of the fast start.
 xmp_lo      vb_lo   pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units, 19.8 uA
 xmr_lo      vb_lo   vb_lo   vss    vss  sg13_lv_nmos w=2.5u l=0.13u ng=1   $ half an RF finger at its density
-xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=40u  l=0.13u ng=10  $ supply switch, 50 ohm
+xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=40u  l=0.13u ng=20  $ supply switch, 50 ohm, 0.1 mA a strip
 xr_lo       nlo     vlo_cm  vss         rppd         w=4u   l=9.2u  b=0    $ with the switch and heads 0.67 kohm
 xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=75u  l=0.13u ng=15  $ 15 RF fingers, 0.76 mA at tt
 

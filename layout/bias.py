@@ -59,8 +59,8 @@ VB_LO_TRACK  = -6.2          # under the backbone, to the vlo_cm sink
 
 BLOCK_X      = 124.0         # switch and timer block
 SLOT         = 2.8
-RIGHT_X      = 188.0         # end of the ties and the well
-TIMER_X      = 189.0
+RIGHT_X      = 193.0         # end of the ties and the well
+TIMER_X      = 194.0
 TIMER_W      = 58.0          # along x, two of them
 TIMER_L      = 46.0
 TIMER_PITCH  = 61.0
@@ -624,7 +624,7 @@ def block(core, top):
 
     # Supply switch of the vlo_cm load, at the end of the PMOS row, and xr_lo
     # laid along x under it, from nlo to vlo_cm
-    switch = Mos(core, top, "pmos", copy.x + copy.width + 0.6, PMOS_Y, 40.0, 0.13, 10)
+    switch = Mos(core, top, "pmos", copy.x + copy.width + 0.6, PMOS_Y, 40.0, 0.13, 20)
     core.rect(top, "pSD", copy.x + copy.width, PMOS_Y - 0.3, switch.x + switch.width + 0.18, PMOS_Y + 4.3)
     to_supply(core, top, switch)
     nlo = switch.x + switch.width + 0.5
