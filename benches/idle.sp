@@ -52,14 +52,14 @@ xok     idle_case kick=1 rct=1e12
 xoq     idle_case kick=0 rct=1e12
 
 * The last 100 ns end 400 ns after the kick, as they did after a kick at
-* 20 ns in a 400 ns run. 10 ps steps halve the cost of the four receivers.
+* 20 ns in a 400 ns run. 20 ps steps keep the four receivers near 7 CPU minutes.
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(xtk.if_p) v(xtk.if_n) v(xtq.if_p) v(xtq.if_n) v(xok.if_p) v(xok.if_n) v(xoq.if_p) v(xoq.if_n) v(xtq.xdut.xrx.xlna.gate_p) v(xtq.xdut.xrx.xlna.gate_n) i(v.xtq.vsup)
-tran 10p 1300n 0 10p
+tran 20p 1300n 0 20p
 foreach case tk tq ok oq
   let vifd_{$case} = v(x{$case}.if_p) - v(x{$case}.if_n)
   let vifc_{$case} = (v(x{$case}.if_p) + v(x{$case}.if_n))/2
