@@ -51,3 +51,10 @@ def test_emf_of_minus_50_dbm():
     # 1 mV rms across the matched port, so 2.828 mV peak EMF
     assert bench.emf_of(-50.0) == pytest.approx(2.8284e-3, rel=1e-4)
     assert bench.emf_of(-44.0) / bench.emf_of(-50.0) == pytest.approx(10 ** (6 / 20))
+
+
+def test_model_has_the_ports_of_the_transistor_top():
+    with open(runs.ROOT + "/circuits/nevrflx.spice") as handle:
+        top = [line.split() for line in handle if line.lower().startswith(".subckt nevrflx")]
+    wrapper = [line.split() for line in runs.model("* card").splitlines() if line.startswith(".subckt")]
+    assert len(top) == 1 and wrapper == top
