@@ -52,7 +52,8 @@ xok     idle_case kick=1 rct=1e12
 xoq     idle_case kick=0 rct=1e12
 
 * The last 100 ns end 400 ns after the kick, as they did after a kick at
-* 20 ns in a 400 ns run. 20 ps steps keep the four receivers near 7 CPU minutes.
+* 20 ns in a 400 ns run. The four receivers take about 10 CPU minutes at
+* 20 ps steps, three quarters of their cost at 10 ps.
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
