@@ -53,7 +53,7 @@ xoq     idle_case kick=0 rct=1e12
 
 * The last 100 ns end 400 ns after the kick, as they did after a kick at
 * 20 ns in a 400 ns run. The four receivers take about 10 CPU minutes at
-* 20 ps steps, three quarters of their cost at 10 ps.
+* 20 ps steps.
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
