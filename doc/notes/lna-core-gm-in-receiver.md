@@ -28,6 +28,8 @@ schematic with the bias cell of the power-down design; signoff sim
 signoff/lna_core.toml lna_core --corner ss_cold --schematic, and a scratch
 copy of the deck printing the device's gm).
 
-With that bias the half misses 42 mS at ss_cold (40.56 mS at 1.78 mA) and at
-the crossing ff_wcs (40.37 mS at 1.96 mA), and has 43.7 to 51.6 mS at the
-other corners and crossings. The LNA replica current sets the figure.
+With that bias (extracted lna_core, signoff sim signoff/lna_core.toml
+lna_core --corner CORNER) the half misses 42 mS at ss_cold (40.56 mS at
+1.78 mA) and at the crossing ff_wcs (40.37 mS at 1.96 mA), and has 43.7 to
+51.6 mS at the other corners and crossings. The LNA replica current sets
+the figure.
