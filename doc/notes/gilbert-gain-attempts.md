@@ -113,17 +113,18 @@ at ss_cold. Its other figures are given in the table below.
 | Figure, attempt 3 | Value | Run |
 |---|---|---|
 | headroom, tt and ss_hot | 183 mV and 125 mV | headroom bench |
-| quad Vds - Vdsat, ff_hot_low, static | 56 mV | gilbert bench operating point |
+| headroom, ff_hot_low | 55.7 mV, quad (baseline 84.3 mV) | headroom bench, crossing |
 | bias_startup, ss_cold | 7.49 mA | startup bench |
 | model_agreement, ff_cold | 1.45 dB (baseline 0.45 dB) | model bench |
 | nf_cascade, ff_cold | 3.74 dB | model bench |
+| conv_gain, ss_hot | 30.07 dB (baseline 33.66 dB) | conv bench |
 | conv_gain, ff_cold | 37.08 dB | conv bench |
 | no_oscillation, ff_cold | -138.0 dBV | idle bench |
 | lna_nf, ss_hot | 2.07 dB (baseline 2.06 dB) | nf bench |
 | s11, ss_hot | -11.01 dB (baseline -11.03 dB) | s11 bench |
 
-The conversion gain of attempt 3 falls by 2.7 dB at tt and 2.8 dB at
-ss_cold, although the static gain from the RF gates to the return output
+The conversion gain of attempt 3 falls by 2.7 dB at tt, 2.8 dB at ss_cold
+and 3.6 dB at ss_hot, although the static gain from the RF gates to the return output
 falls by only 0.2 and 0.7 dB. In the model's block runs at ff_cold the RF
 pass loses 1.4 dB at the mixer input, where the gate capacitance of the RF
 pair has doubled, the mixer gains 7.2 dB and the IF pass loses 6.7 dB in
