@@ -40,13 +40,13 @@ xmn_off_o   vlo_cm  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 xmn_off_b   vb_buf  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * --- LNA --------------------------------------------------------------------
-* xmr_lna runs at 2.8 units per LNA finger, which gives each half at least
-* 42 mS of gm at the slow cold corner.
+* xmr_lna runs at 3.1 units a finger, above the LNA's own density, because
+* the LNA CS device sits below its Vds. Each half then has 43.6 mS or more.
 xmp_lna     vb_lna  pgate   vdd    vdd  sg13_lv_pmos w=100u l=1u    ng=25  $ 25 units, 124 uA
 xmr_lna     vb_lna  vb_lna  vss    vss  sg13_lv_nmos w=40u  l=0.13u ng=8   $ 8 LNA fingers
 
 * vcas is one cascode Vgs above one CS Vgs. Both replicas run at a quarter
-* of their LNA densities, and xmp_cas is a wide device at a quarter of the
+* of their LNA densities, and xmp_cas is a wide device at an eighth of the
 * unit density, whose lower Vdsat keeps it in saturation at the slow cold
 * corner. The LNA CS device then sits below the Vds of xmr_lna, which the
 * LNA replica ratio allows for.
@@ -71,7 +71,7 @@ xmp_lo      vb_lo   pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 u
 xmr_lo      vb_lo   vb_lo   vss    vss  sg13_lv_nmos w=2.5u l=0.13u ng=1   $ half an RF finger at its density
 xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=40u  l=0.13u ng=20  $ supply switch, 50 ohm, 0.1 mA a strip
 xr_lo       nlo     vlo_cm  vss         rppd         w=4u   l=9.2u  b=0    $ with the switch and heads 0.67 kohm
-xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=75u  l=0.13u ng=15  $ 15 RF fingers, 0.76 mA at tt
+xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=75u  l=0.13u ng=15  $ 15 RF fingers, 0.80 mA at tt
 
 * --- IF buffer --------------------------------------------------------------
 * The sinks sit about 0.1 V above this diode, which adds 5 % to their current.
