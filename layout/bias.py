@@ -1,5 +1,5 @@
 # =============================================================================
-# bias.py    drawing of bias, mirror row and replicas
+# bias.py    drawing of bias, mirror row, replicas and switches
 # =============================================================================
 
 import math
