@@ -52,3 +52,13 @@ conv and tone print gate_drift_mv, the move of either LNA gate from the
 start of the window before the last to the end of the run, and idle prints
 it over its last window, so every run shows that the gate islands have
 settled. make settle compares conv with a run to 5 us at tt and ss_cold.
+
+make settle (extracted bias) holds tt within 0.012 dB of the last window
+of a 5 us run, but not ss_cold. There conv reads 36.85 dB at 1.6 us against
+37.02 dB at 5 us, and the LNA gates are 0.55 and 0.59 mV short, because the
+gate islands creep up through their 52 kohm bias after fast falls (513.09,
+513.37 and 513.63 mV at 1.6, 3.0 and 5.0 us). gate_drift_mv reads only
+0.012 mV over the last two windows, since a tail of about 1.5 us moves
+little in 200 ns. The ss_cold case stays open: the gate island must come
+out of the fast start closer to its final value, and make settle fails
+until it does.
