@@ -35,8 +35,8 @@ xlo     lo_p   lo_n   lo_source
 xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
-* The fast start ends within 1 us of en at every corner and crossing, so
-* the last two windows of 1.6 us see settled bias lines and gate islands.
+* The fast start ends within 1.2 us of en at every corner and crossing, so
+* the last two windows of 1.6 us start after it.
 * gate_drift_mv shows it in every run, and tstop=5u (make settle) gives the
 * long record.
 .csparam tstop={tstop}

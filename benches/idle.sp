@@ -29,7 +29,7 @@
 * into the tap, so the tap stays open. kick=0 gives the same receiver
 * without the kick, whose LO-harmonic lines post.py subtracts from those of
 * the kicked one.
-.param kick_at=1100n
+.param kick_at=1300n
 .subckt idle_case kick=1 rct=25
 vsup    vdd    0      {vdd}
 vctl    ctl    0      pwl(0 0 10n 0 10.1n 1)
@@ -60,7 +60,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(xtk.if_p) v(xtk.if_n) v(xtq.if_p) v(xtq.if_n) v(xok.if_p) v(xok.if_n) v(xoq.if_p) v(xoq.if_n) v(xtq.xdut.xrx.xlna.gate_p) v(xtq.xdut.xrx.xlna.gate_n) i(v.xtq.vsup)
-tran 20p 1500n 0 20p
+tran 20p 1700n 0 20p
 foreach case tk tq ok oq
   let vifd_{$case} = v(x{$case}.if_p) - v(x{$case}.if_n)
   let vifc_{$case} = (v(x{$case}.if_p) + v(x{$case}.if_n))/2

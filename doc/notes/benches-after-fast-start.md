@@ -22,30 +22,30 @@ must follow the cell's actual fast start.
 
 ## Fix
 
-The fall of fast through 0.6 V was measured on the drawn bias alone (a
-scratch deck of the extracted cell with en_source and 60 fF on fast, not
-kept), and the run lengths were set after the longest. The first table
-gives the fall time after en rises at 10 ns.
+The fall of fast through 0.6 V was measured on the bias alone (a scratch
+deck of the cell's schematic with en_source and 60 fF on fast, not kept),
+and the run lengths were set after the longest. The first table gives the
+fall time after en rises at 10 ns, with the 8.0 pF timer.
 
 | Corner | fast falls |
 |---|---|
-| tt | 0.64 us |
-| ss_hot | 0.67 us |
-| ss_cold | 0.98 us |
-| ff_cold | 0.58 us |
-| ff_hot_low | 0.40 us |
-| ff_hot_high | 0.41 us |
-| ss_bcs | 0.64 us |
-| ff_wcs | 0.90 us |
+| tt | 0.76 us |
+| ss_hot | 0.78 us |
+| ss_cold | 1.18 us |
+| ff_cold | 0.70 us |
+| ff_hot_low | 0.46 us |
+| ff_hot_high | 0.48 us |
+| ss_bcs | 0.76 us |
+| ff_wcs | 1.09 us |
 
 The second table gives the first instant that a figure of each bench uses.
 
 | Bench | Run | First window used |
 |---|---|---|
 | conv, tone | 1.6 us | 1.4 us |
-| idle | kick at 1.1 us, 1.5 us | 1.4 us |
+| idle | kick at 1.3 us, 1.7 us | 1.6 us |
 | leak (tt only) | 1.2 us | 1.1 us |
-| model block decks lna, mixer | 1.5 us | 1.3 us |
+| model block decks lna, mixer | 1.7 us | 1.5 us |
 | model transistor two-tone (tt only) | 1.7 us | 1.5 us |
 
 conv and tone print gate_drift_mv, the move of either LNA gate from the
@@ -53,7 +53,8 @@ start of the window before the last to the end of the run, and idle prints
 it over its last window, so every run shows that the gate islands have
 settled. make settle compares conv with a run to 5 us at tt and ss_cold.
 
-make settle (extracted bias) holds tt within 0.012 dB of the last window
+make settle (extracted bias with the 6.4 pF timer, whose fast falls by
+0.98 us at ss_cold) holds tt within 0.012 dB of the last window
 of a 5 us run, but not ss_cold. There conv reads 36.85 dB at 1.6 us against
 37.02 dB at 5 us, and the LNA gates are 0.55 and 0.59 mV short, because the
 gate islands creep up through their 52 kohm bias after fast falls (513.09,
