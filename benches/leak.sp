@@ -34,7 +34,7 @@ xlo     lo_p   lo_n   lo_source
 xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
-* The last 100 ns start about 0.5 us after the fast start has ended at tt,
+* The last 100 ns start about 0.3 us after the fast start has ended at tt,
 * where the mismatch rows run.
 .options method=gear reltol=1e-4
 .control
