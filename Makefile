@@ -184,18 +184,23 @@ SETTLE_CORNERS := tt ss_cold
 SETTLE_STOP    := 5u
 SETTLE         := build/settle
 
-settle: $(SETUP) $(EXTRACTED) $(MODEL)
-	@mkdir -p $(SETTLE) doc/runs
+SETTLE_RUNS    := $(foreach corner,$(SETTLE_CORNERS),$(SETTLE)/short-$(corner).log $(SETTLE)/long-$(corner).log)
+
+# One run a corner and length, each on one core, so make -j4 runs all four.
+$(SETTLE)/%.log: benches/conv.sp $(EXTRACTED) $(MODEL) | $(SETUP)
+	@mkdir -p $(@D)
+	@run=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2); \
+	at=; [ $$run = long ] && at="--at tstop=$(SETTLE_STOP)"; \
+	command="signoff sim signoff/nevrflx.toml conv --corner $$corner $$at -j 1 --out $(SETTLE)/$*"; \
+	echo "$$command"; $$command > $@.tmp 2>&1; mv $@.tmp $@
+
+settle: $(SETTLE_RUNS)
+	@mkdir -p doc/runs
 	@status=0; \
 	{ echo "# make settle: signoff sim signoff/nevrflx.toml conv --corner CORNER, and again"; \
 	  echo "# with --at tstop=$(SETTLE_STOP); drawn cells extracted. A figure agrees within 0.1 dB"; \
 	  echo "# of its value in the last 100 ns of the long run (0.5 mV for the gates)."; } > $(SETTLE)/settle.txt; \
 	for corner in $(SETTLE_CORNERS); do \
-	  for run in short long; do \
-	    at=; [ $$run = long ] && at="--at tstop=$(SETTLE_STOP)"; \
-	    command="signoff sim signoff/nevrflx.toml conv --corner $$corner $$at -j 1 --out $(SETTLE)/$$run-$$corner"; \
-	    echo "$$command"; $$command > $(SETTLE)/$$run-$$corner.log 2>&1; \
-	  done; \
 	  { echo; echo "$$corner"; echo; \
 	    $(PYTHON) measure/settle.py $(SETTLE)/short-$$corner/spec/conv/$$corner \
 	      $$(ls -d $(SETTLE)/long-$$corner/spec/conv/*/ | head -n 1) 2>&1 || status=1; \
