@@ -40,9 +40,10 @@ xmn_off_o   vlo_cm  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 xmn_off_b   vb_buf  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * --- LNA --------------------------------------------------------------------
-* xmr_lna runs at 3.1 units a finger, above the LNA's own density, because
-* the LNA CS device sits below its Vds. Each half then has 43.6 mS or more.
-xmp_lna     vb_lna  pgate   vdd    vdd  sg13_lv_pmos w=100u l=1u    ng=25  $ 25 units, 124 uA
+* xmr_lna runs at 3.4 units a finger, above the LNA's own density, because
+* the LNA CS device sits below its Vds and its cascode takes about 7 % of
+* its gm. Each half then has 42 mS or more where the rppd is wcs.
+xmp_lna     vb_lna  pgate   vdd    vdd  sg13_lv_pmos w=108u l=1u    ng=27  $ 27 units, 134 uA
 xmr_lna     vb_lna  vb_lna  vss    vss  sg13_lv_nmos w=40u  l=0.13u ng=8   $ 8 LNA fingers
 
 * vcas is one cascode Vgs above one CS Vgs. Both replicas run at a quarter

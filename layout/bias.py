@@ -40,7 +40,7 @@ CAP_SIZE     = 30.0
 # Metal3 columns from each mirror output down to its NMOS, and the output
 # columns down to the capacitors
 COLUMNS      = {"buf": 5.79, "mix": 21.66, "lo": 36.16, "core_a": 43.03,
-                "core_b": 60.0, "lna": 97.68, "tim": 99.6}
+                "core_b": 60.0, "lna": 97.68, "tim": 102.36}
 OUTPUTS      = {"buf": 5.79, "mix": 21.66, "lo": 36.16, "lna": 97.68, "cas": 104.41}
 REPLICAS     = ["buf", "mix", "lna", "cas"]
 PORTS        = {"buf": "vb_buf", "mix": "vb_mix", "lo": "vlo_cm", "lna": "vb_lna", "cas": "vcas"}
@@ -209,7 +209,7 @@ def draw(core, top):
 def pmos_rows(core, top):
     y = PMOS_Y
     row = [("dummy", 2), ("buf", 6), ("mix", 15), ("lo", 4), ("core_a", 8),
-           ("core_b", 8), ("lna", 25), ("tim", 1), ("dummy", 2)]
+           ("core_b", 8), ("lna", 27), ("tim", 1), ("dummy", 2)]
 
     # Mirror row, 4u x 1u units
     devices = []
