@@ -161,3 +161,12 @@ straps must follow before the extraction agrees with the schematic. Until
 then gilbert_gain stays unmet, at 3.22 dB at ss_cold on the unchanged
 schematic. The iip3 row has to be judged on the extraction of the redrawn
 cell, after the baseline's own miss at ff_cold has been mended.
+
+The attempts were run while the bias was still being repaired. On the
+final bias the baseline reads -26.07 dBm at ff_cold (signoff sim
+signoff/nevrflx.toml model --corner ff_cold, every drawn cell extracted),
+so the -33.8 dBm above belongs to an intermediate vlo_cm and is not a miss
+of the design. Attempt 3 was not repeated on the final bias. It stays out
+of the design because it costs 2.7 dB of conversion gain, leaves only
+0.05 dB of model agreement margin and needs a redrawn gilbert cell, and
+the row stays in signoff/pending at the drawn cell's figure.

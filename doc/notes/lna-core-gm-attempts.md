@@ -123,9 +123,10 @@ headroom. Its intercept at ff_cold is 0.09 dB below its baseline, which
 leaves an estimated -27.46 dBm on the project's netlist. Attempt 2 also
 meets the row, but costs about 1.6 dB of intercept and breaks iip3.
 
-The change of attempt 3 is a drawn leaf (xmp_lna in bias, 25 to 27
-mirror units), so it cannot enter circuits/ before bias is redrawn with
-two more units in its mirror row and extracted again. The iip3 row must
-then be confirmed with the model bench at ff_cold on that extraction. Until
-then lna_core_gm stays unmet on the drawn design, at 40.37 mS at ff_wcs
-and 40.56 mS at ss_cold.
+Attempt 3 was taken into the design. bias now draws xmp_lna with 27
+units in its mirror row, and ``signoff run signoff/bias.toml`` passes DRC,
+LVS and bias_settling on it. With lna_core extracted and the bias
+schematic in the bench, the row reads 42.41 mS at ss_cold, 42.22 mS at
+ff_wcs and 46.65 mS at tt (signoff sim signoff/lna_core.toml lna_core
+--corner CORNER, and the ff_wcs configuration above). The margin is thin,
+about 0.5 % at both wcs corners.

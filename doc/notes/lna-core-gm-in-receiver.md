@@ -33,3 +33,6 @@ lna_core --corner CORNER) the half misses 42 mS at ss_cold (40.56 mS at
 1.78 mA) and at the crossing ff_wcs (40.37 mS at 1.96 mA), and has 43.7 to
 51.6 mS at the other corners and crossings. The LNA replica current sets
 the figure.
+The replica was then raised from 25 to 27 mirror units (note LNA half
+transconductance, three attempts), which gives 42.41 mS at ss_cold and
+42.22 mS at ff_wcs.
