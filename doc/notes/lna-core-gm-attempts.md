@@ -65,7 +65,7 @@ below.
 | ff_wcs | 40.37 mS, 1.96 mA | 42.17 mS, 2.03 mA | 42.22 mS, 2.08 mA |
 
 The wider cascode of attempt 2 lowers the cascode loss and also raises
-the current by 3 %. Its lower Vgs lifts the CS drain from 0.397 V to
+the current by 3 %. Its lower Vgs lifts the CS drain from 0.400 V to
 0.426 V at ss_cold (headroom bench), closer to the Vds of xmr_lna, so the
 replica's current is copied with less error. Attempt 3 meets the row by
 current alone.
@@ -84,8 +84,9 @@ The receiver figures of each attempt and its baseline are given below.
 | lna_nf, ss_hot | 2.16 dB | 2.09 dB | 2.06 dB | 2.04 dB |
 | s11, ss_hot | -14.95 dB | -18.00 dB | -11.04 dB | -11.16 dB |
 | loop_gain_margin, ff_cold | 17.22 dB | 17.13 dB | 15.61 dB | 15.52 dB |
-| headroom, ss_cold | not run | 74.3 mV | 74.3 mV | 74.3 mV |
+| headroom, ss_cold | 74.3 mV | 74.3 mV | 74.3 mV | 74.3 mV |
 | headroom, tt, ss_hot, ff_cold | not run | 224, 121, 225 mV | not run | 190, 121, 192 mV |
+| no_oscillation, ff_cold | not run | not run | -82.7 dBV | -82.5 dBV |
 
 The least headroom of both attempts, 74.3 mV at ss_cold, is set by the
 vcas mirror output in the bias cell, which neither attempt changes. At tt
@@ -93,9 +94,10 @@ and ff_cold the LNA CS device sets it, at ss_hot the Gilbert RF pair.
 
 The two baselines differ from each other and from the project's own
 netlist, where every drawn cell is extracted and the model bench gives
--27.37 dBm at ff_cold. The lna_core schematic lacks the wiring capacitance
-of the drawn core, and the baseline A intercept is 3.9 dB higher for it.
-With the bias schematic the intercept is 1.3 dB higher. A change is
+-27.37 dBm at ff_cold. With the lna_core schematic, which lacks the
+wiring capacitance of the drawn core, the intercept is 3.9 dB higher
+(baseline A), and with the bias schematic 1.3 dB higher (baseline B). A
+change is
 therefore read against its own baseline and added to -27.37 dBm, which is
 an estimate and not a run.
 
@@ -104,23 +106,24 @@ puts the project's netlist at about -28.95 dBm, below the specification's
 -28 dBm. The model's budget gives 0.78 dB more RF pass gain and an LNA
 intercept 2.3 dB lower (-25.58 dBm against -23.27 dBm), and s11 at ss_hot
 moves by 3 dB. A likely cause, not shown, is the doubled capacitance of
-the cascode, which loads the LNA output and the CS drain. The LNA current
-cannot be lowered to regain it, since the row then misses again.
+the cascode, which loads the LNA output and the CS drain. Lowering the
+LNA current to regain the intercept would take back the gm that the
+attempt adds.
 
 Attempt 3 costs 0.09 dB of intercept at ff_cold against baseline B. The
 RF pass gains 0.21 dB, and the model budget's LNA intercept moves by
-0.03 dB (-26.17 dBm against -26.20 dBm). The project's netlist
-would then read about -27.46 dBm. Every other binding row holds with the
-margins in the table.
+0.03 dB (-26.17 dBm against -26.20 dBm). The project's netlist would
+then read about -27.46 dBm. Every other binding row holds with the margins
+in the table.
 
 ## Conclusion
 
 Attempt 3 meets lna_core_gm at every corner and crossing, with 42.22 mS at
 ff_wcs as its least figure and 42.41 mS at ss_cold (lna_core schematic, bias
 schematic). On a netlist with the bias schematic it holds conv_gain, the
-supply power (12.35 mW at tt), lna_nf, s11, the loop gain margin and the
-headroom. Its intercept at ff_cold is 0.09 dB below its baseline, which
-leaves an estimated -27.46 dBm on the project's netlist. Attempt 2 also
+supply power (12.35 mW at tt), lna_nf, s11, the loop gain margin, the
+headroom and no_oscillation. Its intercept at ff_cold is 0.09 dB below its
+baseline, which leaves an estimated -27.46 dBm on the project's netlist. Attempt 2 also
 meets the row, but costs about 1.6 dB of intercept and breaks iip3.
 
 The change of attempt 3 is a drawn leaf (xmp_lna in bias, 25 to 27
