@@ -15,6 +15,13 @@ buffer drives the differential IF pins. The reflex arrangement follows *RF
 CMOS receiver front-end using a reflex amplifier* (chapters 3, 4 and 6). The
 second pass saves the separate IF amplifier and its current.
 
+An enable pin powers the receiver down between pages. With en low the
+bias cell switches off its core, its start-up pull-up and every mirror, and
+pulls each bias line to vss, so the supply draws leakage only. When en
+rises the start-up circuit restarts the core, and a fast start shorts the
+gate bias resistors of the LNA and the mixer's RF pair for about 0.5 to
+1.2 us, so that their bias islands settle before any figure is taken.
+
 Every circuit is a hand-written SPICE subcircuit of sg13_lv MOS, rppd and
 cap_cmim. The coils are lumped models of external parts with a Q of 10.
 lna_core, gilbert and bias are drawn, and every receiver figure below
@@ -38,7 +45,8 @@ The block diagram below shows the signal path.
 2 Ports
 =======
 
-The top cell ``nevrflx`` (circuits/nevrflx.spice) has the ports below.
+The top cell ``nevrflx rf_p rf_n lo_p lo_n if_p if_n en vdd vss``
+(circuits/nevrflx.spice) has the ports below.
 
 ========== ========= =====================================================
 Port       Direction Description
@@ -46,6 +54,7 @@ Port       Direction Description
 rf_p, rf_n input     antenna, 100 ohm differential, AC-coupled inside
 lo_p, lo_n input     800 MHz LO, DC-coupled to the quad gates, self-biased
 if_p, if_n output    100 MHz IF, source-follower outputs near 0.6 V
+en         input     enable, active high, CMOS level, a gate only
 vdd, vss   supply    1.14 to 1.26 V
 ========== ========= =====================================================
 
@@ -53,7 +62,7 @@ vdd, vss   supply    1.14 to 1.26 V
 ======================
 
 The figures hold over the conditions below. The four locked corners are run
-by CI. The three crossings are run by make targets and recorded under
+by CI. The four crossings are run by make targets and recorded under
 doc/runs/.
 
 ============ ======= ======= ========= ========== =====================
@@ -66,6 +75,7 @@ ff_cold      ff      1.26 V  -20 C     bcs        CI
 ff_hot_low   ff      1.14 V  85 C      bcs        make targets
 ss_bcs       ss      1.14 V  -20 C     bcs        make targets
 ff_wcs       ff      1.26 V  -20 C     wcs        make targets
+ff_hot_high  ff      1.26 V  85 C      bcs        make targets
 ============ ======= ======= ========= ========== =====================
 
 The antenna is a 100 ohm differential source through a bench balun whose

@@ -185,3 +185,182 @@ were re-run. The findings and their covering runs are below.
      - model bench with its goal of the project's own: transistor and
        model two-tone intercepts at tt differ by 0.24 dB (at most 3 dB).
        The term of the IF swing sets the budget's IIP3 at every corner.
+
+3 Review of the drawn core and the model
+========================================
+
+The receiver with lna_core, gilbert and bias drawn, and its Verilog-A
+model, were read as netlists, GDS and waveforms, and parts were re-run.
+The power-down design (section 4, DB3) carries the repairs of RV5 to RV8
+and RV13 to RV17. The model findings RV9 to RV12, RV18 and RV19 belong to
+the linearity work, which has not been done, and stand open in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - RV5
+     - With the LO held, q1 had Vds - Vdsat of -0.010 V at ss_hot and
+       -0.135 V at ff_hot_low, because vlo_cm rose with the bias current
+       while the mixer output fell with it.
+     - serious
+     - vlo_cm hangs from vdd through an rppd copy of the mixer load that
+       carries a replica of the RF current, so it falls with the load drop
+       and with the supply (doc/notes/wake-up-lo-pins.md).
+     - headroom bench and row (at least 50 mV). @HEADROOM@
+   * - RV6
+     - The cell rows ran at a bias that the receiver never gives (2.5 mA
+       forced in lna_core_gm, ideal sources and drive in gilbert_gain).
+     - serious
+     - Both cell benches run the cell inside the receiver, biased by the
+       bias cell at the corner and loaded by their next stages
+       (doc/notes/lna-core-gm-in-receiver.md, doc/notes/gilbert-gain-loaded.md).
+     - lna_core and gilbert benches. @RV6@
+   * - RV7
+     - The gilbert IF straps carried 1.8 to 2.8 mA/um of Metal3 against
+       2 mA/um, the whole RF pair current left through a 0.8 um Metal1
+       patch, and signal gates had single cuts.
+     - serious
+     - Wider IF and source straps, a Metal4 vss path and pin, two cuts or
+       more at every junction and gate contact (doc/notes/gilbert-current-density.md).
+       layout/rules.py measures the current density of every port net of
+       each drawn cell at simulated currents.
+     - ``make rules`` in CI. @RV7@
+   * - RV8
+     - After 1.6 us the LNA gate island was 2.4 mV short and about 0.4 dB
+       of gain was still to come, which adjacent windows cannot show.
+     - serious
+     - A fast start in the bias: for about 0.5 to 1.2 us after en rises,
+       switches short the LNA and mixer gate bias resistors
+       (doc/notes/wake-up-lo-pins.md, doc/notes/benches-after-fast-start.md).
+     - conv prints gate_drift_mv in every run, and ``make settle``
+       (doc/runs/settle.txt) compares conv with a 5 us run at tt and
+       ss_cold. @RV8@
+   * - RV9
+     - The model's IF tilt is reversed, so its worst IM3 side is not the
+       transistors'.
+     - serious
+     - Not done yet: the mixer and return fitted as complex sections over
+       70 to 130 MHz, per-side differences.
+     - None yet (signoff/pending).
+   * - RV10
+     - The model's out-of-band paths are free, so it rejects a 100 MHz
+       antenna tone by 12.4 dB where the transistors give 30.2 dB.
+     - serious
+     - Not done yet: each path fitted at the other pass's frequency.
+     - None yet (signoff/pending).
+   * - RV11
+     - The model folds back and diverges in compression.
+     - serious
+     - Not done yet: bounded nonlinearities with the same cubic.
+     - None yet (signoff/pending).
+   * - RV12
+     - 11 of 15 single-line changes to the measurement and fit survived
+       every test.
+     - serious
+     - Not done yet: known-answer tests of the fit and of the model's
+       IIP3 against the budget.
+     - None yet (signoff/pending).
+   * - RV13
+     - ff at 1.26 V and 85 C with bcs passives was never run.
+     - minor
+     - ff_hot_high joins benches/crossings.toml, ``make crossings`` and
+       every make sweep's corner list.
+     - ``make crossings`` (doc/runs/crossings.txt). @RV13@
+   * - RV14
+     - idle never opened the balun tap and left out every LO-harmonic bin.
+     - minor
+     - idle runs four receivers in one deck: tap terminated and open, each
+       with and without the kick. An LO-harmonic bin counts as the vector
+       difference from the run without the kick.
+     - idle bench, no_oscillation row. @RV14@
+   * - RV15
+     - The quad's LO-to-IF feedthrough was read at the IF pins only.
+     - minor
+     - leak also prints lo_mif_dbv at the mixer output.
+     - leak bench, 10 fixed-seed samples at tt in CI. @RV15@
+   * - RV16
+     - xmp_cas was in triode at ss_cold (-0.050 V) and ss_hot, and xmp_lo
+       had 37 mV at ss_hot.
+     - minor
+     - vcas from low-density replicas and a wide PMOS source of its own
+       (doc/notes/vcas-headroom.md); the vlo_cm branch is new (RV5).
+     - headroom bench, which covers the bias mirror outputs. @HEADROOM@
+   * - RV17
+     - fold.py summed junction areas by place (quad drains 20 % high), the
+       gate and drain routes were loaded twice and the degeneration nodes
+       not at all.
+     - minor
+     - Junctions are summed per net (doc/notes/fold-junctions-per-net.md),
+       each route is loaded once (diplexer_in and diplexer_out), and lna
+       gives deg_p and deg_n 20 fF each.
+     - tests/test_fold.py (known answer per net) and every receiver bench.
+   * - RV18
+     - Model runs at 10 ps have a floor of -92 dBc, and the slope tolerance
+       of 0.5 is loose.
+     - minor
+     - Not done yet: 2 ps steps and a slope tolerance of 0.1.
+     - None yet (signoff/pending).
+   * - RV19
+     - The cascaded NF omits switch noise during LO edges and the bands at
+       3 LO +- IF.
+     - minor
+     - Not done yet: the omissions stated and .noise points at 2.3 and
+       2.5 GHz.
+     - None yet (signoff/pending).
+
+4 Review of the plan beyond the specification
+=============================================
+
+Section 11 of the architecture was reviewed by reading. DB3 is covered by
+the power-down design. DB1 and DB2 belong to the linearity and selectivity
+work and DB4 and DB5 to the self-oscillating variant, none of which has
+been built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - DB1
+     - No single IIP3 lever reaches -22 dBm.
+     - serious
+     - Not done yet: three levers of 2 to 3 dB each, budgeted per corner.
+     - None yet; iip3_stretch stands unmet in signoff/pending.
+   * - DB2
+     - A second series trap gives about 30.5 dB of IF rejection, not 40 dB.
+     - serious
+     - Not done yet: a shunt series LC at 100 MHz from each antenna pin.
+     - None yet (signoff/pending).
+   * - DB3
+     - Pulling the buffer gates down in power-down would draw about 10 mA
+       through the LNA load.
+     - serious
+     - The buffer is powered down at its sinks only (vb_buf to vss). The
+       bias core, its start-up pull-up and every mirror are off with en
+       low, and vb_lna, vcas, vb_mix and vlo_cm are pulled to vss.
+     - startup bench, rows powerdown_current_typical, powerdown_current
+       and restart_current, and conv's wake_up row. @DB3@
+   * - DB4
+     - The self-oscillating variant could not show its loops stable.
+     - serious
+     - Not done yet: bench netlists that open the feedback capacitors, and
+       a kicked idle transient of the variant.
+     - None yet (signoff/pending).
+   * - DB5
+     - Undamped drain tanks pull the oscillator and starve its loop at the
+       ends of the range.
+     - serious
+     - Not done yet: broadband sense elements and a loop gain of at least
+       3 at both ends of the range.
+     - None yet (signoff/pending).
