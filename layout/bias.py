@@ -228,8 +228,10 @@ def pmos_rows(core, top):
         if name == "dummy":
             bus(core, top, mos.strips(0) + mos.strips(1), *source)
             bar = gate_strap(core, top, mos)
+            # The left dummy also joins the supply pin to the tap bar, so its
+            # centre strip is widened to carry that current
             centre = mos.strip(1)
-            core.rect(top, "Metal1", centre - 0.15, mos.top - 0.1, centre + 0.15, NTAP_Y + 0.5)
+            core.rect(top, "Metal1", centre - 0.4, source[0], centre + 0.4, NTAP_Y + 0.5)
             continue
 
         bus(core, top, mos.strips(0), *source)
@@ -641,6 +643,11 @@ def block(core, top):
     column(core, top, nlo, -4.3, PMOS_Y + 1.5, width=WIDE)
     end = start - 0.28
     drop(core, top, end, -4.3, -2.82, "Metal1", "Metal3", width=WIDE)
+
+    # Metal1 along the whole of both heads, since the contacts below the via
+    # stacks would otherwise feed them through the PCell's 0.3 um head metal
+    for x in [nlo, end]:
+        core.rect(top, "Metal1", x - WIDE / 2, -6.78, x + WIDE / 2, -2.82)
     column(core, top, end, lo_jog - 0.2, -2.82, width=WIDE)
     drop(core, top, end, lo_jog - 0.2, lo_jog + 0.6, width=WIDE)
     core.rect(top, "Metal2", sink_drain - WIDE / 2, lo_jog - 0.2, end + WIDE / 2, lo_jog + 0.6)
@@ -651,6 +658,7 @@ def block(core, top):
     core.rect(top, "Metal4", 0.1, PMOS_Y + 0.2, 1.1, rail[1])
     core.via(top, "Metal2", "Metal4", 0.1, PMOS_Y + 0.2, 1.1, PMOS_Y + 1.4)
     core.rect(top, "Metal4", 0.1, rail[0], switch.x + switch.width, rail[1])
+    core.via(top, "Metal2", "Metal4", 0.1, NTAP_Y + 0.17, 1.1, NTAP_Y + 0.83)
     core.via(top, "Metal2", "Metal4", switch.x, NTAP_Y + 0.17, switch.x + switch.width - 0.2, NTAP_Y + 0.83)
     ground = (BACKBONE_Y, BACKBONE_Y + RAIL_W)
     core.rect(top, "Metal4", LEFT_X, ground[0], sink_drain - WIDE, ground[1])
