@@ -26,7 +26,11 @@ $(SETUP): requirements.txt
 # -----------------------------------------------------------------------------
 # Drawn core
 # -----------------------------------------------------------------------------
-# Each cell is drawn on its own, so one drawing can be remade alone.
+# Each cell is drawn on its own, so one drawing can be remade alone. The
+# kit's PCell library writes its preprocessed modules to the temporary
+# folder under fixed names, so every drawing gets a folder of its own, or
+# two drawings that run at once (the planted faults' builds) break each
+# other.
 
 DRAWN   := lna_core gilbert bias
 GDS     := $(DRAWN:%=build/gds/%.gds)
@@ -36,7 +40,8 @@ gds: $(GDS)
 
 build/gds/%.gds: layout/core.py layout/%.py
 	@command -v klayout >/dev/null || { echo "klayout is missing"; exit 1; }
-	$(KLAYOUT) -r layout/core.py -rd out=build/gds -rd cells=$*
+	@mkdir -p build/tmp/$*
+	TMPDIR=$$PWD/build/tmp/$* $(KLAYOUT) -r layout/core.py -rd out=build/gds -rd cells=$*
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # Magic's netlist holds one device per finger, which slows the receiver

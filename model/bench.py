@@ -10,6 +10,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -76,21 +77,29 @@ def block_runs(env, netlist):
 
     # IF tones of LNA_GATE_V at the gate, from the return's impedance
     gate_per_amp = fit.value_at(frequency, abs(records["if"][1]) * column["ret_ohms"], 100e6)
-    folder, _ = runs.simulate(env, "lna", netlist, deck("lna"),
-                              {"emf": f"{emf_of(TRANSISTOR_LEVEL_DBM):.6g}",
-                               "iret": f"{LNA_GATE_V / gate_per_amp:.6g}"})
+
+    # The transient decks are independent, so they run side by side, each
+    # ngspice on one thread.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        lna = pool.submit(runs.simulate, env, "lna", netlist, deck("lna"),
+                          {"emf": f"{emf_of(TRANSISTOR_LEVEL_DBM):.6g}",
+                           "iret": f"{LNA_GATE_V / gate_per_amp:.6g}"})
+        static = pool.submit(runs.simulate, env, "static", netlist, deck("static"))
+        mixer = pool.submit(runs.simulate, env, "mixer", netlist, deck("mixer"))
+        folder, _ = lna.result()
+        _, static_output = static.result()
+        mixer_folder, _ = mixer.result()
+
     time, column = sp.read_wrdata(os.path.join(folder, "lna.dat"), ["vgate", "vrfm", "vifl"])
     records["lna"] = fit.lna_products(time, column["vgate"], column["vrfm"], column["vifl"],
                                       time[-1] - 200e-9, time[-1])
 
-    _, output = runs.simulate(env, "static", netlist, deck("static"))
-    records["noise"].update(runs.blocks(output))
+    records["noise"].update(runs.blocks(static_output))
     for name in ("rf_900", "rf_700", "if_100", "mix_100"):
         if name not in records["noise"]:
             raise fit.FitError(f"noise block {name} was not printed")
 
-    folder, _ = runs.simulate(env, "mixer", netlist, deck("mixer"))
-    time, column = sp.read_wrdata(os.path.join(folder, "mixer.dat"), ["vrfm", "vmif", "vret"])
+    time, column = sp.read_wrdata(os.path.join(mixer_folder, "mixer.dat"), ["vrfm", "vmif", "vret"])
     start, stop = time[-1] - 200e-9, time[-1]
     mixer = twotone.read_lines(time, column["vmif"], column["vrfm"], TWO_TONES, TWO_TONES_IF, start, stop)
     ret = twotone.read_lines(time, column["vret"], column["vmif"], TWO_TONES_IF, TWO_TONES_IF, start, stop)
@@ -157,8 +166,10 @@ def main():
     env = runs.environment()
     netlist = runs.transistors(env)
 
-    records = block_runs(env, netlist)
-    conv = transistor_conv(env, netlist)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pending_conv = pool.submit(transistor_conv, env, netlist)
+        records = block_runs(env, netlist)
+        conv = pending_conv.result()
     records["supply_ma"] = conv["supply_ma"]
     params, blocks = fit.fit(records, lo_source())
     card = fit.model_card(params)
