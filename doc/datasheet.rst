@@ -129,10 +129,22 @@ The conversion gain is the 100 MHz line of the differential IF voltage over
 the 900 MHz line of the available source voltage, both taken by
 measure/post.py from the last 100 ns of a 1.6 us transient at 10 ps steps.
 The record is resampled to 4096 uniform points and transformed without a
-taper, since 100 ns holds whole periods of 100, 800 and 900 MHz. The LNA
-gate bias moves when the LO starts and settles with about 1.3 us, so the
-bench also prints the gain of the window before the last, which agrees
-within 0.034 dB at every corner and crossing.
+taper, since 100 ns holds whole periods of 100, 800 and 900 MHz. The
+receiver starts powered down with the LO running, and en rises at 10 ns.
+The fast start ends by 1.2 us at every corner and crossing, so the windows
+from 1.4 us see settled bias islands. The bench prints the gain of the
+window before the last and the move of the LNA gates over both windows
+(gate_drift_mv) in every run. ``make settle`` (doc/runs/settle.txt,
+extracted) compares every printed figure with the last window of a 5 us
+run at tt and ss_cold. The table gives the result.
+
+========== ============ ============ =========== ==================
+Corner     Gain, 1.6 us Gain, 5 us   Difference  LNA gates, 1.6 us
+========== ============ ============ =========== ==================
+tt         41.07 dB     41.08 dB     -0.011 dB   within 0.22 mV
+ss_cold    37.55 dB     37.60 dB     -0.051 dB   within 0.13 mV
+========== ============ ============ =========== ==================
+
 
 6.1 Against the specification
 -----------------------------
@@ -145,22 +157,37 @@ of the same run (section 7).
 ========================================== ============ ========== ========= ==========
 Row                                        Limit        Worst      At        Source
 ========================================== ============ ========== ========= ==========
-Conversion gain at tt                      >= 28 dB     40.7 dB    tt        extracted
-Conversion gain                            >= 28 dB     36.3 dB    ss_cold   extracted
-Supply power at tt                         <= 14 mW     10.8 mW    tt        extracted
-LNA noise figure at 900 MHz                <= 4.0 dB    2.08 dB    ss_hot    extracted
-S11, 880 to 920 MHz                        <= -8 dB     -11.4 dB   ss_hot    extracted
-Reflex loop gain margin                    >= 10 dB     15.7 dB    ff_cold   extracted
-Largest idle line at the IF pins           <= -50 dBV   -120.9 dBV ff_cold   extracted
-Supply current after a 50 us ramp          >= 5 mA      6.15 mA    ss_cold   extracted
-Model gain against the transistors         <= 1.5 dB    0.42 dB    ss_cold   model and extracted
-IIP3, tones at 895 and 905 MHz             >= -28 dBm   -26.9 dBm  ff_cold   model
-Cascaded noise figure (stretch, estimate)  <= 6 dB      4.10 dB    ss_hot    budget
-IIP3 (stretch)                             >= -22 dBm   -26.9 dBm  ff_cold   model, unmet
+Conversion gain at tt                      >= 28 dB     41.1 dB    tt        extracted
+Conversion gain                            >= 28 dB     37.6 dB    ss_cold   extracted
+Supply power at tt                         <= 14 mW     12.3 mW    tt        extracted
+LNA noise figure at 900 MHz                <= 4.0 dB    2.04 dB    ss_hot    extracted
+S11, 880 to 920 MHz                        <= -8 dB     -11.2 dB   ss_hot    extracted
+Reflex loop gain margin                    >= 10 dB     15.5 dB    ff_cold   extracted
+Largest idle line at the IF pins           <= -50 dBV   -82.4 dBV  ff_cold   extracted
+Supply current after a 50 us ramp          >= 5 mA      7.19 mA    ss_cold   extracted
+Model gain against the transistors         <= 1.5 dB    0.36 dB    ff_cold   model and extracted
+IIP3, tones at 895 and 905 MHz             >= -28 dBm   -26.1 dBm  ff_cold   model
+Cascaded noise figure (stretch, estimate)  <= 6 dB      4.13 dB    ss_hot    budget
+IIP3 (stretch)                             >= -22 dBm   -26.1 dBm  ff_cold   model, unmet
 ========================================== ============ ========== ========= ==========
+
+These figures come from the CI run of ``signoff run signoff/nevrflx.toml``
+on the power-down design, with the bias before its last wiring change
+(Metal1 widened for current density, no device changed). The idle line
+now includes the LO-harmonic bins, compared with a run without the kick,
+and the open balun tap, so it reads higher than the -120.9 dBV of the
+design before the power-down pin. Its largest line is a 10 MHz
+common-mode line with the tap open.
 
 6.2 At every corner and crossing
 --------------------------------
+
+The table below was recorded on the design before the power-down pin, the
+fast start and the headroom repairs (CI's signoff run and ``make
+crossings`` of that design). The locked corners of the present design are
+in section 6.1, and its crossings in doc/runs/crossings.txt. P1dB,
+selectivity and LO leakage (sections 6.5 to 6.7) were not run again on
+the present design.
 
 The table gives each figure at the locked corners and at the crossings.
 Locked corners come from CI's signoff run and crossings from ``make
@@ -342,14 +369,78 @@ With no antenna input, the largest line at the IF pins after a 1 ns kick is
 6.9 Bias and start-up
 ---------------------
 
-After a 50 us supply ramp the supply current is 6.15 mA or more at every
-corner and crossing, and the start-up device's gate sits at 6.5 mV or less,
-so it is off. The bias cell holds its own row on a +5 % supply step: the
-core current rings by 0.009 % or less at the locked corners and 0.034 % or
-less at the crossings (``signoff run signoff/bias.toml`` and ``make
-crossings``, extracted).
+After a 50 us supply ramp, with en tied high, the supply current is
+7.19 mA or more at every locked corner, and the start-up device's gate
+sits at 5.4 mV or less, so it is off. The bias cell holds its own
+row on a +5 % supply step: the core current rings by 0.168 % or less
+at the locked corners (``signoff run signoff/bias.toml``, extracted).
 
-6.10 IF spectrum
+6.10 Power-down and wake-up
+---------------------------
+
+en is a CMOS input that drives two gates of an inverter pair inside the
+bias cell. With en low the core, the start-up pull-up and every mirror are
+off and vb_lna, vcas, vb_mix, vlo_cm and vb_buf are held at vss. The
+follower gates stay tied to vdd through the LNA load, so the buffer is
+switched off at its sinks only. The table gives the enable input.
+
+================================ ===============================================
+Parameter                        Value
+================================ ===============================================
+Threshold                        0.51 to 0.53 vdd over the corners and crossings
+Input current                    0.23 nA or less, either level
+Fast start, en to fast falling   0.46 us (ff_hot_low) to 1.18 us (ss_cold)
+================================ ===============================================
+
+The threshold and input current come from a DC sweep of the bias
+schematic, and the fast start from a transient of the bias schematic with
+60 fF on fast (scratch runs, not recorded in doc/runs). The startup bench
+applies three en pulses of 10 us after the supply ramp, with the LO held
+and no tone, and the conv bench raises en at 10 ns with the LO and the
+-50 dBm tone running. The wake-up time is the time from en rising after
+which the conversion gain of every 100 ns window stays within 1 dB of the
+last window. The table gives the rows of the project's own (CI's signoff
+run, extracted).
+
+================================== ========== ========== ==========
+Row                                Limit      Worst      At
+================================== ========== ========== ==========
+Supply current, en low, tt         <= 1 uA    165 nA     tt
+Supply current, en low             <= 10 uA   450 nA     ss_hot
+Supply current after each restart  <= 2 %     0.0004 %   ss_cold
+Wake-up time                       <= 10 us   1.29 us    ss_cold
+================================== ========== ========== ==========
+
+At the crossings, scratch runs of the startup bench during the bias design
+(extracted bias) gave 5.0 uA at ff_hot_low and 5.2 uA at ff_hot_high with
+en low, the largest of all, against 10 uA. These come from the subthreshold
+leakage of the large LNA and mixer devices at 85 C on the fast process.
+
+6.11 Headroom
+-------------
+
+The headroom bench (measure/headroom.py) reads Vds - Vdsat of every signal
+device and bias mirror output from the operating point of the receiver in
+each static LO state, and prints the least as a row of the project's own,
+at least 50 mV. It finds the devices of the extracted cells by their nets,
+and leaves out dummies, diodes and the switches on en, its inverse and
+fast. The table gives the least margin and the device that sets it.
+
+========== ============ ======================================
+Corner     Least margin Device
+========== ============ ======================================
+tt         190 mV       LNA CS device
+ss_hot     121 mV       Gilbert RF pair
+ss_cold    74 mV        vcas mirror output in bias
+ff_cold    192 mV       LNA CS device
+========== ============ ======================================
+
+The figures come from CI's signoff run (extracted). At ss_bcs the least is
+56 mV and at ff_hot_low 84 mV (schematic operating points of scratch runs
+during the bias design; ``make crossings`` records the crossings on the
+extracted core in doc/runs/crossings.txt where it has been run).
+
+6.12 IF spectrum
 ----------------
 
 The plot shows the IF spectrum at tt for a -50 dBm tone at 900 MHz (``make``,
@@ -440,30 +531,52 @@ Cell      Size              Area      Matching
 lna_core  133.0 x 31.6 um   4,203 um2 halves mirrored about the centre line, each CS device
                                       in two rows of 120 fingers under its cascode row,
                                       ptap mesh around every row
-gilbert   31.5 x 36.6 um    1,156 um2 quad as a two-row common centroid of 4-finger units,
+gilbert   31.9 x 36.7 um    1,170 um2 quad as a two-row common centroid of 4-finger units,
                                       RF pair interleaved, dummies at both ends of every
-                                      row, LO tracks across the full width, ptap ring
-bias      166.1 x 80.5 um   13,373    PMOS mirror units in one row in a shared NWell with
+                                      row, LO tracks across the full width, ptap ring,
+                                      Metal4 vss path
+bias      319.1 x 80.5 um   25,694    PMOS mirror units in one row in a shared NWell with
                             um2       dummies, each NMOS replica under its mirror output,
-                                      rppd and cap_cmim in the cell, ptap strips
+                                      power-down switches, enable and timer logic and the
+                                      vlo_cm load in a block beside the row, rppd and
+                                      cap_cmim in the cell, ptap strips
 ========= ================= ========= ====================================================
 
 The cells' own rows, worst over the four locked corners, are below
-(``signoff run`` of each cell's configuration, extracted).
+(``signoff run`` of each cell's configuration, extracted). Both cell
+benches run the cell inside the receiver, biased by the bias cell and
+loaded by its next stage. The gilbert row is missed and stands in
+signoff/pending with its three attempts (doc/notes/gilbert-gain-attempts.md).
 
 ========= ============================================ ========== ========= ========
 Cell      Row                                          Limit      Worst     At
 ========= ============================================ ========== ========= ========
-lna_core  gm of one half at 2.5 mA                     >= 42 mS   44.2 mS   ss_hot
-gilbert   static-state gain into 400 ohm loads         >= 12 dB   13.2 dB   ff_cold
-bias      ringing after a +5 % supply step             <= 10 %    0.009 %   ss_cold
+lna_core  gm of one half at the receiver's bias        >= 42 mS   42.4 mS   ss_cold
+gilbert   static-state gain, loaded by if_return       >= 12 dB   2.89 dB   ss_cold, unmet
+bias      ringing after a +5 % supply step             <= 10 %    0.168 %   ss_hot
 ========= ============================================ ========== ========= ========
 
-layout/rules.py measures two of the kit's rules apart from its deck, in
+layout/rules.py measures three of the kit's rules apart from its deck, in
 ``make test``. The largest distance from N+ outside an NWell to a substrate
-tie is 8.60 um (bias) against 20 um (LU.b). The least space beside a wide
-line is 0.25 um on Metal2 (gilbert, at least 0.24 um) and 0.54 um on Metal1
-(bias, at least 0.22 um).
+tie is 8.60 um (bias) against 20 um (LU.b), and the least space beside a wide line
+passes every wide-metal rule. The current density comes from a resistive
+solve of each port net's drawn metal and cuts, fed with the currents of a
+transient of the receiver that the script runs itself at every corner and
+crossing with the LO held in each state. The limits are the kit's average DC
+current densities from its technology LEF: 1 mA/um on Metal1, 2 mA/um on
+Metal2 to Metal5, 0.4 mA per cut on Via1 to Via4. The table gives the least
+margin of each cell.
+
+========= ================================== ============ ============ ======
+Cell      Worst cross-section                Density      Limit        Margin
+========= ================================== ============ ============ ======
+lna_core  out_n, Metal3, 1.0 um, ff_hot_high 0.33 mA/um   2 mA/um      84 %
+gilbert   if_n, Metal3, 1.3 um, ff_hot_high  0.93 mA/um   2 mA/um      54 %
+bias      vss, Metal2, 1.0 um, ff_hot_high   1.54 mA/um   2 mA/um      23 %
+========= ================================== ============ ============ ======
+
+Every junction of gilbert and bias has two cuts or more (``make rules`` in
+CI's run, drawn cells).
 
 .. image:: plots/layout_core.png
 
@@ -475,16 +588,18 @@ fit and budget code, the rule measurement, and ``signoff run`` on every
 configuration in signoff/. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Three faults are planted in copies of the project and must each be caught.
+Four faults are planted in copies of the project and must each be caught.
 
-==================== ================================================ =================
-Fault                Slip                                             Must fail
-==================== ================================================ =================
-startup_never_off    start-up sense device's gate on vss, schematic   bias_startup
-                     and drawing
-quad_gate_wrong_lo   quad device q3's gate on lo_n in the drawing     LVS of gilbert
-rf_tank_load_open    900 MHz tank load resistors ten times too long   iip3
-==================== ================================================ =================
+======================= ============================================== ===========================
+Fault                   Slip                                           Must fail
+======================= ============================================== ===========================
+startup_never_off       start-up sense device's gate on vss, schematic bias_startup
+                        and drawing
+startup_pull_up_ungated start-up pull-up's gate on vss, not on the     powerdown_current_typical
+                        inverted enable, schematic and drawing
+quad_gate_wrong_lo      quad device q3's gate on lo_n in the drawing   LVS of gilbert
+rf_tank_load_open       900 MHz tank load resistors ten times too long iip3
+======================= ============================================== ===========================
 
 With rf_tank_load_open the RF pass gains 6.8 dB at ff_cold and the
 model's IIP3 falls to -34.6 dBm there (a run of the model bench on a

@@ -213,7 +213,7 @@ signoff/pending.
      - vlo_cm hangs from vdd through an rppd copy of the mixer load that
        carries a replica of the RF current, so it falls with the load drop
        and with the supply (doc/notes/wake-up-lo-pins.md).
-     - headroom bench and row (at least 50 mV). @HEADROOM@
+     - headroom bench and row (at least 50 mV). Least 74 mV at ss_cold (vcas mirror output), 121 mV at ss_hot (RF pair), 190 and 192 mV at tt and ff_cold (CI's signoff run, extracted). The quad keeps 259 mV or more at every corner and crossing (schematic, scratch operating points).
    * - RV6
      - The cell rows ran at a bias that the receiver never gives (2.5 mA
        forced in lna_core_gm, ideal sources and drive in gilbert_gain).
@@ -221,7 +221,7 @@ signoff/pending.
      - Both cell benches run the cell inside the receiver, biased by the
        bias cell at the corner and loaded by their next stages
        (doc/notes/lna-core-gm-in-receiver.md, doc/notes/gilbert-gain-loaded.md).
-     - lna_core and gilbert benches. @RV6@
+     - lna_core and gilbert benches. lna_core_gm, first 40.56 mS at ss_cold and 40.37 mS at ff_wcs, is 42.41 mS at ss_cold after the LNA replica was raised to 27 units (three attempts, doc/notes/lna-core-gm-attempts.md; CI's signoff run of lna_core, extracted). gilbert_gain loaded by if_return is 2.89 to 7.62 dB against 12 dB and stands in signoff/pending after three attempts (doc/notes/gilbert-gain-attempts.md).
    * - RV7
      - The gilbert IF straps carried 1.8 to 2.8 mA/um of Metal3 against
        2 mA/um, the whole RF pair current left through a 0.8 um Metal1
@@ -231,7 +231,7 @@ signoff/pending.
        more at every junction and gate contact (doc/notes/gilbert-current-density.md).
        layout/rules.py measures the current density of every port net of
        each drawn cell at simulated currents.
-     - ``make rules`` in CI. @RV7@
+     - ``make rules`` in CI (drawn cells, currents of a receiver transient at every corner and crossing). Least margin 54 % in gilbert (if_n Metal3, 0.93 mA/um at ff_hot_high, against 2.94 mA/um in the first drawing), 84 % in lna_core and 23 % in bias (vss Metal2). No junction in any drawn cell has a single cut.
    * - RV8
      - After 1.6 us the LNA gate island was 2.4 mV short and about 0.4 dB
        of gain was still to come, which adjacent windows cannot show.
@@ -241,7 +241,7 @@ signoff/pending.
        (doc/notes/wake-up-lo-pins.md, doc/notes/benches-after-fast-start.md).
      - conv prints gate_drift_mv in every run, and ``make settle``
        (doc/runs/settle.txt) compares conv with a 5 us run at tt and
-       ss_cold. @RV8@
+       ss_cold. The 1.6 us gain is within 0.011 dB (tt) and 0.051 dB (ss_cold) of the 5 us run, and both LNA gates within 0.22 mV (extracted, before the last wiring change of bias, which moved no device).
    * - RV9
      - The model's IF tilt is reversed, so its worst IM3 side is not the
        transistors'.
@@ -272,26 +272,26 @@ signoff/pending.
      - minor
      - ff_hot_high joins benches/crossings.toml, ``make crossings`` and
        every make sweep's corner list.
-     - ``make crossings`` (doc/runs/crossings.txt). @RV13@
+     - ``make crossings`` (doc/runs/crossings.txt). The density measurement of ``make rules`` runs there too, and its worst current is at ff_hot_high for every cell.
    * - RV14
      - idle never opened the balun tap and left out every LO-harmonic bin.
      - minor
      - idle runs four receivers in one deck: tap terminated and open, each
        with and without the kick. An LO-harmonic bin counts as the vector
        difference from the run without the kick.
-     - idle bench, no_oscillation row. @RV14@
+     - idle bench, no_oscillation row. Largest line -82.4 dBV at ff_cold against -50 dBV, a 10 MHz common-mode line with the tap open (CI's signoff run, extracted).
    * - RV15
      - The quad's LO-to-IF feedthrough was read at the IF pins only.
      - minor
      - leak also prints lo_mif_dbv at the mixer output.
-     - leak bench, 10 fixed-seed samples at tt in CI. @RV15@
+     - leak bench, 10 fixed-seed samples at tt in CI. lo_mif_dbv -72.3 to -49.9 dBV at the mixer output, and lo_if_dbv -113.6 to -95.3 dBV at the IF pins (CI's signoff run, extracted).
    * - RV16
      - xmp_cas was in triode at ss_cold (-0.050 V) and ss_hot, and xmp_lo
        had 37 mV at ss_hot.
      - minor
      - vcas from low-density replicas and a wide PMOS source of its own
        (doc/notes/vcas-headroom.md); the vlo_cm branch is new (RV5).
-     - headroom bench, which covers the bias mirror outputs. @HEADROOM@
+     - headroom bench, which covers the bias mirror outputs. The vcas mirror output sets the least margin, 74 mV at ss_cold (CI's signoff run, extracted).
    * - RV17
      - fold.py summed junction areas by place (quad drains 20 % high), the
        gate and drain routes were loaded twice and the degeneration nodes
@@ -350,7 +350,7 @@ been built.
        bias core, its start-up pull-up and every mirror are off with en
        low, and vb_lna, vcas, vb_mix and vlo_cm are pulled to vss.
      - startup bench, rows powerdown_current_typical, powerdown_current
-       and restart_current, and conv's wake_up row. @DB3@
+       and restart_current, and conv's wake_up row. Supply current with en low 165 nA at tt and 450 nA at worst (ss_hot), restart within 0.0004 %, wake-up 1.29 us at worst (ss_cold), all from CI's signoff run (extracted). The planted fault startup_pull_up_ungated draws about 1.24 uA at tt with en low.
    * - DB4
      - The self-oscillating variant could not show its loops stable.
      - serious

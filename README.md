@@ -7,7 +7,9 @@ it down to 100 MHz, an RC low-pass returns it to the LNA gates, and the same
 LNA amplifies it again at 100 MHz. Band-pass and band-stop diplexers at the
 LNA input and output steer the two frequencies, and a source-follower buffer
 drives the differential IF pins. The reflex arrangement follows *RF CMOS
-receiver front-end using a reflex amplifier* (chapters 3, 4 and 6). Every
+receiver front-end using a reflex amplifier* (chapters 3, 4 and 6). An
+enable pin (en) powers the receiver down to leakage between pages, and a
+fast start settles its bias islands within about 1.2 us of waking. Every
 circuit is a hand-written SPICE subcircuit of sg13_lv MOS, rppd and cap_cmim;
 the coils are lumped models of external parts with a Q of 10.
 
@@ -20,7 +22,7 @@ the coils are lumped models of external parts with a Q of 10.
               └────── if_return ◀────────┼──────────────────┘
                                          ▼
                                      if_buffer ─▶ if_p/n (1 kohm ∥ 1 pF)
- bias ─▶ every block
+ en ─▶ bias ─▶ every block (fast start to the lna and mixer gate bias)
 ```
 
 ## 2 Datasheet
@@ -32,24 +34,32 @@ marked as coming from the model, the schematic or the extracted layout and
 naming the run that made it.
 
 The table below gives the worst case of each binding row over the four
-corners of the locked limits (tt, ss_hot, ss_cold, ff_cold). The transistor
-rows come from `signoff run signoff/nevrflx.toml` with lna_core, gilbert and
-bias simulated from their extracted netlists, and the last two rows from
-the model bench in the same run.
+corners of the locked limits (tt, ss_hot, ss_cold, ff_cold), and the rows
+of the project's own. The transistor rows come from `signoff run
+signoff/nevrflx.toml` with lna_core, gilbert and bias simulated from their
+extracted netlists, and the model rows from the model bench in the same
+run.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| Conversion gain | at least 28 dB | 36.3 dB | ss_cold |
-| Supply power at tt | at most 14 mW | 10.8 mW | tt |
-| LNA noise figure | at most 4.0 dB | 2.08 dB | ss_hot |
-| S11, 880 to 920 MHz | at most -8 dB | -11.4 dB | ss_hot |
-| Reflex loop gain margin | at least 10 dB | 15.7 dB | ff_cold |
-| Largest idle line | at most -50 dBV | -120.9 dBV | ff_cold |
-| Supply current after start-up | at least 5 mA | 6.15 mA | ss_cold |
-| Model gain against transistors | at most 1.5 dB | 0.42 dB | ss_cold |
-| IIP3 from the model | at least -28 dBm | -26.9 dBm | ff_cold |
+| Conversion gain | at least 28 dB | 37.6 dB | ss_cold |
+| Supply power at tt | at most 14 mW | 12.3 mW | tt |
+| LNA noise figure | at most 4.0 dB | 2.04 dB | ss_hot |
+| S11, 880 to 920 MHz | at most -8 dB | -11.2 dB | ss_hot |
+| Reflex loop gain margin | at least 10 dB | 15.5 dB | ff_cold |
+| Largest idle line | at most -50 dBV | -82.4 dBV | ff_cold |
+| Supply current after start-up | at least 5 mA | 7.19 mA | ss_cold |
+| Model gain against transistors | at most 1.5 dB | 0.36 dB | ff_cold |
+| IIP3 from the model | at least -28 dBm | -26.1 dBm | ff_cold |
+| Wake-up time from en | at most 10 us | 1.29 us | ss_cold |
+| Supply current, en low, tt | at most 1 uA | 165 nA | tt |
+| Supply current, en low | at most 10 uA | 450 nA | ss_hot |
+| Supply current after restart | within 2 % | 0.0004 % | ss_cold |
+| Least Vds - Vdsat | at least 50 mV | 74 mV | ss_cold |
 
-The stretch IIP3 of -22 dBm is not met (signoff/pending).
+The stretch IIP3 of -22 dBm is not met, and neither is the gilbert cell's
+own gain row once the cell is loaded by if_return as in the receiver
+(signoff/pending).
 
 ## 3 Use
 
@@ -64,7 +74,8 @@ and extracts the core, and compiles the Verilog-A model first.
 | `make test` | runs the pytest tests, the rule measurement on the drawn cells and `signoff run` on every configuration in signoff/ |
 | `make gds` | draws lna_core, gilbert and bias into build/gds/ |
 | `make extracted` | extracts the drawn cells with `signoff extract` and folds their fingers, into build/extracted/ |
-| `make rules` | measures LU.b and the wide-metal spacing on the drawn cells |
+| `make rules` | measures LU.b, the wide-metal spacing and the current density of every port net on the drawn cells, at currents it simulates at every corner and crossing |
+| `make settle` | runs conv at tt and ss_cold to 1.6 us and to 5 us and records each figure against the long run in doc/runs/settle.txt (use -j4) |
 | `make layout-plot` | writes doc/plots/layout_core.png from the GDS |
 | `make crossings` | runs every receiver bench, diplexer_in_z and each cell's own bench at the corner crossings, recorded in doc/runs/crossings.txt (use -j) |
 | `make mismatch` | runs leak and loop with 100 fixed-seed samples at tt, recorded in doc/runs/mismatch.txt |
@@ -90,20 +101,23 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which also lists every part of the
 specification that is not built yet.
 
-Three faults are planted in copies of the project. startup_never_off puts
+Four faults are planted in copies of the project. startup_never_off puts
 the gate of the start-up sense device on vss in the bias schematic and
-drawing, and must fail bias_startup. quad_gate_wrong_lo puts the gate of
-quad device q3 on lo_n in the gilbert drawing, and must fail LVS.
-rf_tank_load_open makes the load resistors of the 900 MHz tank ten times too
-long, and must fail the model's iip3 row.
+drawing, and must fail bias_startup. startup_pull_up_ungated leaves the
+start-up pull-up's gate on vss instead of the inverted enable, in the
+schematic and drawing, and must fail the power-down current at tt.
+quad_gate_wrong_lo puts the gate of quad device q3 on lo_n in the gilbert
+drawing, and must fail LVS. rf_tank_load_open makes the load resistors of
+the 900 MHz tank ten times too long, and must fail the model's iip3 row.
 
 ## 5 Drawn core
 
 layout/core.py draws lna_core, gilbert and bias with the kit's PCells, run
 inside KLayout, one module a cell, with wires at explicit coordinates.
 layout/fold.py folds Magic's per-finger extraction back into one device per
-transistor for the receiver benches, and layout/rules.py measures LU.b and
-the wide-metal spacing apart from the kit's deck. The datasheet gives the
+transistor for the receiver benches, and layout/rules.py measures LU.b,
+the wide-metal spacing and the current density of the wiring apart from the
+kit's deck. The datasheet gives the
 cells' sizes, matching and rule figures.
 
 ## 6 Layout of the repository
