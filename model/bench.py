@@ -81,14 +81,14 @@ def block_runs(env, netlist):
     # The transient decks are independent, so they run side by side, each
     # ngspice on one thread.
     with ThreadPoolExecutor(max_workers=3) as pool:
-        lna = pool.submit(runs.simulate, env, "lna", netlist, deck("lna"),
+        lna_run = pool.submit(runs.simulate, env, "lna", netlist, deck("lna"),
                           {"emf": f"{emf_of(TRANSISTOR_LEVEL_DBM):.6g}",
                            "iret": f"{LNA_GATE_V / gate_per_amp:.6g}"})
-        static = pool.submit(runs.simulate, env, "static", netlist, deck("static"))
-        mixer = pool.submit(runs.simulate, env, "mixer", netlist, deck("mixer"))
-        folder, _ = lna.result()
-        _, static_output = static.result()
-        mixer_folder, _ = mixer.result()
+        static_run = pool.submit(runs.simulate, env, "static", netlist, deck("static"))
+        mixer_run = pool.submit(runs.simulate, env, "mixer", netlist, deck("mixer"))
+        folder, _ = lna_run.result()
+        _, static_output = static_run.result()
+        mixer_folder, _ = mixer_run.result()
 
     time, column = sp.read_wrdata(os.path.join(folder, "lna.dat"), ["vgate", "vrfm", "vifl"])
     records["lna"] = fit.lna_products(time, column["vgate"], column["vrfm"], column["vifl"],
