@@ -24,17 +24,20 @@ reads such a table in place of the simulation.
 The whole metal of a net, the strips inside the PCells included, is cut
 into a grid along its drawn edges, and a resistive solve with the kit's
 sheet and cut resistances carries the current from the device terminals
-to the port pins, each pin held at one potential. A finger's current
-enters its drain and source strips evenly along their length, and a strip
-between two fingers takes both fingers' current. The layout's devices are
+to the landing of each port. A finger's current enters its drain and
+source strips evenly by length, and a strip between two fingers takes both
+fingers' current. The landing is where the outside wire meets the pin, a
+square as wide as the pin shape at one end of its long side. The wiring
+beyond the cell is not drawn, so each net is solved with the current
+leaving at either end and judged at the worse. The layout's devices are
 matched to the table's by their nets: labels name the ports, and the
 devices then name the inner nets. The current that the solve brings to
 each port must agree with the simulated one within 5 %. For every net the
 report gives, on each metal, the cross-section of highest current per um
 of width, and on each cut layer the most loaded cut with the cut count and
 current of its junction, each against the LEF's limit at the scenario
-where it is highest. The fewest cuts of any junction is printed and not
-judged.
+and landing where it is highest. The fewest cuts of any junction is
+printed and not judged.
 
 Exit 1 where a rule or limit is broken, 2 where a file can't be read, the
 devices don't match the table or the simulation fails."""
@@ -646,6 +649,33 @@ def injections(names, groups, terminals, records):
 # Current density: resistive solve of one net
 # -----------------------------------------------------------------------------
 
+def landings(box):
+    """The squares at both ends of a pin shape's long side, as wide as the
+    pin. A square pin, or a label without one, is its own landing."""
+    short = min(box.width(), box.height())
+    if box.width() > box.height():
+        ends = [db.Box(box.left, box.bottom, box.left + short, box.top),
+                db.Box(box.right - short, box.bottom, box.right, box.top)]
+    elif box.height() > box.width():
+        ends = [db.Box(box.left, box.bottom, box.right, box.bottom + short),
+                db.Box(box.left, box.top - short, box.right, box.top)]
+    else:
+        ends = [box]
+    return ends
+
+
+def exits(pins):
+    """The ways a net's current can leave, each as its name and the
+    (metal, landing) of every pin. A long pin gives its two ends, and
+    every long pin of the net takes the same end in one way."""
+    ends = [(metal, landings(pin), pin.width() > pin.height()) for metal, pin in pins]
+    if all(len(found) == 1 for _, found, _ in ends):
+        return [("", [(metal, found[0]) for metal, found, _ in ends])]
+    across = next(wide for _, found, wide in ends if len(found) == 2)
+    return [(side, [(metal, found[min(k, len(found) - 1)]) for metal, found, _ in ends])
+            for k, side in enumerate(("left", "right") if across else ("bottom", "top"))]
+
+
 def coordinates(values, low, high, step):
     """Sorted grid lines through every value, no gap wider than step."""
     values = sorted(set(round(v) for v in values if low <= v <= high) | {low, high})
@@ -709,8 +739,9 @@ class Mesh:
                     ys += [strip.bottom, strip.top]
             for pin_metal, pin in wiring.pins.get(net, []):
                 if pin_metal == name:
-                    xs += [pin.left, pin.right]
-                    ys += [pin.bottom, pin.top]
+                    for landing in landings(pin):
+                        xs += [landing.left, landing.right]
+                        ys += [landing.bottom, landing.top]
             xs = np.array(coordinates(xs, box.left, box.right, step))
             ys = np.array(coordinates(ys, box.bottom, box.top, step))
 
@@ -749,7 +780,8 @@ class Mesh:
                 columns.append(b[both])
                 values.append(conductance)
                 faces.append({"a": a[both], "b": b[both], "g": conductance, "length": length,
-                              "line": i if axis == 0 else j, "along": j if axis == 0 else i})
+                              "line": i if axis == 0 else j, "along": j if axis == 0 else i,
+                              "axis": axis})
             self.faces[name] = faces
 
         self.junctions = {}
@@ -805,17 +837,33 @@ class Mesh:
         ids = layer["ids"][np.ix_(i, j)].ravel()
         return ids[ids >= 0]
 
-    def solve(self, sources, net):
+    def share(self, metal, box):
+        """Cells under a box and the part of the box's area in each."""
+        layer = self.layers.get(metal)
+        if layer is None:
+            return np.zeros(0, dtype=np.int64), np.zeros(0)
+        xs, ys = layer["xs"], layer["ys"]
+        across = np.clip(np.minimum(xs[1:], box.right) - np.maximum(xs[:-1], box.left), 0, None)
+        along = np.clip(np.minimum(ys[1:], box.top) - np.maximum(ys[:-1], box.bottom), 0, None)
+        area = np.outer(across, along).astype(float)
+        inside = (layer["ids"] >= 0) & (area > 0)
+        if not inside.any():
+            return np.zeros(0, dtype=np.int64), np.zeros(0)
+        return layer["ids"][inside], area[inside] / area[inside].sum()
+
+    def solve(self, sources, net, exit):
         """Node voltages for each column of sources (A into each cell),
-        the pins held at zero. A part of the net without a pin is held at
-        its largest source, which must then take no current of its own."""
+        the landings of exit held at zero, and the current that leaves
+        through them. A part of the net without a landing is held at its
+        largest source, which must then take no current of its own."""
         fixed = np.zeros(self.size, dtype=bool)
-        for metal, pin in self.wiring.pins.get(net, []):
-            cells = self.cells_in(metal, pin)
+        for metal, landing in exit:
+            cells = self.cells_in(metal, landing)
             if len(cells) == 0:
-                cell = self.cell(metal, pin.center())
+                cell = self.cell(metal, landing.center())
                 cells = np.array([cell]) if cell >= 0 else cells
             fixed[cells] = True
+        pinned = fixed.copy()
         for part in np.unique(self.parts):
             members = self.parts == part
             if fixed[members].any():
@@ -829,7 +877,7 @@ class Mesh:
             left = np.abs(sources[members].sum(axis=0))
             throughput = np.abs(sources[members]).sum(axis=0) / 2
             if (left > KIRCHHOFF_SHARE * throughput + KIRCHHOFF_FLOOR_A).any():
-                raise LayoutError(f"{self.wiring.cell.name}: {self.label(net)} has a part without a pin "
+                raise LayoutError(f"{self.wiring.cell.name}: {self.label(net)} has a part without a landing "
                                   f"whose terminals don't balance ({left.max() * 1e3:.3f} mA)")
         free = ~fixed
         voltages = np.zeros_like(sources)
@@ -837,21 +885,19 @@ class Mesh:
             solver = linalg.factorized(self.matrix[free][:, free].tocsc())
             for column in range(sources.shape[1]):
                 voltages[free, column] = solver(sources[free, column])
-        pinned = np.zeros(self.size, dtype=bool)
-        for metal, pin in self.wiring.pins.get(net, []):
-            pinned[self.cells_in(metal, pin)] = True
-        pinned &= fixed
         port_current = ((self.matrix @ voltages) - sources)[pinned].sum(axis=0)
         return voltages, port_current
 
-    def densities(self, voltages):
-        """Per metal: the cross-section of highest current per width as
-        (width um, current A, scenario index). Per cut layer: the most loaded
-        cut as (cuts of its junction, current of the junction A, current of
-        the cut A, scenario index) and the fewest cuts of any junction."""
-        metals = {}
+    def sections(self, voltages):
+        """Every cross-section of every metal: an unbroken run of faces on
+        one grid line. Each is given as its metal, the axis it cuts across
+        ("x" for a line of constant x), the line's place and the run's ends
+        along the other axis (um), its width (um) and the current through it
+        at each column of voltages (A)."""
+        dbu = self.wiring.dbu
+        found = []
         for name, faces in self.faces.items():
-            best = None
+            layer = self.layers[name]
             for face in faces:
                 if len(face["a"]) == 0:
                     continue
@@ -862,13 +908,31 @@ class Mesh:
                 start[1:] = (line[1:] != line[:-1]) | (along[1:] != along[:-1] + 1)
                 run = np.cumsum(start) - 1
                 width = np.bincount(run, weights=face["length"][order])
-                for column in range(voltages.shape[1]):
-                    current = np.bincount(run, weights=currents[order, column])
-                    k = int(np.argmax(current / width))
-                    if best is None or current[k] / width[k] > best[1] / best[0]:
-                        best = (width[k], current[k], column)
-            if best is not None:
-                metals[name] = best
+                current = np.stack([np.bincount(run, weights=currents[order, column])
+                                    for column in range(voltages.shape[1])], axis=1)
+                lines, other = (layer["xs"], layer["ys"]) if face["axis"] == 0 else (layer["ys"], layer["xs"])
+                first = np.nonzero(start)[0]
+                last = np.append(first[1:], len(order)) - 1
+                for k in range(len(first)):
+                    found.append({"metal": name, "across": "xy"[face["axis"]],
+                                  "at": lines[line[first[k]] + 1] * dbu,
+                                  "from": other[along[first[k]]] * dbu,
+                                  "to": other[along[last[k]] + 1] * dbu,
+                                  "width": width[k], "current": current[k]})
+        return found
+
+    def densities(self, voltages):
+        """Per metal: the cross-section of highest current per width as
+        (width um, current A, column of voltages). Per cut layer: the most
+        loaded cut as (cuts of its junction, current of the junction A,
+        current of the cut A, column) and the fewest cuts of any junction."""
+        metals = {}
+        for section in self.sections(voltages):
+            column = int(np.argmax(section["current"]))
+            current, width = section["current"][column], section["width"]
+            best = metals.get(section["metal"])
+            if best is None or current / width > best[1] / best[0]:
+                metals[section["metal"]] = (width, current, column)
         cuts = {}
         for name, junction in self.junctions.items():
             currents = np.abs(junction["g"] * (voltages[junction["low"]] - voltages[junction["high"]]))
@@ -892,9 +956,12 @@ class Mesh:
 # Current density: report
 # -----------------------------------------------------------------------------
 
-def density(path, table):
-    """Lines of the density report for one GDS, whether every limit holds,
-    and the least margin to a limit as (share, line)."""
+def solved_nets(path, table):
+    """Each net of one GDS that carries current or has a port, as its name,
+    its mesh, the current into each grid cell at each scenario, the node
+    voltages and the name of each column of voltages. The columns run over
+    the scenarios of the table, once for each exit of the net. The current that leaves through the landings must be that of
+    the port, or the layout's devices don't match the table's."""
     wiring = Wiring(path)
     name = wiring.cell.name
     scenarios = list(table)
@@ -904,7 +971,6 @@ def density(path, table):
     names, groups, terminals = match_devices(wiring, first["devices"])
     wiring.names = names
 
-    lines, holds, least = [], True, None
     sources_of = [injections(names, groups, terminals, table[s][name]["devices"]) for s in scenarios]
     for net in sorted(wiring.nets(), key=lambda net: names.get(net, "~")):
         if not any(terminal_net == net for _, terminal_net, _ in sources_of[0]) and net not in wiring.pins:
@@ -912,29 +978,46 @@ def density(path, table):
         label = names.get(net)
         if label is None:
             raise LayoutError(f"{name}: a net with device terminals matches no net of the table")
+        if net in wiring.pins and label not in first["ports"]:
+            raise TableError(f"the current table has no port {label} of {name}")
         mesh = Mesh(wiring, net, terminals)
         if mesh.matrix is None:
             continue
+
+        # terminal currents, spread by area
         sources = np.zeros((mesh.size, len(scenarios)))
         for column, injected in enumerate(sources_of):
             for box, terminal_net, current in injected:
                 if terminal_net != net:
                     continue
-                cells = mesh.cells_in("Metal1", box)
+                cells, weights = mesh.share("Metal1", box)
                 if len(cells) == 0:
                     raise LayoutError(f"{name}: a terminal of {label} has no Metal1 in the grid")
-                sources[cells, column] += current / len(cells)
-        voltages, pin_current = mesh.solve(sources, net)
+                np.add.at(sources[:, column], cells, current * weights)
 
-        if label in first["ports"]:
-            wanted = np.array([table[s][name]["ports"][label] for s in scenarios])
-            if (np.abs(pin_current - wanted) > KIRCHHOFF_SHARE * np.abs(wanted) + KIRCHHOFF_FLOOR_A).any():
-                k = int(np.argmax(np.abs(pin_current - wanted)))
-                raise LayoutError(f"{name}: {label} takes {pin_current[k] * 1e3:.3f} mA through its "
-                                  f"terminals and {wanted[k] * 1e3:.3f} mA at its port ({scenarios[k]})")
-        elif net in wiring.pins:
-            raise TableError(f"the current table has no port {label} of {name}")
+        # one solve for each exit
+        columns, voltages = [], []
+        for side, exit in exits(wiring.pins.get(net, [])):
+            solved, port_current = mesh.solve(sources, net, exit)
+            if label in first["ports"]:
+                wanted = np.array([table[s][name]["ports"][label] for s in scenarios])
+                wrong = np.abs(port_current - wanted) > KIRCHHOFF_SHARE * np.abs(wanted) + KIRCHHOFF_FLOOR_A
+                if wrong.any():
+                    k = int(np.argmax(np.abs(port_current - wanted)))
+                    raise LayoutError(f"{name}: {label} takes {port_current[k] * 1e3:.3f} mA through its "
+                                      f"terminals and {wanted[k] * 1e3:.3f} mA at its port ({scenarios[k]})")
+            voltages.append(solved)
+            columns += [f"{scenario}, landing of {label} at the {side} end" if side else scenario
+                        for scenario in scenarios]
+        yield label, mesh, sources, np.hstack(voltages), columns
 
+
+def density(path, table):
+    """Lines of the density report for one GDS, whether every limit holds,
+    and the least margin to a limit as (share, line)."""
+    name = top_name(path)
+    lines, holds, least = [], True, None
+    for label, mesh, sources, voltages, scenarios in solved_nets(path, table):
         metals, cuts = mesh.densities(voltages)
         if not np.abs(sources).any():
             fewest = ", ".join(f"{cut} {entry[-1]}" for cut, entry in cuts.items()) or "no cuts"

@@ -408,3 +408,179 @@ def test_corners_hold_the_fast_hot_ones():
     names = [corner["name"] for corner in rules.corners()]
     assert {"tt", "ff_cold", "ff_hot_low", "ff_hot_high"} <= set(names)
     assert len(names) == len(set(names))
+
+
+# -----------------------------------------------------------------------------
+# Current density: feeds, fingers and landings
+# -----------------------------------------------------------------------------
+
+def feeds(name):
+    return rules.read_table(table(name))
+
+
+class Drawing:
+    """A test cell with one nmos at the origin, its gates 0.3 um long at a
+    1 um pitch and its Metal1 strips 0.6 um wide, the gate labelled g
+    above. A mirrored drawing flips every shape about x = 0."""
+
+    def __init__(self, name, length=2.0, fingers=1, mirror=False):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.sign = -1 if mirror else 1
+        device = self.layout.create_cell("nmos")
+
+        def shape(layer, x1, y1, x2, y2):
+            device.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+        shape(ACTIV, 0, 0, fingers + 0.7, length)
+        for k in range(fingers):
+            shape(GATPOLY, 0.7 + k, -0.3, 1.0 + k, length + 0.3)
+        for k in range(fingers + 1):
+            shape(METAL1, 0.05 + k, 0, 0.65 + k, length)
+        trans = db.DTrans(db.DTrans.M90, 0, 0) if mirror else db.DTrans(0, 0)
+        self.top.insert(db.DCellInstArray(device.cell_index(), trans))
+
+        # gate
+        self.box(GATPOLY, 0.7, length + 0.3, fingers, length + 1.1)
+        self.box(CONT, 0.77, length + 0.77, 0.93, length + 0.93)
+        self.box(METAL1, 0.6, length + 0.65, 1.1, length + 1.05)
+        self.pin(METAL1, "g", 0.6, length + 0.65, 1.1, length + 1.05)
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((self.sign * x1, self.sign * x2))
+        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    def pin(self, layer, name, x1, y1, x2, y2):
+        x1, x2 = sorted((self.sign * x1, self.sign * x2))
+        label(self.top, self.layout, layer, name, x1, y1, x2, y2)
+
+    def cuts(self, x, ys):
+        for y in ys:
+            self.box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def source_wire(self):
+        self.box(METAL1, -4.0, 0, 0.65, 2.0)
+        self.pin(METAL1, "s", -4.0, 0, -3.0, 2.0)
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return str(path)
+
+
+def solved(path, name, net):
+    """The mesh of one net and its voltages at every scenario and landing."""
+    for found, mesh, _, voltages, columns in rules.solved_nets(path, feeds(name)):
+        if found == net:
+            return mesh, voltages, columns
+    raise AssertionError(f"no net {net}")
+
+
+def crossings(mesh, voltages, metal, across, low, high):
+    """Cross-sections of one metal cut along lines of constant y (across
+    "y") or x, whose run lies within low and high of the other axis."""
+    return [section for section in mesh.sections(voltages)
+            if section["metal"] == metal and section["across"] == across
+            and section["from"] >= low - 1e-6 and section["to"] <= high + 1e-6]
+
+
+def test_strip_fed_along_its_length(tmp_path):
+    # A 20 um drain strip with two Via1 cuts at its top end. The finger's
+    # current enters evenly along the strip, so a cut at height y carries
+    # y / 20 of it, and the cut below the lowest Via1 nearly all.
+    drawing = Drawing("along", length=20.0)
+    drawing.cuts(1.35, (19.75, 19.25))
+    drawing.box(METAL2, 1.05, 19.0, 1.65, 20.0)
+    drawing.box(METAL2, 1.65, 19.2, 6.0, 19.8)
+    drawing.pin(METAL2, "d", 5.4, 19.2, 6.0, 19.8)
+    drawing.source_wire()
+    path = drawing.write(tmp_path / "along.gds")
+
+    mesh, voltages, _ = solved(path, "currents_feeds.txt", "d")
+    sections = crossings(mesh, voltages, "Metal1", "y", 1.05, 1.65)
+    below = [section for section in sections if section["at"] <= 19.155 + 1e-6]
+    assert len(below) >= 10
+    for section in below:
+        assert section["width"] == pytest.approx(0.6)
+        assert section["current"].max() == pytest.approx(1e-3 * section["at"] / 20.0, rel=0.02, abs=2e-6)
+
+    lines, holds, _ = density_lines(path, "currents_feeds.txt")
+    assert "0.958 mA" in lines["d Metal1"] and "1.60 mA/um" in lines["d Metal1"]
+    assert not holds and "FAIL" in lines["d Metal1"]
+
+
+def test_long_strip_carries_the_whole_current(tmp_path):
+    # The drain strip runs on as a 0.4 um Metal1 wire 20 um long to a Via1
+    # pair at its far end, so every cut across the wire carries 1 mA.
+    drawing = Drawing("wire")
+    drawing.box(METAL1, 1.15, 2.0, 1.55, 22.0)
+    drawing.box(METAL1, 1.05, 22.0, 1.65, 23.0)
+    drawing.cuts(1.35, (22.25, 22.75))
+    drawing.box(METAL2, 1.05, 22.0, 1.65, 23.0)
+    drawing.pin(METAL2, "d", 1.05, 22.0, 1.65, 23.0)
+    drawing.source_wire()
+    path = drawing.write(tmp_path / "wire.gds")
+
+    mesh, voltages, _ = solved(path, "currents_feeds.txt", "d")
+    sections = [section for section in crossings(mesh, voltages, "Metal1", "y", 1.15, 1.55)
+                if 2.0 < section["at"] < 22.0]
+    assert len(sections) >= 19
+    for section in sections:
+        assert section["width"] == pytest.approx(0.4)
+        assert section["current"].max() == pytest.approx(1e-3, rel=0.01)
+
+    lines, _, _ = density_lines(path, "currents_feeds.txt")
+    assert "width 0.400 um, 1.000 mA" in lines["d Metal1"] and "2.50 mA/um" in lines["d Metal1"]
+
+
+def test_strip_between_fingers_takes_both(tmp_path):
+    # Two fingers: the drain strip between them goes up through two Via1
+    # cuts to a Metal2 wire, the source strips down to a Metal1 bar.
+    drawing = Drawing("fingers", length=5.0, fingers=2)
+    drawing.cuts(1.35, (4.25, 4.75))
+    drawing.box(METAL2, 1.05, 4.0, 1.65, 8.0)
+    drawing.pin(METAL2, "d", 1.05, 7.4, 1.65, 8.0)
+    for x in (0.05, 2.05):
+        drawing.box(METAL1, x, -2.0, x + 0.6, 0)
+    drawing.box(METAL1, -4.0, -4.0, 2.65, -2.0)
+    drawing.pin(METAL1, "s", -4.0, -4.0, -3.0, -2.0)
+    path = drawing.write(tmp_path / "fingers.gds")
+
+    mesh, voltages, _ = solved(path, "currents_fingers.txt", "d")
+    sections = crossings(mesh, voltages, "Metal1", "y", 1.05, 1.65)
+    lowest = max(section["current"].max() for section in sections if section["at"] <= 4.155 + 1e-6)
+    assert lowest == pytest.approx(1e-3 * 4.155 / 5.0, rel=0.02)
+
+    lines, _, _ = density_lines(path, "currents_fingers.txt")
+    assert "width 0.600 um, 0.831 mA" in lines["d Metal1"]
+    assert "2 cuts, 1.000 mA" in lines["d Via1"]
+    assert "width 0.600 um, 0.500 mA" in lines["s Metal1"]
+
+
+@pytest.mark.parametrize("mirror, side", [(False, "right"), (True, "left")])
+def test_port_leaves_at_its_landing(tmp_path, mirror, side):
+    # The drain goes up at the device to a 20 um Metal2 strap, and the d pin
+    # is drawn over the whole strap. Whichever end the outside wire lands
+    # on, the worse one takes the whole 1 mA along the strap.
+    drawing = Drawing("landing", mirror=mirror)
+    drawing.cuts(1.35, (0.5, 1.0))
+    drawing.box(METAL2, 1.05, 0.2, 21.05, 1.45)
+    drawing.pin(METAL2, "d", 1.05, 0.2, 21.05, 1.45)
+    drawing.source_wire()
+    path = drawing.write(tmp_path / "landing.gds")
+
+    lines, _, _ = density_lines(path, "currents_feeds.txt")
+    line = lines["d Metal2"]
+    assert "width 1.250 um, 1.000 mA at hot/lo_p" in line and "0.80 mA/um" in line
+    assert f"d at the {side} end" in line
+
+
+def test_landings_of_a_pin():
+    long_box = db.Box(0, 0, 10000, 2000)
+    assert rules.landings(long_box) == [db.Box(0, 0, 2000, 2000), db.Box(8000, 0, 10000, 2000)]
+    tall = db.Box(0, 0, 1000, 3000)
+    assert rules.landings(tall) == [db.Box(0, 0, 1000, 1000), db.Box(0, 2000, 1000, 3000)]
+    square = db.Box(0, 0, 1000, 1000)
+    assert rules.landings(square) == [square]
+    point = db.Box(db.Point(5, 5), db.Point(5, 5))
+    assert rules.landings(point) == [point]
