@@ -562,21 +562,25 @@ tie is 8.60 um (bias) against 20 um (LU.b), and the least space beside a wide li
 passes every wide-metal rule. The current density comes from a resistive
 solve of each port net's drawn metal and cuts, fed with the currents of a
 transient of the receiver that the script runs itself at every corner and
-crossing with the LO held in each state. The limits are the kit's average DC
+crossing with the LO held in each state. Each device's current enters its
+strips in proportion to their length, and each port's current leaves at a
+landing, a square as wide as the pin at one end of its long side. Both ends
+are solved and the worse is judged. The limits are the kit's average DC
 current densities from its technology LEF: 1 mA/um on Metal1, 2 mA/um on
 Metal2 to Metal5, 0.4 mA per cut on Via1 to Via4. The table gives the least
-margin of each cell.
+margin of each cell (``make rules``, currents from the schematic of the
+receiver, metal of the drawn cells).
 
-========= ================================== ============ ============ ======
-Cell      Worst cross-section                Density      Limit        Margin
-========= ================================== ============ ============ ======
-lna_core  out_n, Metal3, 1.0 um, ff_hot_high 0.33 mA/um   2 mA/um      84 %
-gilbert   if_n, Metal3, 1.3 um, ff_hot_high  0.93 mA/um   2 mA/um      54 %
-bias      vss, Metal2, 1.0 um, ff_hot_high   1.54 mA/um   2 mA/um      23 %
-========= ================================== ============ ============ ======
+========= ======================================= ============ ============ ======
+Cell      Worst cross-section                     Density      Limit        Margin
+========= ======================================= ============ ============ ======
+lna_core  out_p, Metal3, 3.0 um, ff_hot_high      1.21 mA/um   2 mA/um      40 %
+gilbert   cs_n, Metal1, 0.16 um, ff_hot_high      0.75 mA/um   1 mA/um      25 %
+bias      vlo_cm, Metal1, 0.8 um, ff_hot_high     0.96 mA/um   1 mA/um      4 %
+========= ======================================= ============ ============ ======
 
-Every junction of gilbert and bias has two cuts or more (``make rules`` in
-CI's run, drawn cells).
+Every junction of gilbert and bias has two cuts or more, and every junction
+of lna_core five or more (``make rules``, drawn cells).
 
 .. image:: plots/layout_core.png
 

@@ -231,7 +231,7 @@ signoff/pending.
        more at every junction and gate contact (doc/notes/gilbert-current-density.md).
        layout/rules.py measures the current density of every port net of
        each drawn cell at simulated currents.
-     - ``make rules`` in CI (drawn cells, currents of a receiver transient at every corner and crossing). Least margin 54 % in gilbert (if_n Metal3, 0.93 mA/um at ff_hot_high, against 2.94 mA/um in the first drawing), 84 % in lna_core and 23 % in bias (vss Metal2). No junction in any drawn cell has a single cut.
+     - ``make rules`` in CI (drawn cells, currents of a receiver transient at every corner and crossing), with device current spread by length and each port's current leaving at a landing at either end of its pin (note "Current density by length and at the landings"). Least margin 25 % in gilbert (cs_n, a 0.16 um Metal1 strip, 0.75 mA/um at ff_hot_high), 40 % in lna_core (out_p Metal3, 1.21 mA/um) and 4 % in bias (the xr_lo heads, Metal1, 0.96 mA/um). The first gilbert drawing had 2.94 mA/um on its IF straps. No junction in any drawn cell has a single cut.
    * - RV8
      - After 1.6 us the LNA gate island was 2.4 mV short and about 0.4 dB
        of gain was still to come, which adjacent windows cannot show.
