@@ -38,12 +38,12 @@ is its own landing. The report names the landing with the scenario.
 Four known-answer cases were added to tests/test_rules.py. They are listed
 in the table below.
 
-| Case                                        | Known answer                                  |
-|---------------------------------------------|-----------------------------------------------|
-| 20 um drain strip, two Via1 cuts at its top | y/20 of 1 mA at every cut at height y         |
-| 0.4 um wire 20 um long, vias at its far end | 1 mA at every cut along it                    |
-| drain strip between two fingers             | both fingers' current, 0.5 mA in each source strip |
-| pin over a 20 um strap, device at one end   | 1 mA along the strap, in both mirror images   |
+| Case                                        | Known answer                                        |
+|---------------------------------------------|-----------------------------------------------------|
+| 20 um drain strip, two Via1 cuts at its top | y/20 of 1 mA at every cut at height y               |
+| 0.4 um wire 20 um long, vias at its far end | 1 mA at every cut along it                          |
+| drain strip between two fingers             | both fingers' current, 0.5 mA in each source strip  |
+| pin over a 20 um strap, device at one end   | 1 mA along the strap, in both mirror images         |
 
 Three single-line changes to rules.py were tried on a copy (an equal
 share per grid cell, one finger for every strip, the whole pin as its
@@ -65,11 +65,11 @@ are at ff_hot_high with an LO pin held high.
 The least margin of each cell to the kit's limits is given in the next
 table.
 
-| Cell     | Before                  | After                      |
-|----------|-------------------------|----------------------------|
-| lna_core | 84 % (out_n, Metal3)    | 40 % (out_p, Metal3, 3.0 um bus, 3.62 mA) |
-| gilbert  | 54 % (if_n, Metal3)     | 25 % (cs_n, Metal1, 0.16 um strip, 0.121 mA) |
-| bias     | 23 % (vss, Metal2)      | 4 % (vlo_cm and nlo, Metal1, 0.8 um, 0.769 mA) |
+| Cell     | Before                | After                                            |
+|----------|-----------------------|--------------------------------------------------|
+| lna_core | 84 % (out_n, Metal3)  | 40 % (out_p, Metal3, 3.0 um bus, 3.62 mA)        |
+| gilbert  | 54 % (if_n, Metal3)   | 25 % (cs_n, Metal1, 0.16 um strip, 0.121 mA)     |
+| bias     | 23 % (vss, Metal2)    | 4 % (vlo_cm and nlo, Metal1, 0.8 um, 0.769 mA)   |
 
 No wire or cut of lna_core or gilbert is over the limit, and every
 junction of both has two cuts or more, so neither drawing was changed.
