@@ -30,7 +30,8 @@ TRANSISTOR_LEVEL_DBM = -45.0
 MODEL_LEVELS_DBM = (-55.0, -65.0)
 LNA_GATE_V = 0.02
 CONV_EMF = 2.8284e-3
-SETTLED_S = 1.5e-6
+RECORD_S = 1.0e-6
+WORKERS = 5
 
 
 def deck(name):
@@ -60,7 +61,7 @@ def lo_source():
 # Block runs
 # ----------------------------------------------------------------------------
 
-def block_runs(env, netlist):
+def block_runs(env, netlist, pool):
     records = {"noise": {}}
     folder, output = runs.simulate(env, "balanced", netlist, deck("balanced"))
     names = ["gate_emf", "rfm_gate"]
@@ -78,17 +79,15 @@ def block_runs(env, netlist):
     # IF tones of LNA_GATE_V at the gate, from the return's impedance
     gate_per_amp = fit.value_at(frequency, abs(records["if"][1]) * column["ret_ohms"], 100e6)
 
-    # The transient decks are independent, so they run side by side, each
-    # ngspice on one thread.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        lna_run = pool.submit(runs.simulate, env, "lna", netlist, deck("lna"),
+    lna_run = pool.submit(runs.simulate, env, "lna", netlist, deck("lna"),
                           {"emf": f"{emf_of(TRANSISTOR_LEVEL_DBM):.6g}",
                            "iret": f"{LNA_GATE_V / gate_per_amp:.6g}"})
-        static_run = pool.submit(runs.simulate, env, "static", netlist, deck("static"))
-        mixer_run = pool.submit(runs.simulate, env, "mixer", netlist, deck("mixer"))
-        folder, _ = lna_run.result()
-        _, static_output = static_run.result()
-        mixer_folder, _ = mixer_run.result()
+    static_run = pool.submit(runs.simulate, env, "static", netlist, deck("static"))
+    mixer_run = pool.submit(runs.simulate, env, "mixer", netlist, deck("mixer"))
+    sweep_run = pool.submit(runs.simulate, env, "sweep", netlist, deck("sweep"))
+    folder, _ = lna_run.result()
+    _, static_output = static_run.result()
+    mixer_folder, _ = mixer_run.result()
 
     time, column = sp.read_wrdata(os.path.join(folder, "lna.dat"), ["vgate", "vrfm", "vifl"])
     records["lna"] = fit.lna_products(time, column["vgate"], column["vrfm"], column["vifl"],
@@ -105,7 +104,7 @@ def block_runs(env, netlist):
     ret = twotone.read_lines(time, column["vret"], column["vmif"], TWO_TONES_IF, TWO_TONES_IF, start, stop)
     records["mixer"] = (mixer, ret)
 
-    folder, _ = runs.simulate(env, "sweep", netlist, deck("sweep"))
+    folder, _ = sweep_run.result()
     voltage, column = sp.read_wrdata(os.path.join(folder, "sweep.dat"), ["id_diff"], scale="v-sweep")
     records["sweep"] = (voltage, column["id_diff"])
     return records
@@ -166,10 +165,18 @@ def main():
     env = runs.environment()
     netlist = runs.transistors(env)
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # Every transistor transient runs side by side with the block runs,
+    # each ngspice on one thread, so the bench takes about as long as its
+    # longest record.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         pending_conv = pool.submit(transistor_conv, env, netlist)
-        records = block_runs(env, netlist)
+        pending_two_tone = None
+        if env["SIGNOFF_CORNER"] == "tt":
+            pending_two_tone = pool.submit(two_tone, env, "transistor_two_tone", netlist,
+                                           TRANSISTOR_LEVEL_DBM, f"{RECORD_S * 1e9:.0f}n")
+        records = block_runs(env, netlist, pool)
         conv = pending_conv.result()
+        transistor_lines = pending_two_tone.result() if pending_two_tone else None
     records["supply_ma"] = conv["supply_ma"]
     params, blocks = fit.fit(records, lo_source())
     card = fit.model_card(params)
@@ -205,10 +212,8 @@ def main():
         if name != "nf_cascade_db":
             figures["budget_" + name] = value
 
-    if env["SIGNOFF_CORNER"] == "tt":
-        stop = f"{(SETTLED_S + 200e-9) * 1e9:.0f}n"
-        lines = two_tone(env, "transistor_two_tone", netlist, TRANSISTOR_LEVEL_DBM, stop)
-        figures["transistor_iip3_dbm"] = iip3_dbm(lines)
+    if transistor_lines is not None:
+        figures["transistor_iip3_dbm"] = iip3_dbm(transistor_lines)
         figures["iip3_difference_db"] = abs(figures["transistor_iip3_dbm"]
                                             - figures["iip3_at_transistor_level_dbm"])
 

@@ -6,7 +6,7 @@
 * only from the currents into the closed return (xdut.ret). The RF tone
 * meets them at the LNA gate and drain as it does in the receiver. en
 * rises at 10 ns, and the model bench reads the last 200 ns, which start
-* 0.3 us after the fast start has ended at the slowest corner (1.2 us).
+* 0.3 us after the fast start has ended at the slowest corner (0.5 us).
 
 .param emf=5.03m iret=100u
 
@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save xdut.xrx.xlna.gate_p xdut.xrx.xlna.gate_n xdut.xrx.rfm_p xdut.xrx.rfm_n xdut.xrx.ifl_p xdut.xrx.ifl_n
-tran 10p 1700n 0 10p
+tran 10p 1000n 0 10p
 let vgate = v(xdut.xrx.xlna.gate_p) - v(xdut.xrx.xlna.gate_n)
 let vrfm  = v(xdut.xrx.rfm_p) - v(xdut.xrx.rfm_n)
 let vifl  = v(xdut.xrx.ifl_p) - v(xdut.xrx.ifl_n)

@@ -5,7 +5,7 @@
 * Two currents into the mixer RF nodes (xdut.xrx.rfm) leave every block
 * loaded as in the receiver. The antenna is terminated and silent. en
 * rises at 10 ns, and the model bench reads the last 200 ns, which start
-* 0.3 us after the fast start has ended at the slowest corner (1.2 us).
+* 0.3 us after the fast start has ended at the slowest corner (0.5 us).
 
 .param irf=30u
 
@@ -28,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save xdut.xrx.rfm_p xdut.xrx.rfm_n xdut.xrx.mif_p xdut.xrx.mif_n xdut.ret_p xdut.ret_n
-tran 10p 1700n 0 10p
+tran 10p 1000n 0 10p
 let vrfm = v(xdut.xrx.rfm_p) - v(xdut.xrx.rfm_n)
 let vmif = v(xdut.xrx.mif_p) - v(xdut.xrx.mif_n)
 let vret = v(xdut.ret_p) - v(xdut.ret_n)
