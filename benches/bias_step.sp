@@ -46,13 +46,13 @@ xc_mix_p    g_mix_p  0           cap_cmim  w=9u    l=9u
 xc_mix_n    g_mix_n  0           cap_cmim  w=9u    l=9u
 xc_mix_vb   vb_mix   0           cap_cmim  w=36u   l=36u
 
-* The LO pins return through the bench source's 100 pF coupling caps and
-* 50 ohm, which dominate the quad gates.
+* The LO pins return through the LO interface's 2 pF coupling caps and
+* 50 ohm.
 xr_lo_p     vlo_cm   lo_p     0  rppd      w=2u    l=3.8u  b=0
 xr_lo_n     vlo_cm   lo_n     0  rppd      w=2u    l=3.8u  b=0
 xc_lo       vlo_cm   0           cap_cmim  w=52u   l=52u
-c_lo_p      lo_p     s_lo_p   100p
-c_lo_n      lo_n     s_lo_n   100p
+c_lo_p      lo_p     s_lo_p   2p
+c_lo_n      lo_n     s_lo_n   2p
 r_lo_p      s_lo_p   0        50
 r_lo_n      s_lo_n   0        50
 

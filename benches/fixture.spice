@@ -16,15 +16,15 @@ rct     ct     kick   {rct}  noisy=0
 .ends balun
 
 * --- lo source ----------------------------------------------------------------
-* 50 ohm per side, AC-coupled, so the pins keep their own vlo_cm. With
-* amp=0 the quad stays balanced.
+* 50 ohm per side through the 2 pF coupling of the LO interface, so the
+* pins keep their own vlo_cm. With amp=0 the quad stays balanced.
 .subckt lo_source lo_p lo_n amp=0.3 period=1.25n edge=100p
 v_p     e_p    0      pulse({-amp} {amp} {-edge/2} {edge} {edge} {period/2-edge} {period})
 v_n     e_n    0      pulse({amp} {-amp} {-edge/2} {edge} {edge} {period/2-edge} {period})
 r_p     e_p    c_p    50
 r_n     e_n    c_n    50
-c_p     c_p    lo_p   100p
-c_n     c_n    lo_n   100p
+c_p     c_p    lo_p   2p
+c_n     c_n    lo_n   2p
 .ends lo_source
 
 * --- static lo state ----------------------------------------------------------

@@ -5,9 +5,13 @@
 .subckt bias vdd vss en vb_lna vcas vb_mix vlo_cm vb_buf fast
 
 * --- enable -----------------------------------------------------------------
-* en reaches these two gates only. enb and enable run inside the cell.
-xmp_en_a    enb     en      vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
-xmn_en_a    enb     en      vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+* en reaches these two gates and its keeper only. enb and enable run inside
+* the cell. The input inverter is long, so that an en held at 0.3 vdd draws
+* little through it. The keeper holds an open en at vss, which powers the
+* receiver down, and lets go once a driver takes en past the threshold.
+xmn_en_pd   en      enb     vss    vss  sg13_lv_nmos w=1u   l=2u    ng=1   $ keeper, a 200 ohm driver overrides it
+xmp_en_a    enb     en      vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the NMOS, threshold as before
+xmn_en_a    enb     en      vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ half the crowbar of a 1 um finger
 xmp_en_b    enable  enb     vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 xmn_en_b    enable  enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 
@@ -18,7 +22,8 @@ xmp_core_a  ncore   pgate   vdd    vdd  sg13_lv_pmos w=32u  l=1u    ng=8   $ 8 u
 xmp_core_b  pgate   pgate   vdd    vdd  sg13_lv_pmos w=32u  l=1u    ng=8   $ 8 units, diode of the mirror
 xmn_core_a  ncore   ncore   vss    vss  sg13_lv_nmos w=20u  l=2u    ng=2   $ long L against DIBL, supply rejection
 xmn_core_b  pgate   ncore   nres   vss  sg13_lv_nmos w=160u l=2u    ng=16  $ K = 8, 0.12 V across the resistor
-xr_core     nres    vss     vss         rppd         w=2u   l=24u   b=0    $ 3.1 kohm sets the unit current
+xr_core     nres    nret    vss         rppd         w=2u   l=24u   b=0    $ 3.1 kohm sets the unit current
+xmn_core_on nret    enable  vss    vss  sg13_lv_nmos w=100u l=0.13u ng=10  $ 0.2 % of the drop, cuts the leak path
 
 * --- start-up ---------------------------------------------------------------
 * sense sits near vss once the core runs, so xmstart is off and leaks only.
@@ -29,7 +34,9 @@ xmstart     pgate   sense   vss    vss  sg13_lv_nmos w=1u   l=0.5u  ng=1   $ pul
 
 * --- power-down -------------------------------------------------------------
 * With en low the mirror gate goes to vdd, the core and sense nodes and
-* every output to vss. Each switch is off while en is high.
+* every output to vss. Each switch is off while en is high. xmn_core_on
+* opens the return of xr_core, because xmn_core_b otherwise leaks from the
+* raised pgate into the resistor (2.6 uA at ff_hot_high).
 xmp_off     pgate   enable  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 xmn_off_c   ncore   enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 xmn_off_s   sense   enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
@@ -64,15 +71,17 @@ xmp_mix     vb_mix  pgate   vdd    vdd  sg13_lv_pmos w=60u  l=1u    ng=15  $ 15 
 xmr_mix     vb_mix  vb_mix  vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ 2 of 24 RF fingers, 0.89 mA per device
 
 * vlo_cm hangs from vdd through a scaled copy of the mixer load, so that it
-* falls with the load drop and with the supply. The copy runs at 15 RF
-* fingers, so that vlo_cm charges the LO pins' coupling caps (100 pF each
-* on the bench) within the fast start. Its sink has a diode of its own,
-* since vb_mix charges the RF gate islands for most of the fast start.
+* falls with the load drop and with the supply. The copy runs at one and a
+* half RF fingers, enough for the LO interface's 2 pF coupling caps. Its
+* drop is about 0.2 V below the drop that matches the load, so that the RF
+* pair keeps its headroom with the quad balanced and the quad keeps its own
+* in either static state. The sink has a diode of its own, since vb_mix
+* charges the RF gate islands for most of the fast start.
 xmp_lo      vb_lo   pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units, 19.8 uA
 xmr_lo      vb_lo   vb_lo   vss    vss  sg13_lv_nmos w=2.5u l=0.13u ng=1   $ half an RF finger at its density
-xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=40u  l=0.13u ng=20  $ supply switch, 50 ohm, 0.1 mA a strip
-xr_lo       nlo     vlo_cm  vss         rppd         w=4u   l=9.2u  b=0    $ with the switch and heads 0.67 kohm
-xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=75u  l=0.13u ng=15  $ 15 RF fingers, 0.80 mA at tt
+xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=40u  l=0.13u ng=20  $ supply switch, 50 ohm
+xr_lo       nlo     vlo_cm  vss         rppd         w=0.5u l=9.6u  b=0    $ 5 kohm, vlo_cm 0.8 V at tt
+xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=7.5u l=0.13u ng=3   $ three diode fingers, 80 uA at tt
 
 * --- IF buffer --------------------------------------------------------------
 * The sinks sit about 0.1 V above this diode, which adds 5 % to their current.
@@ -81,11 +90,14 @@ xmr_buf     vb_buf  vb_buf  vss    vss  sg13_lv_nmos w=2u   l=0.26u ng=1   $ one
 
 * --- fast start -------------------------------------------------------------
 * fast is high from en rising until one mirror unit has charged the timer to
-* the threshold of the first sense inverter. The timer starts only once the
-* core runs, because its unit is a mirror output.
+* the threshold of the first sense inverter. xmn_tim_s holds the timer in
+* reset while sense is high, so that it counts only once the core runs. On
+* a slow supply ramp with en high the mirror would otherwise charge the
+* timer before the core is up.
 xmp_tim     tim     pgate   vdd    vdd  sg13_lv_pmos w=4u   l=1u    ng=1   $ 1 unit
 xmn_tim     tim     enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ reset while en is low
-xc_tim_a    tim     vss     cap_cmim w=58u l=46u                           $ 2 x 4.0 pF, 0.75 us at tt
+xmn_tim_s   tim     sense   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ as the reset, sense swings rail to rail
+xc_tim_a    tim     vss     cap_cmim w=58u l=46u                            $ 2 x 4.0 pF, 0.75 us at tt
 xc_tim_b    tim     vss     cap_cmim w=58u l=46u
 xmp_tim_a   tim_a   tim     vdd    vdd  sg13_lv_pmos w=1u   l=1u    ng=1   $ long L limits the current of the slow edge
 xmn_tim_a   tim_a   tim     vss    vss  sg13_lv_nmos w=1u   l=1u    ng=1

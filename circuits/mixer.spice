@@ -15,9 +15,9 @@ xrb_p   vb_mix  rf_p    vss  rppd  w=0.5u  l=40u    b=0   $ 20 kohm, negligible 
 xrb_n   vb_mix  rf_n    vss  rppd  w=0.5u  l=40u    b=0   $ 20 kohm, negligible noise at the gate
 
 * --- lo self-bias -----------------------------------------------------------
-* Low enough that the LO pins' bench coupling caps (100 pF each) charge to
-* vlo_cm within a microsecond of en rising, and still ten times a 50 ohm
-* source, which can force either static LO state with DC.
+* Low enough that the LO pins' coupling caps (2 pF each at the LO
+* interface) charge to vlo_cm within the fast start, and still ten times a
+* 50 ohm source, which can force either static LO state with DC.
 xrlo_p  vlo_cm  lo_p    vss  rppd  w=2u    l=3.8u   b=0   $ 0.5 kohm
 xrlo_n  vlo_cm  lo_n    vss  rppd  w=2u    l=3.8u   b=0   $ 0.5 kohm
 

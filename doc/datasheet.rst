@@ -117,7 +117,7 @@ Parameter                   Value
 Frequency                   800 MHz (1.25 ns)
 Waveform                    trapezoid, +-0.3 V per side, 0.6 V peak differential
 Edges                       100 ps
-Source                      50 ohm per side, 100 pF coupling
+Source                      50 ohm per side, 2 pF coupling
 Static states (loop bench)  +-0.6 V differential DC through 50 ohm per side
 Silent (nf, s11)            source present, amplitude 0, quad balanced
 =========================== ==========================================

@@ -56,6 +56,8 @@ TIM_A_TRACK  = 11.8
 TIM_B_TRACK  = 14.2
 FAST_TRACK   = 15.0
 VB_LO_TRACK  = -6.2          # under the backbone, to the vlo_cm sink
+NRET_TRACK   = -7.5          # xr_core return to its power-down switch
+EN_TRACK     = 9.6           # en to its keeper, under the block tracks
 
 BLOCK_X      = 124.0         # switch and timer block
 SLOT         = 2.8
@@ -384,8 +386,11 @@ def passives(core, top):
     # on Metal2.
     core.place(top, core.device("rppd", w="2u", l="24u", b="0"), 58.0, -3.3, rotation=270)
     drop(core, top, 57.72, -5.28, -3.32, "Metal1", "Metal3")
-    drop(core, top, 82.28, -5.28, -3.32, "Metal1", "Metal2")
-    core.rect(top, "Metal2", 82.13, -5.28, 82.43, BACKBONE_Y + 0.5)
+
+    # The return end goes down to its track and on to xmn_core_on
+    drop(core, top, 82.28, -5.28, -3.32, "Metal1", "Metal3")
+    column(core, top, 82.28, NRET_TRACK, -3.32)
+    tap(core, top, 82.28, NRET_TRACK)
 
     # Decoupling capacitors
     # Each output jogs to its capacitor on Metal2 at its own height. PLUS is
@@ -482,9 +487,15 @@ def inverter(core, top, slot, wn, wp):
     p = Mos(core, top, "pmos", slot.x, PMOS_Y, wp, slot.l, 1)
     to_ground(core, top, n)
     to_supply(core, top, p)
-    strip_drop(core, top, n, 1)
+
+    # A finger too short for two cuts takes its stack downwards, clear of
+    # the gate bar above it
+    if n.height < PAIR + 0.1:
+        drop(core, top, slot.drain, n.top - 0.05 - PAIR, n.top - 0.05, "Metal1", "Metal3", width=STRIP_VIA)
+    else:
+        strip_drop(core, top, n, 1)
     strip_drop(core, top, p, 1)
-    column(core, top, slot.drain, n.y + 0.05, p.top - 0.05)
+    column(core, top, slot.drain, n.top - 0.05 - PAIR, p.top - 0.05)
     low = nmos_gate(core, top, n, slot.gate_n)
     high = pmos_gate(core, top, p, slot.gate_n)
     column(core, top, slot.gate_n, low[0], high[1])
@@ -504,9 +515,37 @@ def block(core, top):
     cas_d = Slot(sink_x + 12.6, 2.0)
 
     # Enable inverters, en to enb to enable
-    inverter(core, top, en_a, 1.0, 2.0)
+    inverter(core, top, en_a, 0.5, 1.0)
     inverter(core, top, en_b, 1.0, 2.0)
     core.pin(top, "Metal3", "en", en_a.gate_n - WIRE / 2, 5.0, en_a.gate_n + WIRE / 2, 6.0)
+
+    # Core return switch and timer hold, in the free stretch of the NMOS row
+    # between the ties and the block
+    core_switch = Mos(core, top, "nmos", 114.8, 0.0, 100.0, 0.13, 10)
+    source, drain = nmos_buses(core_switch)
+    bus(core, top, core_switch.strips(0), *source)
+    xs = core_switch.strips(0)
+    core.rect(top, "Metal2", min(xs) - VIA_W / 2, BACKBONE_Y + 0.5, max(xs) + VIA_W / 2, source[1])
+    nret = core_switch.x + core_switch.width + 0.5
+    bus(core, top, core_switch.strips(1), *drain, right=nret + VIA_W / 2)
+    drop(core, top, nret, *drain)
+    column(core, top, nret, NRET_TRACK, drain[1])
+    tap(core, top, nret, NRET_TRACK)
+    core.rect(top, "Metal2", 82.28 - WIRE / 2, NRET_TRACK, nret + WIRE / 2, NRET_TRACK + TRACK)
+    switch_enable = (core_switch.x + core_switch.x + core_switch.width) / 2
+    bar = gate_strap(core, top, core_switch)
+    drop(core, top, switch_enable, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, switch_enable, bar[0], ENABLE_TRACK + TRACK)
+
+    hold = Slot(nret + 0.7)
+    n = Mos(core, top, "nmos", hold.x, 0.0, 1.0, 0.13, 1)
+    to_ground(core, top, n)
+    strip_drop(core, top, n, 1)
+    column(core, top, hold.drain, n.y + 0.05, TIM_TRACK + TRACK)
+    tap(core, top, hold.drain, TIM_TRACK)
+    low = nmos_gate(core, top, n, hold.gate_n)
+    column(core, top, hold.gate_n, low[0], SENSE_TRACK + TRACK)
+    tap(core, top, hold.gate_n, SENSE_TRACK)
 
     # Timer sense inverters, tim to tim_a to tim_b
     inverter(core, top, tim_a, 1.0, 1.0)
@@ -582,8 +621,19 @@ def block(core, top):
         low = nmos_gate(core, top, n, slot.gate_n)
         column(core, top, slot.gate_n, low[0], ENB_TRACK + TRACK)
 
-    # vlo_cm sink, gate on vb_mix and drain on vlo_cm, both from below
-    n = Mos(core, top, "nmos", sink_x, 0.0, 75.0, 0.13, 15)
+    # en keeper, where the vlo_cm sink was wider
+    n = Mos(core, top, "nmos", sink_x + 0.23, 0.0, 1.0, 2.0, 1)
+    to_ground(core, top, n)
+    keeper = strip_drop(core, top, n, 1)
+    column(core, top, keeper, n.y + 0.05, EN_TRACK + TRACK)
+    keeper_gate = keeper + 0.8
+    low = nmos_gate(core, top, n, keeper_gate)
+    column(core, top, keeper_gate, low[0], ENB_TRACK + TRACK)
+
+    # vlo_cm sink, gate on vb_lo and drain on vlo_cm, both from below. It
+    # keeps the right end of the old 15-finger sink, so that its columns
+    # stay clear of the vcas column.
+    n = Mos(core, top, "nmos", sink_x + 6.12, 0.0, 7.5, 0.13, 3)
     source, drain = nmos_buses(n)
     bus(core, top, n.strips(0), *source)
     xs = n.strips(0)
@@ -635,19 +685,15 @@ def block(core, top):
     drop(core, top, nlo, PMOS_Y + 0.3, PMOS_Y + 1.5, width=WIDE)
     pmos_gate(core, top, switch, switch_gate)
     column(core, top, switch_gate, ENB_TRACK, PMOS_Y - BAR_LOW)
-    # The via stacks take the upper part of each head, clear of the vb_lo
-    # track that passes under the left one.
-    start = nlo - 9.48
-    core.place(top, core.device("rppd", w="4u", l="9.2u", b="0"), start, -2.8, rotation=270)
+    # The via stacks cover both heads and reach below them, clear of the
+    # vb_lo track that passes under the left one.
+    start = nlo - 9.88
+    core.place(top, core.device("rppd", w="0.5u", l="9.6u", b="0"), start, -2.8, rotation=270)
     drop(core, top, nlo, -4.3, -2.82, "Metal1", "Metal3", width=WIDE)
     column(core, top, nlo, -4.3, PMOS_Y + 1.5, width=WIDE)
     end = start - 0.28
     drop(core, top, end, -4.3, -2.82, "Metal1", "Metal3", width=WIDE)
 
-    # Metal1 along the whole of both heads, since the contacts below the via
-    # stacks would otherwise feed them through the PCell's 0.3 um head metal
-    for x in [nlo, end]:
-        core.rect(top, "Metal1", x - WIDE / 2, -6.78, x + WIDE / 2, -2.82)
     column(core, top, end, lo_jog - 0.2, -2.82, width=WIDE)
     drop(core, top, end, lo_jog - 0.2, lo_jog + 0.6, width=WIDE)
     core.rect(top, "Metal2", sink_drain - WIDE / 2, lo_jog - 0.2, end + WIDE / 2, lo_jog + 0.6)
@@ -668,9 +714,11 @@ def block(core, top):
 
     # Tracks
     track(core, top, ENB_TRACK, [en_a.drain, en_b.gate_n, nor_a.gate_n, reset.gate_n, off.gate_n,
-                                 sense_off.gate_n, switch_gate] + [slot.gate_n for slot in pull_downs.values()])
+                                 sense_off.gate_n, keeper_gate, switch_gate]
+          + [slot.gate_n for slot in pull_downs.values()])
     core.rect(top, "Metal2", 117.0, ENB_TRACK, en_a.drain, ENB_TRACK + TRACK)
-    track(core, top, ENABLE_TRACK, [en_b.drain, off.gate_p])
+    track(core, top, ENABLE_TRACK, [switch_enable, en_b.drain, off.gate_p])
+    track(core, top, EN_TRACK, [en_a.gate_n, keeper])
     track(core, top, TIM_A_TRACK, [tim_a.drain, tim_b.gate_n])
     track(core, top, TIM_B_TRACK, [tim_b.drain, nor_b.gate_n])
     track(core, top, FAST_TRACK, [nor_a.drain, nor_b.drain])

@@ -16,7 +16,8 @@ if __package__ in (None, ""):
 from model import runs
 
 DECK = os.path.join(runs.ROOT, "benches", "headroom.sp")
-STATES = (1, -1)
+STATES = (1, -1, 0)
+STATE_NAMES = {1: "p", -1: "n", 0: "balanced"}
 LEAST_SUPPLY_MA = 5.0
 
 # Instance of each covered cell below the bench's xdut
@@ -201,7 +202,7 @@ def main():
           "channel, gate and channel nets")
     entries = []
     for state in STATES:
-        _, output = runs.simulate(env, f"state_{'p' if state > 0 else 'n'}", runs.transistors(env),
+        _, output = runs.simulate(env, f"state_{STATE_NAMES[state]}", runs.transistors(env),
                                   body, {"state": state})
         supply_ma, pairs = margins(output, devices)
         print(f"lo state {state:+d}: supply {supply_ma:.3f} mA")
