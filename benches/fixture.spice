@@ -29,7 +29,8 @@ c_n     c_n    lo_n   2p
 
 * --- static lo state ----------------------------------------------------------
 * A floating DC source through 50 ohm per side holds one quad state and
-* leaves the common mode at vlo_cm. state=1 or -1.
+* leaves the common mode at vlo_cm. state=1 or -1, or 0 for both pins at
+* vlo_cm, the crossing point of a running LO.
 .subckt lo_static lo_p lo_n state=1 amp=0.3
 v_s     s_p    s_n    {2*amp*state}
 r_p     s_p    lo_p   50

@@ -1,6 +1,6 @@
-* headroom: receiver at its operating point with the LO held static
+* headroom: receiver at its operating point with the LO held in one state
 * ============================================================================
-* headroom.sp    receiver with a silent antenna and one static LO state
+* headroom.sp    receiver with a silent antenna and one LO state
 * ============================================================================
 * measure/headroom.py puts the corner's models, the netlist and the
 * fixture ahead of this body, sets state, and adds the operating point and

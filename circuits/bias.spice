@@ -9,7 +9,7 @@
 * the cell. The input inverter is long, so that an en held at 0.3 vdd draws
 * little through it. The keeper holds an open en at vss, which powers the
 * receiver down, and lets go once a driver takes en past the threshold.
-xmn_en_pd   en      enb     vss    vss  sg13_lv_nmos w=1u   l=2u    ng=1   $ keeper, a 200 ohm driver overrides it
+xmn_en_pd   en      enb     vss    vss  sg13_lv_nmos w=0.3u l=4u    ng=1   $ weak keeper, W/L 0.075
 xmp_en_a    enb     en      vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the NMOS, threshold as before
 xmn_en_a    enb     en      vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ half the crowbar of a 1 um finger
 xmp_en_b    enable  enb     vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1

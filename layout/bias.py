@@ -621,14 +621,18 @@ def block(core, top):
         low = nmos_gate(core, top, n, slot.gate_n)
         column(core, top, slot.gate_n, low[0], ENB_TRACK + TRACK)
 
-    # en keeper, where the vlo_cm sink was wider
-    n = Mos(core, top, "nmos", sink_x + 0.23, 0.0, 1.0, 2.0, 1)
+    # en keeper, where the vlo_cm sink was wider. Its drain stack reaches
+    # down from the short finger, and its gate leaves on the left, so that
+    # both stay clear of the vcas column and of the sink.
+    n = Mos(core, top, "nmos", sink_x + 0.23, 0.0, 0.3, 4.0, 1)
     to_ground(core, top, n)
-    keeper = strip_drop(core, top, n, 1)
-    column(core, top, keeper, n.y + 0.05, EN_TRACK + TRACK)
-    keeper_gate = keeper + 0.8
-    low = nmos_gate(core, top, n, keeper_gate)
-    column(core, top, keeper_gate, low[0], ENB_TRACK + TRACK)
+    keeper = n.strip(1)
+    drop(core, top, keeper, n.top - 0.05 - PAIR, n.top - 0.05, "Metal1", "Metal3", width=STRIP_VIA)
+    column(core, top, keeper, n.top - 0.05 - PAIR, EN_TRACK + TRACK)
+    keeper_gate = sink_x - 0.5
+    bar = gate_strap(core, top, n, left=keeper_gate - PAIR / 2)
+    drop(core, top, keeper_gate, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, keeper_gate, bar[0], ENB_TRACK + TRACK)
 
     # vlo_cm sink, gate on vb_lo and drain on vlo_cm, both from below. It
     # keeps the right end of the old 15-finger sink, so that its columns

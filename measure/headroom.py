@@ -192,29 +192,41 @@ def least(entries):
 # Bench
 # ----------------------------------------------------------------------------
 
+def report(devices, outputs):
+    """Lines of the bench's report from the log of each LO state, by state.
+    Every state of STATES must have a log."""
+    lines = [f"covered: {len(devices)} devices of {', '.join(PATHS)}, listed with their "
+             "channel, gate and channel nets"]
+    entries = []
+    for state in STATES:
+        if state not in outputs:
+            raise HeadroomError(f"no run of lo state {state:+d}")
+        supply_ma, pairs = margins(outputs[state], devices)
+        lines.append(f"lo state {state:+d}: supply {supply_ma:.3f} mA")
+        for (cell, device, what), (vds, vdsat) in zip(devices, pairs):
+            lines.append(f"  {cell:<9} {device.name:<8} {what:<22} {device.drain:<7} {device.gate:<7} "
+                         f"{device.source:<7} vds {vds:.3f} V  vdsat {vdsat:.3f} V  "
+                         f"margin {1e3 * (vds - vdsat):.0f} mV")
+            entries.append((f"{cell} {device.name} {what}, lo state {state:+d}", vds, vdsat))
+
+    label, vds, vdsat = least(entries)
+    lines.append(f"least: {label}")
+    lines.append(f"headroom_mv = {1e3 * (vds - vdsat):.6g}")
+    return lines
+
+
 def main():
     env = runs.environment()
     devices = covered(read_cells(env["SIGNOFF_NETLIST"]))
     with open(DECK) as handle:
         body = handle.read() + "\n" + control(devices)
 
-    print(f"covered: {len(devices)} devices of {', '.join(PATHS)}, listed with their "
-          "channel, gate and channel nets")
-    entries = []
+    # State 0 holds both LO pins at vlo_cm, the quad's crossing point
+    outputs = {}
     for state in STATES:
-        _, output = runs.simulate(env, f"state_{STATE_NAMES[state]}", runs.transistors(env),
-                                  body, {"state": state})
-        supply_ma, pairs = margins(output, devices)
-        print(f"lo state {state:+d}: supply {supply_ma:.3f} mA")
-        for (cell, device, what), (vds, vdsat) in zip(devices, pairs):
-            print(f"  {cell:<9} {device.name:<8} {what:<22} {device.drain:<7} {device.gate:<7} "
-                  f"{device.source:<7} vds {vds:.3f} V  vdsat {vdsat:.3f} V  "
-                  f"margin {1e3 * (vds - vdsat):.0f} mV")
-            entries.append((f"{cell} {device.name} {what}, lo state {state:+d}", vds, vdsat))
-
-    label, vds, vdsat = least(entries)
-    print(f"least: {label}")
-    print(f"headroom_mv = {1e3 * (vds - vdsat):.6g}")
+        _, outputs[state] = runs.simulate(env, f"state_{STATE_NAMES[state]}", runs.transistors(env),
+                                          body, {"state": state})
+    print("\n".join(report(devices, outputs)))
     return 0
 
 

@@ -125,3 +125,44 @@ def test_missing_supply_fails():
     devices = headroom.covered(cells())
     with pytest.raises(headroom.HeadroomError):
         headroom.margins(log(devices).replace("i(vsup)", "i(vother)"), devices)
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def state_logs():
+    """Logs of the three LO states. The rf pair is least in the balanced
+    state, at 56 mV."""
+    logs = {}
+    for state, name in headroom.STATE_NAMES.items():
+        with open(os.path.join(CASES, f"state_{name}.log")) as handle:
+            logs[state] = handle.read()
+    return logs
+
+
+def figure(lines):
+    found = [line for line in lines if line.startswith("headroom_mv = ")]
+    assert len(found) == 1
+    return float(found[0].split("=")[1])
+
+
+def test_report_known_answer():
+    lines = headroom.report(headroom.covered(cells()), state_logs())
+    assert figure(lines) == pytest.approx(56.0, abs=0.01)
+    assert "least: gilbert x0 rf pair, lo state +0" in lines
+
+
+def test_report_picks_a_static_state_when_it_is_lower():
+    logs = state_logs()
+    logs[-1] = logs[-1].replace("= 1.660000e-01", "= 3.200000e-01")
+    lines = headroom.report(headroom.covered(cells()), logs)
+    assert figure(lines) == pytest.approx(34.0, abs=0.01)
+    assert "least: gilbert x3 quad, lo state -1" in lines
+
+
+def test_report_needs_the_balanced_state():
+    logs = state_logs()
+    del logs[0]
+    with pytest.raises(headroom.HeadroomError, match="state"):
+        headroom.report(headroom.covered(cells()), logs)
