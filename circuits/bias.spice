@@ -65,23 +65,24 @@ xmr_cas     vcas    vcas    ncas   vss  sg13_lv_nmos w=20u  l=0.13u ng=4   $ cas
 xmr_casb    ncas    ncas    vss    vss  sg13_lv_nmos w=40u  l=0.13u ng=8   $ CS fingers
 
 * --- mixer ------------------------------------------------------------------
-* Two 5 um fingers of the RF device at its density. The diode's Vds is close
-* to the RF device's average Vds with the LO running.
+* Two fingers of the RF device, 10 % wider. vlo_cm holds the RF pair well
+* above the diode's Vds, and the wider diode takes back the current that its
+* DIBL adds.
 xmp_mix     vb_mix  pgate   vdd    vdd  sg13_lv_pmos w=60u  l=1u    ng=15  $ 15 units, 74 uA
-xmr_mix     vb_mix  vb_mix  vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2   $ 2 of 24 RF fingers, 0.89 mA per device
+xmr_mix     vb_mix  vb_mix  vss    vss  sg13_lv_nmos w=11u  l=0.13u ng=2   $ 2 of 24 RF fingers, 5.5 um each
 
 * vlo_cm hangs from vdd through a scaled copy of the mixer load, so that it
-* falls with the load drop and with the supply. The copy runs at one and a
-* half RF fingers, enough for the LO interface's 2 pF coupling caps. Its
-* drop is about 0.2 V below the drop that matches the load, so that the RF
-* pair keeps its headroom with the quad balanced and the quad keeps its own
-* in either static state. The sink has a diode of its own, since vb_mix
-* charges the RF gate islands for most of the fast start.
+* falls with the load drop and with the supply. The copy runs at one RF
+* finger, enough for the LO interface's 2 pF coupling caps. Its drop is
+* close to the load's own (0.37 V at tt), which keeps the RF pair in
+* saturation with the quad balanced and the quad in either static state.
+* The sink has a diode of its own, since vb_mix charges the RF gate islands
+* for most of the fast start.
 xmp_lo      vb_lo   pgate   vdd    vdd  sg13_lv_pmos w=16u  l=1u    ng=4   $ 4 units, 19.8 uA
 xmr_lo      vb_lo   vb_lo   vss    vss  sg13_lv_nmos w=2.5u l=0.13u ng=1   $ half an RF finger at its density
 xmp_lo_on   nlo     enb     vdd    vdd  sg13_lv_pmos w=40u  l=0.13u ng=20  $ supply switch, 50 ohm
-xr_lo       nlo     vlo_cm  vss         rppd         w=0.5u l=9.6u  b=0    $ 5 kohm, vlo_cm 0.8 V at tt
-xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=7.5u l=0.13u ng=3   $ three diode fingers, 80 uA at tt
+xr_lo       nlo     vlo_cm  vss         rppd         w=0.5u l=14.4u  b=0    $ 7.5 kohm, vlo_cm 0.83 V at tt
+xmn_lo      vlo_cm  vb_lo   vss    vss  sg13_lv_nmos w=5u   l=0.13u ng=2   $ one RF finger, 50 uA at tt
 
 * --- IF buffer --------------------------------------------------------------
 * The sinks sit about 0.1 V above this diode, which adds 5 % to their current.

@@ -281,7 +281,7 @@ def nmos_rows(core, top):
     # x, w, l, ng
     specs = {
         "buf":      (5.0,   2.0,   0.26, 1),
-        "mix":      (21.0,  10.0,  0.13, 2),
+        "mix":      (21.0,  11.0,  0.13, 2),
         "lo":       (35.5,  2.5,   0.13, 1),
         "core_a":   (40.5,  20.0,  2.0,  2),
         "sense_dn": (47.5,  10.0,  2.0,  1),
@@ -637,7 +637,7 @@ def block(core, top):
     # vlo_cm sink, gate on vb_lo and drain on vlo_cm, both from below. It
     # keeps the right end of the old 15-finger sink, so that its columns
     # stay clear of the vcas column.
-    n = Mos(core, top, "nmos", sink_x + 6.12, 0.0, 7.5, 0.13, 3)
+    n = Mos(core, top, "nmos", sink_x + 6.63, 0.0, 5.0, 0.13, 2)
     source, drain = nmos_buses(n)
     bus(core, top, n.strips(0), *source)
     xs = n.strips(0)
@@ -691,8 +691,8 @@ def block(core, top):
     column(core, top, switch_gate, ENB_TRACK, PMOS_Y - BAR_LOW)
     # The via stacks cover both heads and reach below them, clear of the
     # vb_lo track that passes under the left one.
-    start = nlo - 9.88
-    core.place(top, core.device("rppd", w="0.5u", l="9.6u", b="0"), start, -2.8, rotation=270)
+    start = nlo - 14.68
+    core.place(top, core.device("rppd", w="0.5u", l="14.4u", b="0"), start, -2.8, rotation=270)
     drop(core, top, nlo, -4.3, -2.82, "Metal1", "Metal3", width=WIDE)
     column(core, top, nlo, -4.3, PMOS_Y + 1.5, width=WIDE)
     end = start - 0.28
