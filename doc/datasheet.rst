@@ -379,7 +379,7 @@ at the locked corners (``signoff run signoff/bias.toml``, extracted).
 ---------------------------
 
 en is a CMOS input that drives two gates of an inverter pair inside the
-bias cell. With en low the core, the start-up pull-up and every mirror are
+bias cell and a keeper that holds an open en low. With en low the core, the start-up pull-up and every mirror are
 off and vb_lna, vcas, vb_mix, vlo_cm and vb_buf are held at vss. The
 follower gates stay tied to vdd through the LNA load, so the buffer is
 switched off at its sinks only. The table gives the enable input.
@@ -388,13 +388,15 @@ switched off at its sinks only. The table gives the enable input.
 Parameter                        Value
 ================================ ===============================================
 Threshold                        0.51 to 0.53 vdd over the corners and crossings
-Input current                    0.23 nA or less, either level
+Input current                    about 7 uA at 0.3 vdd (keeper), off with en high
 Fast start, en to fast falling   0.46 us (ff_hot_low) to 1.18 us (ss_cold)
 ================================ ===============================================
 
-The threshold and input current come from a DC sweep of the bias
-schematic, and the fast start from a transient of the bias schematic with
-60 fF on fast (scratch runs, not recorded in doc/runs). The startup bench
+The threshold comes from a DC sweep of the bias schematic before the
+keeper was added, the input current from the drop across the 200 ohm of
+en_source with en held at 0.3 vdd (receiver with the extracted bias), and
+the fast start from a transient of the bias schematic with 60 fF on fast
+(scratch runs, not recorded in doc/runs). The startup bench
 applies three en pulses of 10 us after the supply ramp, with the LO held
 and no tone, and the conv bench raises en at 10 ns with the LO and the
 -50 dBm tone running. The wake-up time is the time from en rising after
@@ -412,7 +414,7 @@ Wake-up time                       <= 10 us   1.29 us    ss_cold
 ================================== ========== ========== ==========
 
 At the crossings, scratch runs of the startup bench during the bias design
-(extracted bias) gave 5.0 uA at ff_hot_low and 5.2 uA at ff_hot_high with
+(extracted bias) gave 3.1 uA at ff_hot_low and 3.3 uA at ff_hot_high with
 en low, the largest of all, against 10 uA. These come from the subthreshold
 leakage of the large LNA and mixer devices at 85 C on the fast process.
 
