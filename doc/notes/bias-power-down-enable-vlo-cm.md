@@ -40,14 +40,14 @@ at that instant less its value at 4 us.
 
 | Corner | fast falls | LNA gate | RF gate | vcas |
 |---|---|---|---|---|
-| tt | FALL_tt | GP_tt | RF_tt | CAS_tt |
-| ss_hot | FALL_ss_hot | GP_ss_hot | RF_ss_hot | CAS_ss_hot |
-| ss_cold | FALL_ss_cold | GP_ss_cold | RF_ss_cold | CAS_ss_cold |
-| ff_cold | FALL_ff_cold | GP_ff_cold | RF_ff_cold | CAS_ff_cold |
-| ff_hot_low | FALL_ff_hot_low | GP_ff_hot_low | RF_ff_hot_low | CAS_ff_hot_low |
-| ff_hot_high | FALL_ff_hot_high | GP_ff_hot_high | RF_ff_hot_high | CAS_ff_hot_high |
-| ss_bcs | FALL_ss_bcs | GP_ss_bcs | RF_ss_bcs | CAS_ss_bcs |
-| ff_wcs | FALL_ff_wcs | GP_ff_wcs | RF_ff_wcs | CAS_ff_wcs |
+| tt | 0.78 us | −0.27 mV | −0.46 mV | −3.69 mV |
+| ss_hot | 0.81 us | −0.20 mV | −0.40 mV | −7.67 mV |
+| ss_cold | 1.21 us | −0.22 mV | −0.46 mV | −3.49 mV |
+| ff_cold | 0.71 us | −0.37 mV | −0.68 mV | −1.60 mV |
+| ff_hot_low | 0.48 us | −0.23 mV | −0.53 mV | −6.70 mV |
+| ff_hot_high | 0.50 us | −0.32 mV | −0.67 mV | −4.61 mV |
+| ss_bcs | 0.78 us | −0.79 mV | −1.35 mV | −5.25 mV |
+| ff_wcs | 1.11 us | −0.31 mV | −0.55 mV | −1.01 mV |
 
 The specification's fast start within 0.5 us is not met (Fast start within
 half a microsecond). conv at the locked corners with the bias extracted
