@@ -318,7 +318,7 @@ selectivity: $(SELECTIVITY_RUNS)
 	{ echo "# make selectivity: signoff sim $(SHEET)/nevrflx-CORNER.toml tone --corner CORNER --at ftone=MHZe6 --at pin_dbm=-50, $(SHEET_NOTE)"; \
 	  echo; \
 	  echo "Gain from the antenna to the 100 MHz IF line at -50 dBm available, 800 MHz LO,"; \
-	  echo "last 100 ns of 1.6 us. The unwanted tones are given against the 900 MHz"; \
+	  echo "last 100 ns of 0.9 us. The unwanted tones are given against the 900 MHz"; \
 	  echo "conversion gain of the same corner, so a negative number is rejection."; \
 	  echo; cat $(SHEET)/selectivity.txt; } > doc/runs/selectivity.txt; \
 	cat doc/runs/selectivity.txt; exit $$status

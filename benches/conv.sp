@@ -25,7 +25,7 @@
 * -50 dBm available in 100 ohm is 1 mV rms, so the EMF is 2 mV rms. The
 * receiver starts powered down with the LO running, and en rises at 10 ns.
 .param emf_peak=2.8284m
-.param tstop=1600n
+.param tstop=900n
 vsup    vdd    0      {vdd}
 vctl    ctl    0      pwl(0 0 10n 0 10.1n 1)
 xen     ctl    vdd    en     en_source
@@ -35,10 +35,10 @@ xlo     lo_p   lo_n   lo_source
 xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
-* The fast start ends within 1.2 us of en at every corner and crossing, so
-* the last two windows of 1.6 us start after it.
-* gate_drift_mv shows it in every run, and tstop=5u (make settle) gives the
-* long record.
+* The fast start ends within 0.5 us of en at every corner and crossing, so
+* the two windows of 0.7 to 0.9 us start 0.2 us after it. gate_drift_mv
+* shows the gate islands in every run, and tstop=5u (make settle) gives
+* the long record.
 .csparam tstop={tstop}
 .csparam wstart={tstop-100n}
 .options method=gear reltol=1e-4

@@ -34,15 +34,15 @@ xlo     lo_p   lo_n   lo_source
 xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
-* The last 100 ns start about 0.3 us after the fast start has ended at tt,
-* where the mismatch rows run.
+* The fast start ends within 0.5 us of en, so the last 100 ns start 0.2 us
+* after it.
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.xrx.mif_p) v(xdut.xrx.mif_n)
-tran 10p 1200n 0 10p
+tran 10p 800n 0 10p
 let vifd = v(if_p) - v(if_n)
 let vant = v(rf_p) - v(rf_n)
 let vmif = v(xdut.xrx.mif_p) - v(xdut.xrx.mif_n)

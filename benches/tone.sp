@@ -26,6 +26,7 @@
 * defaults repeat conv.sp; --at ftone=... pin_dbm=... replaces them.
 .param ftone=900e6
 .param pin_dbm=-50
+.param tstop=900n
 .param emf_peak={sqrt(2*4*100*1e-3*pwr(10,pin_dbm/10))}
 vsup    vdd    0      {vdd}
 vctl    ctl    0      pwl(0 0 10n 0 10.1n 1)
@@ -38,13 +39,14 @@ xload   if_p   if_n   if_load
 
 * en, run length, step and window as conv.sp. 100 ns holds whole periods
 * of 100, 700, 800, 850 and 900 MHz.
+.csparam tstop={tstop}
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(if_p) v(if_n) v(emf) v(xdut.xrx.xlna.gate_p) v(xdut.xrx.xlna.gate_n)
-tran 10p 1600n 0 10p
+tran 10p $&tstop 0 10p
 let vif = v(if_p) - v(if_n)
 let vemf = v(emf)
 let vgate_p = v(xdut.xrx.xlna.gate_p)
