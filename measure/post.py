@@ -1,9 +1,9 @@
 # ============================================================================
-# post.py    figures of the conv, idle, leak and tone benches
+# post.py    figures of the receiver's transient benches
 # ============================================================================
 """Run after a bench deck, in the project's root:
-python3 measure/post.py conv|idle|leak|tone [run folder]. The folder defaults
-to $SIGNOFF_DIR. Figures are printed as 'name = number'."""
+python3 measure/post.py BENCH [run folder], for a bench of BENCHES. The
+folder defaults to $SIGNOFF_DIR. Figures are printed as 'name = number'."""
 
 import os
 import sys
@@ -163,16 +163,45 @@ def tone(folder):
     }
 
 
-IDLE_CASES = {"terminated": ("tk", "tq"), "open": ("ok", "oq")}
+IDLE_CASES = {"terminated": "term", "open": "open"}
+KICK_TO_END_S = 400e-9
+KICK_EDGE_S = 1e-9
 
 
-def kicked_lines(time, kicked, quiet, start, stop):
-    """Line amplitudes of a kicked record. Each LO-harmonic bin holds only
+def idle_windows(time, col):
+    """The 100 ns before the kick and the last 100 ns, which end
+    KICK_TO_END_S after the kick. The kick must rise within KICK_EDGE_S
+    of the start of that span, and the fast start of every case must have
+    ended before the first window, or the windows don't mean what they
+    claim."""
+    start, stop = last_window(time)
+    kick_at = stop - KICK_TO_END_S
+    before = kick_at - WINDOW_S
+    if before < time[0]:
+        raise sp.RecordError("the record is too short for a window before the kick")
+    peak = float(np.max(col["vkick"]))
+    if not peak > 0:
+        raise sp.RecordError("the record holds no kick")
+    rise = time[int(np.argmax(col["vkick"] > 0.5 * peak))]
+    if not kick_at <= rise <= kick_at + KICK_EDGE_S:
+        raise sp.RecordError(f"the kick rises at {rise * 1e9:.2f} ns, not {KICK_TO_END_S * 1e9:.0f} ns "
+                             "before the end of the record")
+    for case in IDLE_CASES.values():
+        fast = col[f"vfast_{case}"]
+        late = time >= before
+        if np.any(fast[late] >= 0.5):
+            raise sp.RecordError(f"the fast start of case {case} has not ended by the window before "
+                                 "the kick")
+    return (before, kick_at), (start, stop)
+
+
+def kicked_lines(time, value, before, last):
+    """Line amplitudes of the last window. Each LO-harmonic bin holds only
     what the kick added there, the vector difference from the same bin of
-    the record without the kick, because the LO's own lines are not a
-    sign of oscillation."""
-    freq, lines = sp.line_phasors(time, kicked, start, stop, detrend=True)
-    _, reference = sp.line_phasors(time, quiet, start, stop, detrend=True)
+    the window before the kick, because the LO's own lines are not a sign
+    of oscillation."""
+    freq, lines = sp.line_phasors(time, value, *last, detrend=True)
+    _, reference = sp.line_phasors(time, value, *before, detrend=True)
     amplitude = np.abs(lines)
     for target in lo_harmonics(freq[-1]):
         if target < freq[-1] + (freq[1] - freq[0]) / 2:
@@ -184,20 +213,21 @@ def kicked_lines(time, kicked, quiet, start, stop):
 def idle(folder):
     """Largest line of the differential and common-mode IF outputs in the
     last window after the kick, with the balun tap terminated and open,
-    and the gate drift of the quiet terminated run over that window."""
-    names = [f"vif{kind}_{run}" for pair in IDLE_CASES.values() for run in pair for kind in "dc"]
-    time, col = sp.read_wrdata(os.path.join(folder, "idle.dat"), names + ["vgate_p", "vgate_n", "isup"])
-    start, stop = last_window(time)
-    supply_ma = 1e3 * float(np.mean(sp.resample(time, col["isup"], start, stop, 1024)))
-    if not supply_ma >= LEAST_SUPPLY_MA:
-        raise sp.RecordError(f"supply current {supply_ma:.3g} mA in the last window, so the receiver "
-                             "is not running and a quiet output proves nothing")
+    and the gate drift of the terminated case over that window."""
+    names = [f"{kind}_{case}" for case in IDLE_CASES.values() for kind in ("vifd", "vifc", "vfast", "isup")]
+    time, col = sp.read_wrdata(os.path.join(folder, "idle.dat"), names + ["vkick", "vgate_p", "vgate_n"])
+    before, last = idle_windows(time, col)
+    supply_ma = {}
+    for case in IDLE_CASES.values():
+        supply_ma[case] = 1e3 * float(np.mean(sp.resample(time, col[f"isup_{case}"], *last, 1024)))
+        if not supply_ma[case] >= LEAST_SUPPLY_MA:
+            raise sp.RecordError(f"supply current {supply_ma[case]:.3g} mA in the last window of case "
+                                 f"{case}, so the receiver is not running and a quiet output proves nothing")
     peaks = {}
-    for case, (kicked, quiet) in IDLE_CASES.items():
+    for tap, case in IDLE_CASES.items():
         for kind, label in (("d", "diff"), ("c", "cm")):
-            freq, amplitude = kicked_lines(time, col[f"vif{kind}_{kicked}"], col[f"vif{kind}_{quiet}"],
-                                           start, stop)
-            peaks[case, label] = sp.largest_line(freq, amplitude)
+            freq, amplitude = kicked_lines(time, col[f"vif{kind}_{case}"], before, last)
+            peaks[tap, label] = sp.largest_line(freq, amplitude)
     worst = max(peaks, key=lambda key: peaks[key][1])
 
     def largest(select):
@@ -212,8 +242,8 @@ def idle(folder):
         "spur_mhz": peaks[worst][0] / 1e6,
         "spur_is_cm": 1.0 if worst[1] == "cm" else 0.0,
         "spur_tap_open": 1.0 if worst[0] == "open" else 0.0,
-        "gate_drift_mv": 1e3 * gate_drift(time, col, start),
-        "supply_ma": supply_ma,
+        "gate_drift_mv": 1e3 * gate_drift(time, col, last[0]),
+        "supply_ma": min(supply_ma.values()),
     }
 
 
@@ -232,12 +262,139 @@ def leak(folder):
     }
 
 
-BENCHES = {"conv": conv, "idle": idle, "leak": leak, "tone": tone}
+# ----------------------------------------------------------------------------
+# Start-up and supply ramps
+# ----------------------------------------------------------------------------
+
+SETTLED_ON_S = 5e-6
+SETTLED_OFF_S = 2e-6
+SENSE_OFF_V = 0.150
+RAMP_GATE_V = 1e-3
+RAMP_STILL_V = 0.1e-3
+RAMP_TAIL_S = 1e-6
+RAMP_TOP = 1 - 1e-7
+
+
+def mean_over(time, value, start, stop):
+    """Time average of a record between start and stop, by the trapezoid
+    rule on the record's own points."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise sp.RecordError(f"window {start:g} to {stop:g} s not inside the record "
+                             f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, value)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def en_intervals(time, control):
+    """(high, first, last) of each interval of the en control, high where
+    it is at least one half, with the times of its first and last points."""
+    high = control >= 0.5
+    edges = np.flatnonzero(high[1:] != high[:-1]) + 1
+    firsts = np.concatenate([[0], edges])
+    lasts = np.concatenate([edges - 1, [len(time) - 1]])
+    return [(bool(high[first]), float(time[first]), float(time[last])) for first, last in zip(firsts, lasts)]
+
+
+def startup(folder):
+    """Supply current once the bias has started after the supply ramp, with
+    the start-up device's gate, then the current late in each en low
+    interval and the change of the current late in each later high one.
+    Returns (name, value) pairs, a name once for each interval."""
+    time, col = sp.read_wrdata(os.path.join(folder, "startup.dat"), ["isup", "vsup", "vctl", "vsense"])
+    intervals = en_intervals(time, col["vctl"])
+    if not intervals[0][0]:
+        raise sp.RecordError("en is low at the start of the record, so it does not follow the supply up")
+    if len(intervals) < 3 or not intervals[-1][0]:
+        raise sp.RecordError("the record needs an en low interval followed by a high one")
+
+    # started bias
+    # The current counts only while the start-up device's gate is below
+    # 150 mV, where the device is off by several decades, so a start-up
+    # circuit that never lets go leaves idd_ma unprinted.
+    stop = intervals[0][2]
+    start = stop - SETTLED_ON_S
+    if start < intervals[0][1]:
+        raise sp.RecordError("the first en high interval is shorter than its window")
+    if mean_over(time, col["vsup"], start, stop) < RAMP_TOP * col["vsup"][-1]:
+        raise sp.RecordError("the supply is still ramping where the started current is read")
+    started = mean_over(time, col["isup"], start, stop)
+    sense = mean_over(time, col["vsense"], start, stop)
+    figures = [("startup_gate_mv", 1e3 * sense)]
+    if sense < SENSE_OFF_V:
+        figures.append(("idd_ma", 1e3 * started))
+    else:
+        print(f"post.py: no idd_ma: start-up device still on, gate at {1e3 * sense:.1f} mV", file=sys.stderr)
+
+    # power-down and restart
+    for high, start, stop in intervals[1:]:
+        if stop - start < (SETTLED_ON_S if high else SETTLED_OFF_S):
+            raise sp.RecordError(f"the en interval from {start * 1e6:.2f} us is shorter than its window")
+        if high:
+            current = mean_over(time, col["isup"], stop - SETTLED_ON_S, stop)
+            figures.append(("restart_pct", 100 * abs(current - started) / abs(started)))
+        else:
+            figures.append(("idd_off_na", 1e9 * mean_over(time, col["isup"], stop - SETTLED_OFF_S, stop)))
+    return figures
+
+
+RAMP_CASES = {"short": "ramp_short_us", "long": "ramp_long_ms"}
+
+
+def ramp_settling(time, supply, gates):
+    """Ramp time of the supply, and the time from its end until every gate
+    stays within RAMP_GATE_V of its mean over the last RAMP_TAIL_S. Each
+    gate must move less than RAMP_STILL_V between the two last RAMP_TAIL_S
+    of the record, which stand for the settled value."""
+    top = supply[-1]
+    if not top > 0:
+        raise sp.RecordError("the supply does not rise")
+    end = float(time[int(np.argmax(supply >= RAMP_TOP * top))])
+    begin = float(time[int(np.argmax(supply > (1 - RAMP_TOP) * top))])
+    stop = time[-1]
+    if end > stop - 2 * RAMP_TAIL_S:
+        raise sp.RecordError("the record ends too soon after the ramp")
+    settle = 0.0
+    for gate in gates:
+        settled = mean_over(time, gate, stop - RAMP_TAIL_S, stop)
+        if abs(settled - mean_over(time, gate, stop - 2 * RAMP_TAIL_S, stop - RAMP_TAIL_S)) > RAMP_STILL_V:
+            raise sp.RecordError("a gate still moves at the end of the record, so it has no settled value")
+        after = time >= end
+        outside = np.flatnonzero(after & (np.abs(gate - settled) > RAMP_GATE_V))
+        if not len(outside):
+            continue
+        last = outside[-1]
+        if last + 1 == len(time):
+            raise sp.RecordError("a gate is outside its settled value at the end of the record")
+        error = np.abs(gate[last:last + 2] - settled) - RAMP_GATE_V
+        fraction = error[0] / (error[0] - error[1])
+        leaves = time[last] + fraction * (time[last + 1] - time[last])
+        settle = max(settle, leaves - end)
+    return end - begin, settle
+
+
+def ramp(folder):
+    """Settling time of the LNA gate islands after each supply ramp, en
+    tied high."""
+    names = [f"{kind}_{case}" for case in RAMP_CASES for kind in ("vsup", "vgate_p", "vgate_n")]
+    time, col = sp.read_wrdata(os.path.join(folder, "ramp.dat"), names)
+    figures = {}
+    for case, label in RAMP_CASES.items():
+        ramp_s, settle_s = ramp_settling(time, col[f"vsup_{case}"],
+                                         [col[f"vgate_p_{case}"], col[f"vgate_n_{case}"]])
+        figures[label] = ramp_s * (1e3 if label.endswith("_ms") else 1e6)
+        figures[f"settle_{case}_us"] = 1e6 * settle_s
+    figures["settle_us"] = max(figures[f"settle_{case}_us"] for case in RAMP_CASES)
+    return figures
+
+
+BENCHES = {"conv": conv, "idle": idle, "leak": leak, "tone": tone, "startup": startup, "ramp": ramp}
 
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print("usage: post.py conv|idle|leak|tone [folder]", file=sys.stderr)
+        print(f"usage: post.py {'|'.join(BENCHES)} [folder]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -248,7 +405,7 @@ def main(argv):
     except sp.RecordError as error:
         print(f"post.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
+    for name, value in figures.items() if isinstance(figures, dict) else figures:
         print(f"{name} = {value:.6g}")
     return 0
 

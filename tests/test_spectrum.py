@@ -220,26 +220,40 @@ def test_conv_without_the_gate_record_fails(tmp_path):
     assert post.main(["post.py", "conv", str(tmp_path)]) == 1
 
 
-def idle_record(folder, time, lines, supply=9e-3):
-    """idle.dat with the given lines added to every column. lines maps a
-    column to [(peak, hertz, phase)]; every run carries the same LO
-    family at 800 and 1600 MHz, and the common-mode columns sit at 0.5 V."""
+# Idle records of 600 ns, kicked at 200 ns, so that the window before the
+# kick is 100 to 200 ns and the last one 500 to 600 ns.
+
+IDLE_KICK_S = 200e-9
+
+
+def idle_time():
+    return uneven_time(stop=600e-9, largest=20e-12)
+
+
+def idle_record(folder, time, lines, supply=9e-3, kick_at=IDLE_KICK_S, fast_ends=50e-9, kick=20e-3):
+    """idle.dat with the given lines added after the kick. lines maps a
+    column to [(peak, hertz, phase)]. Every column carries the same LO
+    family at 800 and 1600 MHz throughout, and the common-mode columns
+    sit at 0.5 V."""
+    after = time >= kick_at
     columns = {}
-    for run in ("tk", "tq", "ok", "oq"):
+    for case in ("term", "open"):
         for kind in "dc":
-            name = f"vif{kind}_{run}"
+            name = f"vif{kind}_{case}"
             value = sine(time, 0.3, 800e6) + sine(time, 0.1, 1600e6, 0.4) + (0.5 if kind == "c" else 0.0)
             for peak, hertz, phase in lines.get(name, []):
-                value = value + sine(time, peak, hertz, phase)
+                value = value + np.where(after, sine(time, peak, hertz, phase), 0.0)
             columns[name] = value
+        columns[f"vfast_{case}"] = (time < fast_ends).astype(float)
+        columns[f"isup_{case}"] = np.full(len(time), supply)
+    columns["vkick"] = np.where((time >= kick_at) & (time < kick_at + 1e-9), kick, 0.0)
     columns["vgate_p"] = columns["vgate_n"] = np.full(len(time), 0.5)
-    columns["isup"] = np.full(len(time), supply)
     write_record(folder, "idle.dat", columns, time)
 
 
 @pytest.mark.parametrize("diff, common", [(3e-3, 1e-3), (1e-3, 3e-3)])
 def test_idle_reports_worse_of_diff_and_cm(tmp_path, diff, common):
-    idle_record(tmp_path, uneven_time(), {"vifd_tk": [(diff, 170e6, 0.0)], "vifc_tk": [(common, 60e6, 0.0)]})
+    idle_record(tmp_path, idle_time(), {"vifd_term": [(diff, 170e6, 0.0)], "vifc_term": [(common, 60e6, 0.0)]})
     figures = post.idle(str(tmp_path))
     worst = max(diff, common)
     assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(worst), abs=0.1)
@@ -252,8 +266,8 @@ def test_idle_reports_worse_of_diff_and_cm(tmp_path, diff, common):
 
 @pytest.mark.parametrize("terminated, open_tap", [(3e-3, 1e-3), (1e-3, 3e-3)])
 def test_idle_reports_worse_of_both_taps(tmp_path, terminated, open_tap):
-    idle_record(tmp_path, uneven_time(), {"vifc_tk": [(terminated, 170e6, 0.0)],
-                                          "vifc_ok": [(open_tap, 190e6, 0.0)]})
+    idle_record(tmp_path, idle_time(), {"vifc_term": [(terminated, 170e6, 0.0)],
+                                        "vifc_open": [(open_tap, 190e6, 0.0)]})
     figures = post.idle(str(tmp_path))
     assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(max(terminated, open_tap)), abs=0.1)
     assert figures["spur_mhz"] == pytest.approx(170 if terminated > open_tap else 190)
@@ -263,17 +277,17 @@ def test_idle_reports_worse_of_both_taps(tmp_path, terminated, open_tap):
 
 
 def test_idle_lo_family_alone_is_no_spur(tmp_path):
-    # The LO lines are 0.3 and 0.1 V in every run, so only the 0.1 mV line counts
-    idle_record(tmp_path, uneven_time(), {"vifd_ok": [(1e-4, 230e6, 0.0)]})
+    # The LO lines are 0.3 and 0.1 V before and after the kick, so only the 0.1 mV line counts
+    idle_record(tmp_path, idle_time(), {"vifd_open": [(1e-4, 230e6, 0.0)]})
     figures = post.idle(str(tmp_path))
     assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(1e-4), abs=0.5)
     assert figures["spur_mhz"] == pytest.approx(230)
 
 
 def test_idle_line_grown_on_an_lo_harmonic_counts(tmp_path):
-    # An oscillation that locks to 1600 MHz adds 2 mV to that bin of the
-    # kicked run only, so the excess is 2 mV on top of the 0.1 V LO line
-    idle_record(tmp_path, uneven_time(), {"vifd_tk": [(2e-3, 1600e6, 0.4)], "vifd_ok": [(1e-3, 170e6, 0.0)]})
+    # An oscillation that locks to 1600 MHz adds 2 mV to that bin after the
+    # kick only, so the excess is 2 mV on top of the 0.1 V LO line
+    idle_record(tmp_path, idle_time(), {"vifd_term": [(2e-3, 1600e6, 0.4)], "vifd_open": [(1e-3, 170e6, 0.0)]})
     figures = post.idle(str(tmp_path))
     assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(2e-3), abs=0.1)
     assert figures["spur_mhz"] == pytest.approx(1600)
@@ -281,7 +295,7 @@ def test_idle_line_grown_on_an_lo_harmonic_counts(tmp_path):
 
 def test_idle_lo_line_moved_in_phase_counts_as_a_vector_difference(tmp_path):
     # The same 0.3 V magnitude at 800 MHz, turned by 0.01 rad: |0.3 (e^j0.01 - 1)| = 3 mV
-    idle_record(tmp_path, uneven_time(), {"vifd_tk": [(-0.3, 800e6, 0.0), (0.3, 800e6, 0.01)]})
+    idle_record(tmp_path, idle_time(), {"vifd_term": [(-0.3, 800e6, 0.0), (0.3, 800e6, 0.01)]})
     figures = post.idle(str(tmp_path))
     assert figures["spur_dbv"] == pytest.approx(sp.dbv_rms(3e-3), abs=0.1)
     assert figures["spur_mhz"] == pytest.approx(800)
@@ -289,14 +303,27 @@ def test_idle_lo_line_moved_in_phase_counts_as_a_vector_difference(tmp_path):
 
 @pytest.mark.parametrize("supply", [2e-6, 2.5e-3])
 def test_idle_of_a_receiver_that_is_not_running_fails(tmp_path, supply):
-    idle_record(tmp_path, uneven_time(), {}, supply=supply)
+    idle_record(tmp_path, idle_time(), {}, supply=supply)
     assert post.main(["post.py", "idle", str(tmp_path)]) == 1
 
 
-def test_idle_without_the_quiet_run_fails(tmp_path):
-    time = uneven_time()
-    write_record(tmp_path, "idle.dat", {"vifd_tk": sine(time, 1e-3, 170e6), "vifc_tk": sine(time, 1e-3, 60e6)},
-                 time)
+@pytest.mark.parametrize("kick_at, kick", [(150e-9, 20e-3), (250e-9, 20e-3), (IDLE_KICK_S, 0.0)])
+def test_idle_kick_away_from_its_place_fails(tmp_path, kick_at, kick):
+    idle_record(tmp_path, idle_time(), {"vifd_term": [(1e-3, 170e6, 0.0)]}, kick_at=kick_at, kick=kick)
+    assert post.main(["post.py", "idle", str(tmp_path)]) == 1
+
+
+def test_idle_fast_start_into_the_window_before_the_kick_fails(tmp_path):
+    idle_record(tmp_path, idle_time(), {"vifd_term": [(1e-3, 170e6, 0.0)]}, fast_ends=150e-9)
+    assert post.main(["post.py", "idle", str(tmp_path)]) == 1
+
+
+def test_idle_without_the_open_tap_case_fails(tmp_path):
+    time = idle_time()
+    write_record(tmp_path, "idle.dat", {"vifd_term": sine(time, 1e-3, 170e6), "vifc_term": sine(time, 1e-3, 60e6),
+                                        "vfast_term": np.zeros(len(time)), "isup_term": np.full(len(time), 9e-3),
+                                        "vkick": np.zeros(len(time)), "vgate_p": np.full(len(time), 0.5),
+                                        "vgate_n": np.full(len(time), 0.5)}, time)
     assert post.main(["post.py", "idle", str(tmp_path)]) == 1
 
 
