@@ -28,10 +28,12 @@ vsup    vdd    0      pwl(0 0 50u {vdd})
 
 * en follows the supply up, then goes low for 10 us three times. Each low
 * interval is long enough for the gate islands to drain and the leakage to
-* settle, and each high one for the restarted bias to settle.
+* settle, and each high one for the restarted bias to settle. en sits at
+* 0.3 vdd in the second low interval and at 0.7 vdd in the third high one,
+* as a slow or weak driver would leave it.
 vctl    ctl    0      pwl(0 1 70u 1 70.0001u 0 80u 0 80.0001u 1
-+                         95u 1 95.0001u 0 105u 0 105.0001u 1
-+                         120u 1 120.0001u 0 130u 0 130.0001u 1)
++                         95u 1 95.0001u 0.3 105u 0.3 105.0001u 1
++                         120u 1 120.0001u 0 130u 0 130.0001u 0.7 145u 0.7)
 xen     ctl    vdd    en     en_source
 vemf    emf    0      dc 0
 xant    emf    0      rf_p rf_n balun
@@ -39,47 +41,19 @@ xlo     lo_p   lo_n   lo_static state=1
 xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
+* The start-up device is read by its gate, the sense net, because an
+* extracted bias renumbers its devices.
 .options method=gear reltol=1e-4
 .control
-save i(vsup) v(xdut.xrx.xbias.sense)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save i(vsup) v(vdd) v(ctl) v(xdut.xrx.xbias.sense)
 tran 10n 145u uic
-meas tran isup avg i(vsup) from=65u to=70u
-meas tran vsense avg v(xdut.xrx.xbias.sense) from=65u to=70u
-let idd_ma = -isup*1000
-let startup_gate_mv = vsense*1000
-echo "startup_gate_mv = $&startup_gate_mv"
-
-* The start-up device is read by its gate, the sense net, because an
-* extracted bias renumbers its devices. Below 150 mV it is off by several
-* decades. The supply current counts as a started bias only once the
-* start-up device is off, so one that never lets go leaves idd_ma unmeasured.
-if startup_gate_mv < 150
-  echo "idd_ma = $&idd_ma"
-else
-  echo "start-up device still on, gate at $&startup_gate_mv mV"
-end
-
-* --- power-down and restart ---------------------------------------------------
-* idd_off_na is the supply current over the last 2 us of each low interval.
-* restart_pct compares the current over the last 5 us of each high interval
-* with isup, the current after the supply ramp.
-meas tran ioff1 avg i(vsup) from=78u to=80u
-meas tran ioff2 avg i(vsup) from=103u to=105u
-meas tran ioff3 avg i(vsup) from=128u to=130u
-meas tran ion1 avg i(vsup) from=90u to=95u
-meas tran ion2 avg i(vsup) from=115u to=120u
-meas tran ion3 avg i(vsup) from=140u to=145u
-let idd_off_na = -ioff1*1e9
-echo "idd_off_na = $&idd_off_na"
-let idd_off_na = -ioff2*1e9
-echo "idd_off_na = $&idd_off_na"
-let idd_off_na = -ioff3*1e9
-echo "idd_off_na = $&idd_off_na"
-let restart_pct = 100*abs(ion1 - isup)/abs(isup)
-echo "restart_pct = $&restart_pct"
-let restart_pct = 100*abs(ion2 - isup)/abs(isup)
-echo "restart_pct = $&restart_pct"
-let restart_pct = 100*abs(ion3 - isup)/abs(isup)
-echo "restart_pct = $&restart_pct"
+let isup = -i(vsup)
+let vsup = v(vdd)
+let vctl = v(ctl)
+let vsense = v(xdut.xrx.xbias.sense)
+wrdata startup.dat isup vsup vctl vsense
 .endc
 .end
