@@ -46,11 +46,11 @@ xload   if_p   if_n   if_load
 xterm   idle_case
 xopen   idle_case rct=1e12
 
-* The fast start ends within 0.5 us of en, so the 100 ns before the kick
-* hold the receiver's own LO lines, which post.py subtracts in the LO
-* harmonic bins. The run ends 400 ns after the kick, so the last window
-* lies exactly 320 LO periods after the one before the kick, and the LO
-* lines of the two windows are in phase.
+* The 100 ns before the kick start at least 0.1 us after the fast start
+* has ended, and hold the receiver's own LO lines, which post.py subtracts
+* in the LO-harmonic bins. The run ends 400 ns after the kick, so the last
+* window lies exactly 320 LO periods after the one before the kick, and
+* the LO lines of the two windows are in phase.
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
