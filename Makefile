@@ -150,7 +150,7 @@ dr1: $(SETUP) $(MODEL)
 
 CROSSINGS   := ss_cold ff_hot_low ff_hot_high ss_bcs ff_wcs
 CROSS_BENCH := nevrflx:conv nevrflx:loop nevrflx:nf nevrflx:s11 nevrflx:idle \
-               nevrflx:startup nevrflx:headroom nevrflx:diplexer_in_z lna_core:lna_core \
+               nevrflx:startup nevrflx:ramp nevrflx:headroom nevrflx:diplexer_in_z lna_core:lna_core \
                gilbert:gilbert bias:bias_step
 CROSS_RUNS  := $(foreach corner,$(CROSSINGS),$(foreach run,$(CROSS_BENCH), \
                build/crossings/$(word 1,$(subst :, ,$(run)))-$(corner)-$(word 2,$(subst :, ,$(run))).txt))

@@ -46,7 +46,7 @@ xload   if_p   if_n   if_load
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(if_p) v(if_n) v(emf) v(en) v(vdd) i(vsup) v(xdut.xrx.xlna.gate_p) v(xdut.xrx.xlna.gate_n)
+save v(if_p) v(if_n) v(emf) v(en) v(vdd) i(vsup) v(xdut.xrx.xlna.gate_p) v(xdut.xrx.xlna.gate_n) v(xdut.xrx.fast)
 tran 10p $&tstop 0 10p
 
 * supply power over the FFT window
@@ -61,10 +61,17 @@ meas tran gate_n avg v(xdut.xrx.xlna.gate_n) from=$&wstart to=$&tstop
 echo "gate_p_v = $&gate_p"
 echo "gate_n_v = $&gate_n"
 
+* fast start, from en to the fall of fast, each through half the supply
+let ven = v(en)/v(vdd)
+let vfast = v(xdut.xrx.fast)/v(vdd)
+meas tran t_en when ven=0.5 rise=1
+meas tran t_fast when vfast=0.5 fall=1
+let fast_us = (t_fast - t_en)*1e6
+echo "fast_us = $&fast_us"
+
 * record for the fft, the wake-up and the gate drift
 let vif = v(if_p) - v(if_n)
 let vemf = v(emf)
-let ven = v(en)/v(vdd)
 let vgate_p = v(xdut.xrx.xlna.gate_p)
 let vgate_n = v(xdut.xrx.xlna.gate_n)
 wrdata conv.dat vif vemf ven vgate_p vgate_n
