@@ -98,8 +98,8 @@ xmr_buf     vb_buf  vb_buf  vss    vss  sg13_lv_nmos w=2u   l=0.26u ng=1   $ one
 xmp_tim     tim     pgate   vdd    vdd  sg13_lv_pmos w=4u   l=1u    ng=1   $ 1 unit
 xmn_tim     tim     enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ reset while en is low
 xmn_tim_s   tim     sense   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   $ as the reset, sense swings rail to rail
-xc_tim_a    tim     vss     cap_cmim w=58u l=46u                            $ 2 x 4.0 pF, 0.75 us at tt
-xc_tim_b    tim     vss     cap_cmim w=58u l=46u
+xc_tim_a    tim     vss     cap_cmim w=31.1u l=31.1u                       $ 2 x 1.45 pF, fast falls at 0.30 us at tt, 0.45 us at ss_cold
+xc_tim_b    tim     vss     cap_cmim w=31.1u l=31.1u
 xmp_tim_a   tim_a   tim     vdd    vdd  sg13_lv_pmos w=1u   l=1u    ng=1   $ long L limits the current of the slow edge
 xmn_tim_a   tim_a   tim     vss    vss  sg13_lv_nmos w=1u   l=1u    ng=1
 xmp_tim_b   tim_b   tim_a   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
@@ -109,7 +109,44 @@ xmn_tim_b   tim_b   tim_a   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 xmp_fast_a  fast_m  enb     vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 xmp_fast_b  fast    tim_b   fast_m vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 xmn_fast_a  fast    enb     vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xmn_fast_b  fast    tim_b   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmn_fast_b  fast    tim_b   vss    vss  sg13_lv_nmos w=0.3u l=2u    ng=1   $ slow fall, so the switch charge returns to the replicas
+
+* --- boost ------------------------------------------------------------------
+* For the first part of the fast start each replica gets a copy of its own
+* source and diode, so its voltage stays close and it charges its island
+* twice as fast. The boost ends when the timer passes a low threshold
+* (about 0.3 vdd), so the islands settle on the replicas alone, with the
+* switches still closed, before fast falls. The timer's unit is not boosted.
+xmp_bst_a   bst_i   tim     vdd    vdd  sg13_lv_pmos w=0.3u l=2u    ng=1   $ weak pull-up, low threshold
+xmn_bst_a   bst_i   tim     vss    vss  sg13_lv_nmos w=4u   l=0.5u  ng=1
+xmp_bst_b   bst_n   bst_i   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   $ boost_n = NAND(bst_i, enable)
+xmp_bst_c   bst_n   enable  vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xmn_bst_b   bst_n   bst_i   bst_m  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmn_bst_c   bst_m   enable  vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xmp_bst_d   bst     bst_n   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xmn_bst_d   bst     bst_n   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+
+xms_lna_fp  slna_f  bst_n   vdd    vdd  sg13_lv_pmos w=20u  l=0.13u ng=4   $ source switch, full Vsg
+xmp_lna_f   vb_lna  pgate   slna_f vdd  sg13_lv_pmos w=108u l=1u    ng=27  $ copy of xmp_lna
+xmr_lna_f   vb_lna  vb_lna  slna_n vss  sg13_lv_nmos w=40u  l=0.13u ng=8   $ copy of xmr_lna
+xms_lna_fn  slna_n  bst     vss    vss  sg13_lv_nmos w=20u  l=0.13u ng=4   $ source switch, full Vgs
+
+xms_mix_fp  smix_f  bst_n   vdd    vdd  sg13_lv_pmos w=10u  l=0.13u ng=2
+xmp_mix_f   vb_mix  pgate   smix_f vdd  sg13_lv_pmos w=60u  l=1u    ng=15  $ copy of xmp_mix
+xmr_mix_f   vb_mix  vb_mix  smix_n vss  sg13_lv_nmos w=11u  l=0.13u ng=2   $ copy of xmr_mix
+xms_mix_fn  smix_n  bst     vss    vss  sg13_lv_nmos w=10u  l=0.13u ng=2
+
+xms_cas_fp  scas_f  bst_n   vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
+xmp_cas_f   vcas    pcas    scas_f vdd  sg13_lv_pmos w=192u l=0.5u  ng=48  $ three copies of xmp_cas
+xmr_cas_f   vcas    vcas    ncas_f vss  sg13_lv_nmos w=60u  l=0.13u ng=12  $ three copies of xmr_cas
+xmr_casb_f  ncas_f  ncas_f  scas_n vss  sg13_lv_nmos w=120u l=0.13u ng=24  $ three copies of xmr_casb
+xms_cas_fn  scas_n  bst     vss    vss  sg13_lv_nmos w=8u   l=0.13u ng=2
+
+* vlo_cm copy at nine times the current and a ninth of the resistor
+xms_lo_fp   nlo_f   bst_n   vdd    vdd  sg13_lv_pmos w=20u  l=0.13u ng=4
+xr_lo_f     nlo_f   vlo_cm  vss         rppd         w=4.5u l=14.4u  b=0   $ a ninth of xr_lo
+xmn_lo_f    vlo_cm  vb_lo   slo_n  vss  sg13_lv_nmos w=45u  l=0.13u ng=18  $ nine copies of xmn_lo
+xms_lo_fn   slo_n   bst     vss    vss  sg13_lv_nmos w=20u  l=0.13u ng=4
 
 * --- decoupling -------------------------------------------------------------
 xc_lna      vb_lna  vss     cap_cmim w=30u l=30u                           $ 1.35 pF, replica noise filter

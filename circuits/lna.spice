@@ -25,13 +25,15 @@ xr_b_n     vb_lna  gate_n  vss       rppd     w=0.5u  l=102u  b=0
 
 * --- fast start -------------------------------------------------------------
 * The switches short the bias resistors while fast is high, so that the
-* gate islands (about 25 pF) settle in tens of ns. 1 um keeps their charge
-* injection near 50 uV and their junctions a few fF on the gates.
-xms_b_p    vb_lna  fast    gate_p  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 2 kohm on at ss_cold
-xms_b_n    vb_lna  fast    gate_n  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 2 kohm on at ss_cold
+* gate islands (about 25 pF) settle within the fast start. The LO ripple at
+* the gates is rectified in the switch, so a narrow switch holds the island
+* a few mV below vb_lna and leaves a 1.3 us tail after fast falls. fast
+* falls slowly, so most of the channel charge returns to vb_lna.
+xms_b_p    vb_lna  fast    gate_p  vss  sg13_lv_nmos  w=16u l=0.13u  ng=4   $ 0.9 mV of rectified offset at ss_cold
+xms_b_n    vb_lna  fast    gate_n  vss  sg13_lv_nmos  w=16u l=0.13u  ng=4   $ 0.9 mV of rectified offset at ss_cold
 
 * --- cascode gate -----------------------------------------------------------
-xr_cas     vcas    cas     vss       rppd     w=0.5u  l=20u   b=0
+xr_cas     vcas    cas     vss       rppd     w=0.5u  l=5u    b=0        $ 2.6 kohm, 25 ns with the cascode caps
 xc_cas1    cas     vss     cap_cmim  w=56.6u  l=56.6u
 xc_cas2    cas     vss     cap_cmim  w=56.6u  l=56.6u
 

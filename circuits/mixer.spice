@@ -23,8 +23,8 @@ xrlo_n  vlo_cm  lo_n    vss  rppd  w=2u    l=3.8u   b=0   $ 0.5 kohm
 
 * --- fast start -------------------------------------------------------------
 * The RF gates sit behind the trap caps of diplexer_out, about 18 pF each.
-xms_rb_p  vb_mix  fast   rf_p  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 1 kohm on
-xms_rb_n  vb_mix  fast   rf_n  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=1   $ about 1 kohm on
+xms_rb_p  vb_mix  fast   rf_p  vss  sg13_lv_nmos  w=24u l=0.13u  ng=6   $ weak at ss_cold, where vb_mix is high
+xms_rb_n  vb_mix  fast   rf_n  vss  sg13_lv_nmos  w=24u l=0.13u  ng=6   $ weak at ss_cold, where vb_mix is high
 
 * --- decoupling -------------------------------------------------------------
 xcd_vb  vb_mix  vss     cap_cmim  w=36u  l=36u            $ 1.9 pF
