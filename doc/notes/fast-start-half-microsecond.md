@@ -2,47 +2,54 @@
 
 ## Failure
 
-fast must fall within 0.5 us of en rising, with the gate islands settled
-well enough that the conversion gain 0.9 us after en agrees within 0.1 dB
-with a 5 us run. Two attempts on the schematic fell short, and the cell
-keeps the 8.0 pF timer, whose fast falls between 0.48 and 1.21 us (table
-in Bias power-down, enable input and vlo_cm, section 2).
-
-Both attempts were run on a scratch deck of the receiver with the LO
-source at amp=0 and en rising at 10 ns (`signoff sim` of a copy of the
-configuration with the crossings, `--schematic`, not kept). The table gives
-each island at the instant fast falls, less its value at 4 us.
-
-| Attempt | Corner | fast falls | LNA gate | RF gate | cas island |
-|---|---|---|---|---|---|
-| Timer at 3.2 pF | tt | 0.33 us | +3.2 mV | −25 mV | −116 mV |
-| Timer at 3.2 pF | ss_cold | 0.50 us | −1.7 mV | −47 mV | −267 mV |
-| Core boost, cas switch, 3.2 pF | tt | 0.15 us | +26 mV | −5 mV | −225 mV |
-| Core boost, cas switch, 3.2 pF | ss_cold | 0.23 us | −8.0 mV | −55 mV | −308 mV |
-
-The boost shorted half of xr_core while the timer was below a skewed
-inverter, which raised every mirror output about three times, and a fourth
-switch closed xr_cas of the LNA while fast was high. At tt the boost ended
-after fast had fallen, so the LNA gate was left 26 mV high.
+fast must fall within 0.5 us of en rising, and the conversion gain of a
+0.9 us conv record must then agree within 0.1 dB with a 5 us record
+(make settle). With the 8.0 pF timer of the power-down design, fast fell
+between 0.48 and 1.21 us, and a shorter timer alone left the islands far
+from their values: conv read 34.73 dB at 0.9 us against 37.55 dB at 5 us
+at ss_cold (`signoff sim signoff/nevrflx.toml conv --corner ss_cold --at
+tstop=900n`, and `tstop=5u`, extracted bias, 8.0 pF).
 
 ## Cause
 
-The islands are charged by the mirror outputs that bias them, so their
-rise is slew-limited. At ss_cold a unit carries about 3.1 uA, and the
-islands need about 26 pC (LNA gates, two of about 25 pF at 0.52 V), 20 pC
-(RF gates, two of about 18 pF at 0.56 V) and 11 pC (vcas and the cascode
-gates, about 11 pF at 0.96 V) against 84, 47 and 12 uA. vcas is fed by one
-core finger, so the cascode island takes about 1.2 us at ss_cold even with
-its resistor shorted. The timer is charged by a mirror unit as well, so a
-boost of the core shortens the count by the same factor as the charge time
-of the islands, and no point of the count is left for the islands to come
-back from the boosted replica voltages with the switches still closed.
+The islands are charged by the replicas that bias them, so their rise is
+slew-limited. At ss_cold a mirror unit carries about 3.1 uA, and the
+islands need about 26 pC (LNA gates), 20 pC (RF gates) and 11 pC (vcas
+and the cascode gates) against 84, 47 and 12 uA. The timer is charged by a
+unit as well, so boosting the core shortens the count by the same factor.
+
+## Attempts
+
+Every attempt was run on the receiver's schematic with a scratch deck
+that prints each island around the fall of fast, and with conv at 0.9 us
+and 5 us (`signoff sim signoff/nevrflx.toml conv --corner CORNER
+--schematic --at tstop=900n`, and `tstop=5u`). The table gives the gain
+at 0.9 us less the gain at 5 us.
+
+| Attempt | Change | tt | ss_cold | Kept |
+|---|---|---|---|---|
+| 1 | timer at 3.2 pF alone, LO at 100 pF | −2.7 dB | −7.1 dB | no |
+| 2 | core boosted while the timer is below a skewed inverter | not run | not run | no, the LNA gate was left 26 mV high at tt |
+| 3 | copies of the vb_lna, vb_mix, vcas and vlo_cm replicas switched in until the timer passes 0.3 vdd, timer 2 x 1.45 pF, xr_cas 2.6 kohm, LNA switches 4 um, RF switches 12 um | −0.12 dB | −1.14 dB | yes |
+| 4 | attempt 3 with LNA switches 16 um, RF switches 24 um, and a slow fall of fast | −0.10 dB (32 um switches) | −0.17 dB (−0.19 dB with 32 um) | yes |
+| 5 | attempt 4 with each switch closing on a tap 1 kohm from its gate | −1.06 dB | −1.95 dB | no |
+
+Attempt 1 is the 3.0 pF copy of the benches and the 3.2 pF copy of the
+cell, with the 100 pF LO coupling of that time. In attempt 5 the 5 us
+reference is that of attempt 4.
+
+With the copies the islands reach their replicas before fast falls, and
+vb_lna, vb_mix and vlo_cm are within 2 mV of their final values. What is
+left is an offset of about 0.8 mV between the LNA gate island and vb_lna
+while the switch is closed, which then creeps out through 52 kohm with
+1.3 us. It is the same with the LO silent and with a switch of twice the
+width, so it is neither the rectified LO ripple nor the switch resistance.
+Its cause was not found. Each 0.1 mV of the LNA gate is about 0.02 dB of
+conversion gain.
 
 ## Fix
 
-Not found yet. A fast start within 0.5 us needs a charge current for the
-islands that does not scale the timer: a two-phase count (boost, then a
-settle phase of about 0.1 us with the switches closed and the mirrors at
-their own current), a vcas source several times stronger while fast is
-high, and a switch across xr_cas of the LNA. The timer stays at 8.0 pF
-until that is drawn.
+Attempt 4 is the design. fast falls by 0.45 us at ss_cold (table in the
+drawn cell's note), the rows hold, and make settle agrees within 0.1 dB at
+tt but misses by about 0.1 dB at ss_cold. That figure stays in
+signoff/pending with the three attempts above.
