@@ -61,11 +61,12 @@ EN_TRACK     = 9.6           # en to its keeper, under the block tracks
 
 BLOCK_X      = 124.0         # switch and timer block
 SLOT         = 2.8
-RIGHT_X      = 193.0         # end of the ties and the well
-TIMER_X      = 194.0
-TIMER_W      = 58.0          # along x, two of them
-TIMER_L      = 46.0
-TIMER_PITCH  = 61.0
+BOOST_X      = 197.0         # boost block, right of the switch and timer block
+RIGHT_X      = 340.0         # end of the ties and the well
+TIMER_X      = 342.0
+TIMER_W      = 31.1          # along x, two of them
+TIMER_L      = 31.1
+TIMER_PITCH  = 34.0
 NWELL        = (-0.5, 20.3, RIGHT_X - 0.5, 27.5)
 
 
@@ -554,11 +555,9 @@ def block(core, top):
     # fast = NOR(tim_b, enb), PMOS in series through a Metal2 link
     n_a = Mos(core, top, "nmos", nor_a.x, 0.0, 1.0, 0.13, 1)
     p_a = Mos(core, top, "pmos", nor_a.x, PMOS_Y, 2.0, 0.13, 1)
-    n_b = Mos(core, top, "nmos", nor_b.x, 0.0, 1.0, 0.13, 1)
     p_b = Mos(core, top, "pmos", nor_b.x, PMOS_Y, 2.0, 0.13, 1)
-    for n in [n_a, n_b]:
-        to_ground(core, top, n)
-        strip_drop(core, top, n, 1)
+    to_ground(core, top, n_a)
+    strip_drop(core, top, n_a, 1)
     to_supply(core, top, p_a)
     strip_drop(core, top, p_a, 1, "Metal2")
     strip_drop(core, top, p_b, 0, "Metal2")
@@ -566,12 +565,26 @@ def block(core, top):
     core.rect(top, "Metal2", p_a.strip(1) - STRIP_VIA / 2, PMOS_Y + 0.3,
               p_b.strip(0) + STRIP_VIA / 2, PMOS_Y + 0.7)
     column(core, top, nor_a.drain, n_a.y + 0.05, FAST_TRACK + TRACK)
-    column(core, top, nor_b.drain, n_b.y + 0.05, p_b.top - 0.05)
-    for slot, n, p in [(nor_a, n_a, p_a), (nor_b, n_b, p_b)]:
-        low = nmos_gate(core, top, n, slot.gate_n)
-        high = pmos_gate(core, top, p, slot.gate_n)
-        column(core, top, slot.gate_n, low[0], high[1])
-    core.pin(top, "Metal3", "fast", nor_b.drain - WIRE / 2, 5.0, nor_b.drain + WIRE / 2, 6.0)
+    column(core, top, nor_b.drain, FAST_TRACK, p_b.top - 0.05)
+    low = nmos_gate(core, top, n_a, nor_a.gate_n)
+    high = pmos_gate(core, top, p_a, nor_a.gate_n)
+    column(core, top, nor_a.gate_n, low[0], high[1])
+    high = pmos_gate(core, top, p_b, nor_b.gate_n)
+    column(core, top, nor_b.gate_n, TIM_B_TRACK, high[1])
+    core.pin(top, "Metal3", "fast", nor_b.drain - WIRE / 2, 16.0, nor_b.drain + WIRE / 2, 17.0)
+
+    # The slow fall device of fast is too long for its slot. It stands left
+    # of the boost block, drain stack reaching down and gate leaving on the
+    # left, as the en keeper does.
+    slow = Mos(core, top, "nmos", BOOST_X - 3.17, 0.0, 0.3, 2.0, 1)
+    to_ground(core, top, slow)
+    fall = slow.strip(1)
+    drop(core, top, fall, slow.top - 0.05 - PAIR, slow.top - 0.05, "Metal1", "Metal3", width=STRIP_VIA)
+    column(core, top, fall, slow.top - 0.05 - PAIR, FAST_TRACK + TRACK)
+    fall_gate = slow.x - 0.73
+    bar = gate_strap(core, top, slow, left=fall_gate - PAIR / 2)
+    drop(core, top, fall_gate, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, fall_gate, bar[0], TIM_B_TRACK + TRACK)
 
     # Timer reset
     n = Mos(core, top, "nmos", reset.x, 0.0, 1.0, 0.13, 1)
@@ -724,8 +737,8 @@ def block(core, top):
     track(core, top, ENABLE_TRACK, [switch_enable, en_b.drain, off.gate_p])
     track(core, top, EN_TRACK, [en_a.gate_n, keeper])
     track(core, top, TIM_A_TRACK, [tim_a.drain, tim_b.gate_n])
-    track(core, top, TIM_B_TRACK, [tim_b.drain, nor_b.gate_n])
-    track(core, top, FAST_TRACK, [nor_a.drain, nor_b.drain])
+    track(core, top, TIM_B_TRACK, [tim_b.drain, nor_b.gate_n, fall_gate])
+    track(core, top, FAST_TRACK, [nor_a.drain, nor_b.drain, fall])
     track(core, top, PCAS_TRACK, [pcas, cas_d.drain])
     timers = [TIMER_X + TIMER_W / 2, TIMER_X + TIMER_PITCH + TIMER_W / 2]
     track(core, top, TIM_TRACK, [tim_a.gate_n, reset.drain] + timers)
@@ -746,8 +759,317 @@ def block(core, top):
         x = OUTPUTS[name]
         core.rect(top, "Metal2", x, jog, max(ends[name]) + WIRE / 2, jog + TRACK)
 
+    # Boost block, fed from the nets of this block
+    sources = {"pgate": pgate, "enable": off.gate_p, "pcas": pcas, "vb_lo": sink_gate,
+               "lna": pull_downs["lna"].drain, "mix": pull_downs["mix"].drain,
+               "cas": vcas, "lo": end, "ground": sink_drain - WIDE,
+               "supply": switch.x + switch.width}
+    boost(core, top, sources)
+
     # Timer capacitors
     for centre in timers:
         left = centre - TIMER_W / 2
         core.place(top, core.device("cmim", w=f"{TIMER_W:g}u", l=f"{TIMER_L:g}u"), left, CAP_Y)
         plate(core, top, centre, TIM_TRACK + TRACK, CAP_Y + TIMER_L)
+
+
+# -----------------------------------------------------------------------------
+# Boost block
+# -----------------------------------------------------------------------------
+# The boost logic stands in slots at the left. The copies of the lna and mix
+# mirror units form a second mirror segment with dummies at its ends, and
+# each copy has its diode and source switch in the NMOS row under it. Nets
+# from the switch and timer block arrive on Metal4 bridges or on extended
+# Metal2 tracks.
+
+BST_I_TRACK  = 7.0
+BST_N_TRACK  = 7.8
+BST_TRACK    = 8.6
+ENABLE_LINK  = 12.4          # Metal4 bridges, 0.8 um high
+PCAS_LINK    = 14.6
+PGATE_LINK   = 20.4
+LOW_BUS      = (PMOS_Y + 0.2, PMOS_Y + 1.4)
+HIGH_BUS     = (PMOS_Y + 2.6, PMOS_Y + 3.8)
+RESISTOR_Y   = 14.3          # top edge of xr_lo_f, laid along x
+
+
+def landing(core, top, x, y):
+    """Metal3 column meets a Metal4 bridge with two cuts."""
+    core.via(top, "Metal3", "Metal4", x - WIRE / 2, y, x + WIRE / 2, y + 0.8)
+
+
+def bridge(core, top, x1, x2, y):
+    landing(core, top, x1, y)
+    landing(core, top, x2, y)
+    core.rect(top, "Metal4", min(x1, x2) - WIRE / 2, y, max(x1, x2) + WIRE / 2, y + 0.8)
+
+
+def strap_left(core, top, mos, x):
+    """PMOS gate bar below the Activ, taken to a column at x on the left."""
+    bar = strap_below(core, top, mos, left=x - PAIR / 2)
+    drop(core, top, x, bar[0], bar[1], "Metal1", "Metal3")
+    return bar
+
+
+def supply_dummy(core, top, mos):
+    """Dummy PMOS with gate, source and drain strapped to the n-tap."""
+    gate_strap(core, top, mos, mos.strip(0) - 0.15, mos.strip(mos.ng) + 0.15)
+    for x in mos.strips(0) + mos.strips(1):
+        core.rect(top, "Metal1", x - 0.15, mos.top - 0.1, x + 0.15, NTAP_Y + 0.5)
+
+
+def stack(core, top, diode, switch, output, gate):
+    """NMOS diode over its source switch, joined on a Metal3 link.
+
+    The diode's drain and gate go to the column at output, on its left, and
+    the switch's gate to the column at gate, on its right.
+    """
+    source, drain = nmos_buses(diode)
+    link = diode.x + diode.width + 0.3
+    bus(core, top, diode.strips(0), *source, right=link + VIA_W / 2)
+    xs = diode.strips(1)
+    bus(core, top, xs, *drain, left=output - VIA_W / 2)
+    bar = gate_strap(core, top, diode, left=output - VIA_W / 2)
+    drop(core, top, output, *drain)
+    drop(core, top, output, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, output, drain[0], bar[1])
+
+    low, high = nmos_buses(switch)
+    bus(core, top, switch.strips(1), *high, left=link - VIA_W / 2)
+    drop(core, top, link, *source)
+    drop(core, top, link, *high)
+    column(core, top, link, source[0], high[1])
+    ground_bus(core, top, switch)
+    nmos_gate(core, top, switch, gate)
+    column(core, top, gate, switch.top, BST_TRACK + TRACK)
+    tap(core, top, gate, BST_TRACK)
+
+
+def ground_bus(core, top, mos):
+    source, _ = nmos_buses(mos)
+    bus(core, top, mos.strips(0), *source)
+    xs = mos.strips(0)
+    core.rect(top, "Metal2", min(xs) - VIA_W / 2, BACKBONE_Y + 0.5, max(xs) + VIA_W / 2, source[1])
+
+
+def boost(core, top, sources):
+    x = BOOST_X
+
+    # Skewed inverter on tim, PMOS shifted so that both drains share a column
+    slot = Slot(x, 0.5)
+    n = Mos(core, top, "nmos", slot.x, 0.0, 4.0, 0.5, 1)
+    p = Mos(core, top, "pmos", slot.drain - 2.53, PMOS_Y, 0.3, 2.0, 1)
+    to_ground(core, top, n)
+    to_supply(core, top, p)
+    strip_drop(core, top, n, 1)
+    drop(core, top, slot.drain, p.y + 0.05, p.y + 0.05 + PAIR, "Metal1", "Metal3", width=STRIP_VIA)
+    column(core, top, slot.drain, n.y + 0.05, p.y + 0.05 + PAIR)
+    low = nmos_gate(core, top, n, slot.gate_n)
+    high = pmos_gate(core, top, p, slot.gate_n)
+    column(core, top, slot.gate_n, low[0], high[1])
+    tap(core, top, slot.gate_n, TIM_TRACK)
+    bst_i = [slot.drain]
+
+    # boost_n = NAND(bst_i, enable), the enable input first so that its
+    # series NMOS joins the other on a short Metal2 link
+    enable = Slot(x + 3.2)
+    n_c = Mos(core, top, "nmos", enable.x, 0.0, 1.0, 0.13, 1)
+    p_c = Mos(core, top, "pmos", enable.x, PMOS_Y, 1.0, 0.13, 1)
+    to_ground(core, top, n_c)
+    to_supply(core, top, p_c)
+    strip_drop(core, top, n_c, 1, "Metal2")
+    strip_drop(core, top, p_c, 1, "Metal2")
+    low = nmos_gate(core, top, n_c, enable.gate_n)
+    high = pmos_gate(core, top, p_c, enable.gate_n)
+    column(core, top, enable.gate_n, low[0], high[1])
+    bridge(core, top, sources["enable"], enable.gate_n, ENABLE_LINK)
+
+    nand = Slot(enable.x + SLOT)
+    n_b = Mos(core, top, "nmos", nand.x, 0.0, 1.0, 0.13, 1)
+    p_b = Mos(core, top, "pmos", nand.x, PMOS_Y, 1.0, 0.13, 1)
+    to_supply(core, top, p_b)
+    strip_drop(core, top, n_b, 0, "Metal2")
+    strip_drop(core, top, n_b, 1)
+    strip_drop(core, top, p_b, 1)
+    core.rect(top, "Metal2", n_c.strip(1) - STRIP_VIA / 2, 0.3, n_b.strip(0) + STRIP_VIA / 2, 0.7)
+    core.rect(top, "Metal2", p_c.strip(1) - STRIP_VIA / 2, PMOS_Y + 0.3, p_b.strip(1), PMOS_Y + 0.7)
+    column(core, top, nand.drain, n_b.y + 0.05, p_b.top - 0.05)
+    low = nmos_gate(core, top, n_b, nand.gate_n)
+    high = pmos_gate(core, top, p_b, nand.gate_n)
+    column(core, top, nand.gate_n, low[0], high[1])
+    bst_i.append(nand.gate_n)
+    bst_n = [nand.drain]
+
+    # Output inverter, boost_n to bst
+    last = Slot(nand.x + SLOT)
+    inverter(core, top, last, 1.0, 2.0)
+    bst_n.append(last.gate_n)
+    bst = [last.drain]
+
+    # Source switches and copies of the lna and mix units, one segment
+    # between dummies, so that the copies see the same neighbours as the
+    # mirror row
+    switch_lna = Mos(core, top, "pmos", last.x + 4.0, PMOS_Y, 20.0, 0.13, 5)
+    left_dummy = Mos(core, top, "pmos", switch_lna.x + switch_lna.width + 0.6, PMOS_Y, 8.0, 1.0, 2)
+    lna = Mos(core, top, "pmos", left_dummy.x + left_dummy.width + 0.4, PMOS_Y, 108.0, 1.0, 27)
+    mix = Mos(core, top, "pmos", lna.x + lna.width + 1.2, PMOS_Y, 60.0, 1.0, 15)
+    right_dummy = Mos(core, top, "pmos", mix.x + mix.width + 0.4, PMOS_Y, 8.0, 1.0, 2)
+    switch_mix = Mos(core, top, "pmos", right_dummy.x + right_dummy.width + 0.6, PMOS_Y, 10.0, 0.13, 4)
+    for mos in [left_dummy, right_dummy]:
+        supply_dummy(core, top, mos)
+    for switch in [switch_lna, switch_mix]:
+        to_supply(core, top, switch)
+
+    gate = switch_lna.x - 0.8
+    strap_left(core, top, switch_lna, gate)
+    bst_n.append(gate)
+    gate = switch_mix.x + switch_mix.width + 0.6
+    pmos_gate(core, top, switch_mix, gate)
+    bst_n.append(gate)
+
+    bus(core, top, switch_lna.strips(1) + lna.strips(0), *LOW_BUS)
+    bus(core, top, mix.strips(0) + switch_mix.strips(1), *LOW_BUS)
+    outputs = {"lna": lna.x + 1.2, "mix": mix.x + 1.2}
+    for mos, name in [(lna, "lna"), (mix, "mix")]:
+        xs = mos.strips(1) + [outputs[name]]
+        bus(core, top, mos.strips(1), *HIGH_BUS, left=min(xs) - VIA_W / 2, right=max(xs) + VIA_W / 2)
+        drop(core, top, outputs[name], *HIGH_BUS)
+
+    # One pgate bar under both copies, fed between them
+    pgate = lna.x + lna.width + 0.6
+    strap_below(core, top, lna, right=mix.gate(0)[0])
+    bar = strap_below(core, top, mix)
+    drop(core, top, pgate, bar[0], bar[1], "Metal1", "Metal3")
+    bridge(core, top, sources["pgate"], pgate, PGATE_LINK)
+
+    # Diodes and NMOS switches under their copies
+    for mos, name, w, ng, sw in [(lna, "lna", 40.0, 8, 20.0), (mix, "mix", 11.0, 2, 10.0)]:
+        output = outputs[name]
+        diode = Mos(core, top, "nmos", output + 0.8, 0.0, w, 0.13, ng)
+        switch = Mos(core, top, "nmos", diode.x + diode.width + 0.9, 0.0, sw, 0.13, int(sw // 5))
+        gate = switch.x + switch.width + 0.6
+        stack(core, top, diode, switch, output, gate)
+        bst.append(gate)
+
+    # vcas copy, three xmp_cas behind one source switch
+    switch_cas = Mos(core, top, "pmos", switch_mix.x + switch_mix.width + 3.0, PMOS_Y, 8.0, 0.13, 2)
+    cas = Mos(core, top, "pmos", switch_cas.x + switch_cas.width + 0.6, PMOS_Y, 192.0, 0.5, 48)
+    to_supply(core, top, switch_cas)
+    gate = switch_cas.x - 0.8
+    strap_left(core, top, switch_cas, gate)
+    bst_n.append(gate)
+    bus(core, top, switch_cas.strips(1) + cas.strips(0), *LOW_BUS)
+    outputs["cas"] = cas.x + 1.2
+    bus(core, top, cas.strips(1), *HIGH_BUS, left=outputs["cas"] - VIA_W / 2)
+    drop(core, top, outputs["cas"], *HIGH_BUS)
+    pcas = cas.x + cas.width + 0.6
+    pmos_gate(core, top, cas, pcas)
+    column(core, top, pcas, PCAS_LINK, PMOS_Y - BAR_LOW)
+    bridge(core, top, sources["pcas"], pcas, PCAS_LINK)
+
+    # Cascode stack of the copy, diode over diode over the switch
+    output = outputs["cas"]
+    upper = Mos(core, top, "nmos", output + 0.8, 0.0, 60.0, 0.13, 12)
+    lower = Mos(core, top, "nmos", upper.x + upper.width + 0.9, 0.0, 120.0, 0.13, 24)
+    switch = Mos(core, top, "nmos", lower.x + lower.width + 0.9, 0.0, 8.0, 0.13, 2)
+    source, drain = nmos_buses(upper)
+    bus(core, top, upper.strips(1), *drain, left=output - VIA_W / 2)
+    bar = gate_strap(core, top, upper, left=output - VIA_W / 2)
+    drop(core, top, output, *drain)
+    drop(core, top, output, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, output, drain[0], bar[1])
+    link = upper.x + upper.width + 0.3
+    bus(core, top, upper.strips(0), *source, right=link + VIA_W / 2)
+    bus(core, top, lower.strips(1), *drain, left=link - VIA_W / 2)
+    drop(core, top, link, *source)
+    drop(core, top, link, *drain)
+    column(core, top, link, source[0], drain[1])
+    bar = gate_strap(core, top, lower)
+    diode = lower.strip(1)
+    drop(core, top, diode, *drain)
+    drop(core, top, diode, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, diode, drain[0], bar[1])
+    gate = switch.x + switch.width + 0.6
+    link = lower.x + lower.width + 0.3
+    bus(core, top, lower.strips(0), *source, right=link + VIA_W / 2)
+    low, high = nmos_buses(switch)
+    bus(core, top, switch.strips(1), *high, left=link - VIA_W / 2)
+    drop(core, top, link, *source)
+    drop(core, top, link, *high)
+    column(core, top, link, source[0], high[1])
+    ground_bus(core, top, switch)
+    nmos_gate(core, top, switch, gate)
+    column(core, top, gate, switch.top, BST_TRACK + TRACK)
+    tap(core, top, gate, BST_TRACK)
+    bst.append(gate)
+
+    # vlo_cm copy, supply switch at the row end and xr_lo_f along x under it
+    switch_lo = Mos(core, top, "pmos", pcas + 1.2, PMOS_Y, 20.0, 0.13, 5)
+    to_supply(core, top, switch_lo)
+    nlo = switch_lo.x + switch_lo.width + 0.5
+    gate = nlo + 1.2
+    bus(core, top, switch_lo.strips(1), *LOW_BUS, right=nlo + WIDE / 2)
+    drop(core, top, nlo, *LOW_BUS, width=WIDE)
+    pmos_gate(core, top, switch_lo, gate)
+    bst_n.append(gate)
+    core.rect(top, "pSD", switch_lna.x - 0.18, PMOS_Y - 0.3, switch_lo.x + switch_lo.width + 0.18, PMOS_Y + 4.3)
+
+    start = nlo - 14.68
+    core.place(top, core.device("rppd", w="4.5u", l="14.4u", b="0"), start, RESISTOR_Y, rotation=270)
+    heads = (RESISTOR_Y - 4.4, RESISTOR_Y - 0.1)
+    drop(core, top, nlo, *heads, "Metal1", "Metal3", width=WIDE)
+    column(core, top, nlo, heads[0], LOW_BUS[1], width=WIDE)
+    outputs["lo"] = start - 0.28
+    drop(core, top, outputs["lo"], *heads, "Metal1", "Metal3", width=WIDE)
+
+    # Sink copy, nine xmn_lo behind a switch, drain on the resistor's column
+    output = outputs["lo"]
+    vb_lo = output + 1.2
+    sink = Mos(core, top, "nmos", vb_lo + 0.8, 0.0, 45.0, 0.13, 18)
+    switch = Mos(core, top, "nmos", sink.x + sink.width + 0.9, 0.0, 20.0, 0.13, 4)
+    source, drain = nmos_buses(sink)
+    bus(core, top, sink.strips(1), *drain, left=output - WIDE / 2)
+    drop(core, top, output, *drain, width=WIDE)
+    bar = gate_strap(core, top, sink, left=vb_lo - PAIR / 2)
+    drop(core, top, vb_lo, bar[0], bar[1], "Metal1", "Metal3")
+    column(core, top, vb_lo, VB_LO_TRACK, bar[1])
+    tap(core, top, vb_lo, VB_LO_TRACK)
+    core.rect(top, "Metal2", sources["vb_lo"], VB_LO_TRACK, vb_lo + WIRE / 2, VB_LO_TRACK + TRACK)
+    gate = switch.x + switch.width + 0.6
+    link = sink.x + sink.width + 0.3
+    bus(core, top, sink.strips(0), *source, right=link + VIA_W / 2)
+    low, high = nmos_buses(switch)
+    bus(core, top, switch.strips(1), *high, left=link - VIA_W / 2)
+    drop(core, top, link, *source)
+    drop(core, top, link, *high)
+    column(core, top, link, source[0], high[1])
+    ground_bus(core, top, switch)
+    nmos_gate(core, top, switch, gate)
+    column(core, top, gate, switch.top, BST_TRACK + TRACK)
+    tap(core, top, gate, BST_TRACK)
+    bst.append(gate)
+    end = gate + 2.0
+
+    # Outputs down to the jogs of the switch and timer block
+    for name, jog in [("lna", JOG_Y[3]), ("mix", JOG_Y[1]), ("cas", JOG_Y[4])]:
+        x = outputs[name]
+        column(core, top, x, jog, HIGH_BUS[1])
+        tap(core, top, x, jog)
+        core.rect(top, "Metal2", sources[name], jog, x + WIRE / 2, jog + TRACK)
+    lo_jog = JOG_Y[2]
+    column(core, top, output, lo_jog - 0.2, heads[1], width=WIDE)
+    drop(core, top, output, lo_jog - 0.2, lo_jog + 0.6, width=WIDE)
+    core.rect(top, "Metal2", sources["lo"], lo_jog - 0.2, output + WIDE / 2, lo_jog + 0.6)
+
+    # Tracks of the boost logic, the switch gates rising from them
+    for x in bst_n[2:]:
+        column(core, top, x, BST_N_TRACK, PMOS_Y - BAR_LOW)
+    track(core, top, BST_I_TRACK, bst_i)
+    track(core, top, BST_N_TRACK, bst_n)
+    track(core, top, BST_TRACK, bst)
+
+    # The boost currents return on the Metal4 rails, extended to the block end
+    core.rect(top, "Metal4", sources["ground"] - 1.0, BACKBONE_Y, end, BACKBONE_Y + RAIL_W)
+    core.via(top, "Metal2", "Metal4", end - 2.0, BACKBONE_Y + 0.17, end, BACKBONE_Y + 0.83)
+    core.rect(top, "Metal4", sources["supply"] - 1.0, NTAP_Y + 0.1, end, NTAP_Y + 0.1 + RAIL_W)
+    core.via(top, "Metal2", "Metal4", end - 2.0, NTAP_Y + 0.17, end, NTAP_Y + 0.83)
