@@ -791,6 +791,7 @@ PGATE_LINK   = 20.4
 LOW_BUS      = (PMOS_Y + 0.2, PMOS_Y + 1.4)
 HIGH_BUS     = (PMOS_Y + 2.6, PMOS_Y + 3.8)
 RESISTOR_Y   = 14.3          # top edge of xr_lo_f, laid along x
+SWITCH_Y     = PMOS_Y - 0.7  # 5 um PMOS switches, the well widened under them
 
 
 def landing(core, top, x, y):
@@ -852,6 +853,12 @@ def ground_bus(core, top, mos):
     core.rect(top, "Metal2", min(xs) - VIA_W / 2, BACKBONE_Y + 0.5, max(xs) + VIA_W / 2, source[1])
 
 
+def well(core, top, mos):
+    """NWell and pSD under a PMOS that starts below the mirror row."""
+    core.rect(top, "NWell", mos.x - 1.0, mos.y - 0.8, mos.x + mos.width + 1.0, NWELL[3])
+    core.rect(top, "pSD", mos.x - 0.18, mos.y - 0.3, mos.x + mos.width + 0.18, PMOS_Y + 4.3)
+
+
 def boost(core, top, sources):
     x = BOOST_X
 
@@ -909,23 +916,22 @@ def boost(core, top, sources):
     # Source switches and copies of the lna and mix units, one segment
     # between dummies, so that the copies see the same neighbours as the
     # mirror row
-    switch_lna = Mos(core, top, "pmos", last.x + 4.0, PMOS_Y, 20.0, 0.13, 5)
+    switch_lna = Mos(core, top, "pmos", last.x + 4.0, SWITCH_Y, 20.0, 0.13, 4)
     left_dummy = Mos(core, top, "pmos", switch_lna.x + switch_lna.width + 0.6, PMOS_Y, 8.0, 1.0, 2)
     lna = Mos(core, top, "pmos", left_dummy.x + left_dummy.width + 0.4, PMOS_Y, 108.0, 1.0, 27)
     mix = Mos(core, top, "pmos", lna.x + lna.width + 1.2, PMOS_Y, 60.0, 1.0, 15)
     right_dummy = Mos(core, top, "pmos", mix.x + mix.width + 0.4, PMOS_Y, 8.0, 1.0, 2)
-    switch_mix = Mos(core, top, "pmos", right_dummy.x + right_dummy.width + 0.6, PMOS_Y, 10.0, 0.13, 4)
+    switch_mix = Mos(core, top, "pmos", right_dummy.x + right_dummy.width + 0.6, SWITCH_Y, 10.0, 0.13, 2)
     for mos in [left_dummy, right_dummy]:
         supply_dummy(core, top, mos)
     for switch in [switch_lna, switch_mix]:
         to_supply(core, top, switch)
+        well(core, top, switch)
 
     gate = switch_lna.x - 0.8
-    strap_left(core, top, switch_lna, gate)
-    bst_n.append(gate)
+    rising = [(gate, strap_left(core, top, switch_lna, gate))]
     gate = switch_mix.x + switch_mix.width + 0.6
-    pmos_gate(core, top, switch_mix, gate)
-    bst_n.append(gate)
+    rising.append((gate, pmos_gate(core, top, switch_mix, gate)))
 
     bus(core, top, switch_lna.strips(1) + lna.strips(0), *LOW_BUS)
     bus(core, top, mix.strips(0) + switch_mix.strips(1), *LOW_BUS)
@@ -956,8 +962,7 @@ def boost(core, top, sources):
     cas = Mos(core, top, "pmos", switch_cas.x + switch_cas.width + 0.6, PMOS_Y, 192.0, 0.5, 48)
     to_supply(core, top, switch_cas)
     gate = switch_cas.x - 0.8
-    strap_left(core, top, switch_cas, gate)
-    bst_n.append(gate)
+    rising.append((gate, strap_left(core, top, switch_cas, gate)))
     bus(core, top, switch_cas.strips(1) + cas.strips(0), *LOW_BUS)
     outputs["cas"] = cas.x + 1.2
     bus(core, top, cas.strips(1), *HIGH_BUS, left=outputs["cas"] - VIA_W / 2)
@@ -1004,14 +1009,14 @@ def boost(core, top, sources):
     bst.append(gate)
 
     # vlo_cm copy, supply switch at the row end and xr_lo_f along x under it
-    switch_lo = Mos(core, top, "pmos", pcas + 1.2, PMOS_Y, 20.0, 0.13, 5)
+    switch_lo = Mos(core, top, "pmos", pcas + 1.2, SWITCH_Y, 20.0, 0.13, 4)
     to_supply(core, top, switch_lo)
+    well(core, top, switch_lo)
     nlo = switch_lo.x + switch_lo.width + 0.5
     gate = nlo + 1.2
     bus(core, top, switch_lo.strips(1), *LOW_BUS, right=nlo + WIDE / 2)
     drop(core, top, nlo, *LOW_BUS, width=WIDE)
-    pmos_gate(core, top, switch_lo, gate)
-    bst_n.append(gate)
+    rising.append((gate, pmos_gate(core, top, switch_lo, gate)))
     core.rect(top, "pSD", switch_lna.x - 0.18, PMOS_Y - 0.3, switch_lo.x + switch_lo.width + 0.18, PMOS_Y + 4.3)
 
     start = nlo - 14.68
@@ -1062,8 +1067,9 @@ def boost(core, top, sources):
     core.rect(top, "Metal2", sources["lo"], lo_jog - 0.2, output + WIDE / 2, lo_jog + 0.6)
 
     # Tracks of the boost logic, the switch gates rising from them
-    for x in bst_n[2:]:
-        column(core, top, x, BST_N_TRACK, PMOS_Y - BAR_LOW)
+    for x, bar in rising:
+        column(core, top, x, BST_N_TRACK, bar[1])
+        bst_n.append(x)
     track(core, top, BST_I_TRACK, bst_i)
     track(core, top, BST_N_TRACK, bst_n)
     track(core, top, BST_TRACK, bst)
