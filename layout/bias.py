@@ -859,6 +859,13 @@ def well(core, top, mos):
     core.rect(top, "pSD", mos.x - 0.18, mos.y - 0.3, mos.x + mos.width + 0.18, PMOS_Y + 4.3)
 
 
+def widen(core, top, mos):
+    """Every strip of a device widened to 0.3 um of Metal1 along its finger."""
+    for k in range(mos.ng + 1):
+        x = mos.strip(k)
+        core.rect(top, "Metal1", x - 0.15, mos.y + 0.05, x + 0.15, mos.top - 0.05)
+
+
 def boost(core, top, sources):
     x = BOOST_X
 
@@ -1012,6 +1019,11 @@ def boost(core, top, sources):
     switch_lo = Mos(core, top, "pmos", pcas + 1.2, SWITCH_Y, 20.0, 0.13, 4)
     to_supply(core, top, switch_lo)
     well(core, top, switch_lo)
+
+    # The vlo_cm copy draws about 0.5 mA while the boost lasts, 0.25 mA on
+    # a shared strip of its switches, so their strips are widened to keep
+    # under 1 mA/um although rules.py sees the boost off
+    widen(core, top, switch_lo)
     nlo = switch_lo.x + switch_lo.width + 0.5
     gate = nlo + 1.2
     bus(core, top, switch_lo.strips(1), *LOW_BUS, right=nlo + WIDE / 2)
@@ -1032,6 +1044,7 @@ def boost(core, top, sources):
     vb_lo = output + 1.2
     sink = Mos(core, top, "nmos", vb_lo + 0.8, 0.0, 45.0, 0.13, 18)
     switch = Mos(core, top, "nmos", sink.x + sink.width + 0.9, 0.0, 20.0, 0.13, 4)
+    widen(core, top, switch)
     source, drain = nmos_buses(sink)
     bus(core, top, sink.strips(1), *drain, left=output - WIDE / 2)
     drop(core, top, output, *drain, width=WIDE)
