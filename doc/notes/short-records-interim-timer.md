@@ -41,5 +41,6 @@ what it was there to settle.
 ## Fix
 
 None in the benches. The records stay timed for a fast start that ends
-within 0.5 us with the islands settled, and make settle fails at both
-corners until the bias provides it. The shortened timer is not committed.
+within 0.5 us, and the bias now provides one in which copies of each
+replica charge the islands before fast falls (note Fast start within half
+a microsecond, which also gives what make settle still finds at ss_cold).
