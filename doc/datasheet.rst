@@ -19,8 +19,11 @@ An enable pin powers the receiver down between pages. With en low the
 bias cell switches off its core, its start-up pull-up and every mirror, and
 pulls each bias line to vss, so the supply draws leakage only. When en
 rises the start-up circuit restarts the core, and a fast start shorts the
-gate bias resistors of the LNA and the mixer's RF pair for about 0.5 to
-1.2 us, so that their bias islands settle before any figure is taken.
+gate bias resistors of the LNA and the mixer's RF pair for 0.28 to 0.47 us.
+For the first part of it a copy of each bias replica (vb_lna, vb_mix, vcas
+and vlo_cm) is switched in beside it, so that the islands charge twice as
+fast at the replica's own voltage, and the islands then settle on the
+replicas alone before fast falls.
 
 Every circuit is a hand-written SPICE subcircuit of sg13_lv MOS, rppd and
 cap_cmim. The coils are lumped models of external parts with a Q of 10.
@@ -107,9 +110,11 @@ IF low-pass               diplexer_out 330 nH  100 MHz 2
 5 LO drive
 ==========
 
-The LO pins are self-biased at vlo_cm through 3 kohm of rppd each, so the
-drive is AC-coupled. Every figure below uses the drive of the table
-(benches/fixture.spice).
+The LO pins are self-biased at vlo_cm through 0.5 kohm of rppd each, so
+the drive is AC-coupled. The LO interface is a 50 ohm source through 2 pF
+per side. A larger coupling capacitor charges more slowly from the
+weak vlo_cm copy (7.5 kohm) and lengthens the wake-up. Every figure below
+uses the drive of the table (benches/fixture.spice).
 
 =========================== ==========================================
 Parameter                   Value

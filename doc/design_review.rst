@@ -364,3 +364,112 @@ been built.
      - Not done yet: broadband sense elements and a loop gain of at least
        3 at both ends of the range.
      - None yet (signoff/pending).
+
+5 Review of the power-down receiver
+===================================
+
+The power-down receiver was reviewed with re-runs of its benches at the
+corners and crossings. The fixes below are in the bias cell, the mixer and
+LNA gate switches, the LO interface and the benches. "Crossings run" here
+is ``make crossings`` on the design of this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - PD1
+     - With en tied high the timer follows the supply through the mirror
+       before the core runs, so on a 5 us ramp fast ends early and the LNA
+       gate is 60 mV short when the supply is up (ss_cold).
+     - serious
+     - The timer is held in reset while the start-up sense node is high
+       (xmn_tim_s).
+     - ramp bench (5 us and 1 ms supply ramps, en tied high) and its row
+       ramp_settling, at most 10 us from the end of the ramp until both
+       LNA gates stay within 1 mV. RAMP_RESULT
+   * - PD2
+     - The vlo_cm copy carries 0.8 mA (0.96 mW at tt) only to charge the
+       bench LO source's 100 pF coupling capacitors.
+     - serious
+     - The LO interface is a 50 ohm source through 2 pF per side
+       (datasheet section 5, benches/fixture.spice). The vlo_cm copy runs
+       at one RF finger through 7.5 kohm, and a copy at nine times the
+       current is switched in only during the boost of the fast start.
+     - conv supply_mw. POWER_RESULT
+   * - PD3
+     - In power-down at ff_hot_high 2.6 uA of 5.24 uA leak from vdd
+       through xmp_off and xmn_core_b into xr_core.
+     - serious
+     - xmn_core_on opens the return of xr_core with en low.
+     - startup bench, rows powerdown_current_typical and
+       powerdown_current. PDOWN_RESULT
+   * - PD4
+     - The headroom bench reads only the two static LO states, and at the
+       crossing of a running LO the RF pair is in triode (balanced quad
+       -53 mV at ss_hot, -47 mV at ff_hot_low).
+     - serious
+     - The bench reads the balanced state too (lo_static with state 0),
+       and vlo_cm is raised to 0.83 V at tt.
+     - headroom bench and row. HEADROOM_RESULT
+   * - PD5
+     - At en = 0.3 vdd the input inverter draws 11.2 uA at ff_hot_high,
+       and an open en drifts toward its threshold.
+     - serious
+     - A weak keeper holds an open en at vss, and the first inverter is
+       narrower.
+     - startup bench, which holds en at 0.3 vdd in its second low
+       interval (judged by the power-down rows) and at 0.7 vdd in its last
+       high one (judged by restart_current). ENIN_RESULT
+   * - PD6
+     - layout/rules.py spreads device current per grid cell, so strips
+       and resistor heads read about half their current.
+     - serious
+     - Current is spread over a strip by length.
+     - tests/test_rules.py (a strip fed along its length, a wire with a
+       via at one end, a strip between two fingers) and ``make rules``.
+       RULES_RESULT
+   * - PD7
+     - A pin drawn over a whole strap holds it at one potential, so the
+       strap reads almost no current.
+     - serious
+     - Each port's current leaves at a landing at either end of its pin,
+       and the worse end is judged.
+     - tests/test_rules.py (a pin over a 20 um strap, the landings of
+       four pin shapes) and ``make rules``.
+   * - PD8
+     - gilbert_gain's 12 dB was set for the cell into its loads alone.
+     - serious
+     - The row stands. It is recorded with out_of_reach and its three
+       attempts in signoff/gilbert.toml (doc/notes/gilbert-gain-attempts.md).
+     - ``signoff run signoff/gilbert.toml``, OPEN on that row only.
+       GILBERT_RESULT
+   * - PD9
+     - CI took 26.5 min (152 CPU minutes). The model bench ran twice,
+       idle had four receivers, and about 1.5 us of every record was fast
+       start.
+     - serious
+     - The fast start ends within 0.5 us (copies of each replica switched
+       in while the timer is low, timer of 2 x 1.45 pF), and the records
+       end 0.4 to 0.5 us after it. idle runs two kicked receivers and reads
+       its LO reference in the 100 ns before the kick. The model bench runs
+       every transistor transient side by side, and its fault reruns a
+       row at tt alone (iip3_typical).
+     - Row fast_start (conv.fast_us, at most 0.5 us). CI time in the
+       README. FAST_RESULT ``make settle`` misses 0.1 dB at ss_cold
+       (doc/notes/fast-start-half-microsecond.md and signoff/pending).
+   * - PD minor
+     - The model bench was never run at ff_hot_high. Three single-line
+       changes survived the tests (headroom figure doubled, a strip between
+       fingers, the startup deck's figures).
+     - minor
+     - The model bench at ff_hot_high is in doc/runs/model_corners.txt.
+       tests/test_headroom.py checks the printed figure against a known
+       case, tests/test_rules.py a strip between two fingers, and the
+       startup figures are computed in measure/post.py and tested in
+       tests/test_startup.py.
+     - MODELFFHH_RESULT

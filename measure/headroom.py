@@ -28,7 +28,8 @@ PATHS = {
     "bias":      "xdut.xrx.xbias",
 }
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SWITCH_GATES = {"en", "enb", "en_b", "fast", "fastb", "fast_b"}
+SWITCH_GATES = {"en", "enb", "en_b", "fast", "fastb", "fast_b", "bst", "bst_n"}
+SUPPLIES = ("vdd", "vss")
 BIAS_LINES = ("vb_lna", "vcas", "vb_mix", "vlo_cm", "vb_buf")
 
 # Role of a device by its cell and gate net
@@ -103,11 +104,25 @@ def read_cells(path):
     return cells
 
 
-def role(cell, device):
+def switched_nets(devices):
+    """Nets of the bias that a switch joins to a supply or a bias line,
+    other than the supplies and bias lines themselves."""
+    nets = set()
+    for device in devices:
+        if device.gate in SWITCH_GATES:
+            nets |= {device.drain, device.source}
+    return nets - set(SUPPLIES) - set(BIAS_LINES)
+
+
+def role(cell, device, switched=()):
     """What a device does, or None where the bench leaves it out: dummies,
-    switches, diodes of the bias and devices outside the covered groups."""
+    switches, devices of a switched branch (the fast-start copies, off at
+    the operating point), diodes of the bias and devices outside the
+    covered groups."""
     terminals = {device.drain, device.gate, device.source}
     if len(terminals) == 1 or device.gate in SWITCH_GATES:
+        return None
+    if device.drain in switched or device.source in switched:
         return None
     if cell == "bias":
         for line in BIAS_LINES:
@@ -124,7 +139,8 @@ def covered(cells):
     for cell in PATHS:
         if cell not in cells:
             raise HeadroomError(f"the netlist has no subcircuit {cell}")
-        chosen = [(cell, device, role(cell, device)) for device in cells[cell]]
+        switched = switched_nets(cells[cell]) if cell == "bias" else set()
+        chosen = [(cell, device, role(cell, device, switched)) for device in cells[cell]]
         chosen = [entry for entry in chosen if entry[2]]
         if not chosen:
             raise HeadroomError(f"no device of {cell} is covered")

@@ -166,3 +166,12 @@ def test_report_needs_the_balanced_state():
     del logs[0]
     with pytest.raises(headroom.HeadroomError, match="state"):
         headroom.report(headroom.covered(cells()), logs)
+
+
+def test_fast_start_copies_behind_a_switch_are_left_out():
+    found = headroom.read_cells(os.path.join(CASES, "boost.spice"))
+    switched = headroom.switched_nets(found["bias"])
+    assert switched == {"slna_f", "smix_f"}
+    roles = {device.name: headroom.role("bias", device, switched) for device in found["bias"]}
+    assert roles == {"x0": "mirror output (vb_lna)", "x1": None, "x2": None,
+                     "x3": None, "x4": None, "x5": "mirror output (vb_mix)", "x6": None}

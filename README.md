@@ -9,7 +9,7 @@ LNA input and output steer the two frequencies, and a source-follower buffer
 drives the differential IF pins. The reflex arrangement follows *RF CMOS
 receiver front-end using a reflex amplifier* (chapters 3, 4 and 6). An
 enable pin (en) powers the receiver down to leakage between pages, and a
-fast start settles its bias islands within about 1.2 us of waking. Every
+fast start settles its bias islands within 0.5 us of waking. Every
 circuit is a hand-written SPICE subcircuit of sg13_lv MOS, rppd and cap_cmim;
 the coils are lumped models of external parts with a Q of 10.
 
@@ -75,7 +75,7 @@ and extracts the core, and compiles the Verilog-A model first.
 | `make gds` | draws lna_core, gilbert and bias into build/gds/ |
 | `make extracted` | extracts the drawn cells with `signoff extract` and folds their fingers, into build/extracted/ |
 | `make rules` | measures LU.b, the wide-metal spacing and the current density of every port net on the drawn cells, at currents it simulates at every corner and crossing |
-| `make settle` | runs conv at tt and ss_cold to 1.6 us and to 5 us and records each figure against the long run in doc/runs/settle.txt (use -j4) |
+| `make settle` | runs conv at tt and ss_cold to 0.9 us and to 5 us and records each figure against the long run in doc/runs/settle.txt (use -j4) |
 | `make layout-plot` | writes doc/plots/layout_core.png from the GDS |
 | `make crossings` | runs every receiver bench, diplexer_in_z and each cell's own bench at the corner crossings, recorded in doc/runs/crossings.txt (use -j) |
 | `make mismatch` | runs leak and loop with 100 fixed-seed samples at tt, recorded in doc/runs/mismatch.txt |
@@ -108,7 +108,8 @@ start-up pull-up's gate on vss instead of the inverted enable, in the
 schematic and drawing, and must fail the power-down current at tt.
 quad_gate_wrong_lo puts the gate of quad device q3 on lo_n in the gilbert
 drawing, and must fail LVS. rf_tank_load_open makes the load resistors of
-the 900 MHz tank ten times too long, and must fail the model's iip3 row.
+the 900 MHz tank ten times too long, and must fail the model's iip3 row at
+tt (iip3_typical), so that its rerun is one model bench.
 
 ## 5 Drawn core
 

@@ -32,7 +32,14 @@ ff_hot_high).
 
 ## 2 Fast start
 
-fast falls when one mirror unit has charged the 8.0 pF timer to the
+The table below was taken with the 8.0 pF timer of this cell before the
+boost. The timer is now 2 x 1.45 pF with copies of the replicas switched in
+while it is low (Fast start within half a microsecond), and fast falls
+through 0.6 V at 0.31 us (tt), 0.35 us (ss_hot), 0.47 us (ss_cold) and
+0.28 us (ff_cold) on the extracted cell (fastfall deck, LO and tone
+running). The crossings print it as conv.fast_us (doc/runs/crossings.txt).
+
+fast falls when one mirror unit has charged the timer to the
 threshold of its first inverter. The table gives the fall of fast through
 0.6 V after en rises at 10 ns, in a scratch deck of the receiver with the
 LO source at amp=0 (fastfall, all corners and crossings), with each island
@@ -49,8 +56,7 @@ at that instant less its value at 4 us.
 | ss_bcs | 0.78 us | −0.79 mV | −1.35 mV | −5.25 mV |
 | ff_wcs | 1.11 us | −0.31 mV | −0.55 mV | −1.01 mV |
 
-The specification's fast start within 0.5 us is not met (Fast start within
-half a microsecond). conv at the locked corners with the bias extracted
+With the 8.0 pF timer the fast start within 0.5 us was not met. conv at the locked corners with the bias extracted
 reads 41.12 dB at tt and 37.52 dB at ss_cold, with wake_us 0.89 and 1.29 us
 (`signoff sim signoff/nevrflx.toml conv --corner CORNER`, 1.6 us).
 
