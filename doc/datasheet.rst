@@ -132,23 +132,32 @@ Silent (nf, s11)            source present, amplitude 0, quad balanced
 
 The conversion gain is the 100 MHz line of the differential IF voltage over
 the 900 MHz line of the available source voltage, both taken by
-measure/post.py from the last 100 ns of a 1.6 us transient at 10 ps steps.
+measure/post.py from the last 100 ns of a 0.9 us transient at 10 ps steps.
 The record is resampled to 4096 uniform points and transformed without a
 taper, since 100 ns holds whole periods of 100, 800 and 900 MHz. The
 receiver starts powered down with the LO running, and en rises at 10 ns.
-The fast start ends by 1.2 us at every corner and crossing, so the windows
-from 1.4 us see settled bias islands. The bench prints the gain of the
-window before the last and the move of the LNA gates over both windows
-(gate_drift_mv) in every run. ``make settle`` (doc/runs/settle.txt,
-extracted) compares every printed figure with the last window of a 5 us
-run at tt and ss_cold. The table gives the result.
+The fast start ends by 0.47 us at every corner and crossing (row
+fast_start), so the windows from 0.7 us follow it by 0.2 us or more. The
+bench prints the gain of the window before the last and the move of the
+LNA gates over both windows (gate_drift_mv) in every run. ``make settle``
+(doc/runs/settle.txt, extracted) compares every printed figure with the
+last window of a 5 us run at tt and ss_cold. The table gives the result.
 
 ========== ============ ============ =========== ==================
-Corner     Gain, 1.6 us Gain, 5 us   Difference  LNA gates, 1.6 us
+Corner     Gain, 0.9 us Gain, 5 us   Difference  LNA gates, 0.9 us
 ========== ============ ============ =========== ==================
-tt         41.07 dB     41.08 dB     -0.011 dB   within 0.22 mV
-ss_cold    37.55 dB     37.60 dB     -0.051 dB   within 0.13 mV
+tt         40.96 dB     41.03 dB     -0.073 dB   0.23 and 0.59 mV low
+ss_cold    37.24 dB     37.45 dB     -0.213 dB   1.09 and 0.80 mV low
 ========== ============ ============ =========== ==================
+
+At ss_cold the 0.9 us record reads 0.21 dB low, against the 0.1 dB that
+make settle allows, and one LNA gate at tt is 0.09 mV outside its 0.5 mV.
+With its switch closed the LNA gate island sits about 1 mV below vb_lna,
+and after fast falls it creeps back through 52 kohm with 1.3 us, whose
+tail the short record does not wait for. The cause of the offset was not
+found (doc/notes/fast-start-half-microsecond.md), and the miss is listed
+in signoff/pending. Every conversion gain of this datasheet is therefore
+up to 0.21 dB below its settled value.
 
 
 6.1 Against the specification

@@ -825,17 +825,23 @@ def stack(core, top, diode, switch, output, gate):
     The diode's drain and gate go to the column at output, on its left, and
     the switch's gate to the column at gate, on its right.
     """
-    source, drain = nmos_buses(diode)
-    link = diode.x + diode.width + 0.3
-    bus(core, top, diode.strips(0), *source, right=link + VIA_W / 2)
+    _, drain = nmos_buses(diode)
     xs = diode.strips(1)
     bus(core, top, xs, *drain, left=output - VIA_W / 2)
     bar = gate_strap(core, top, diode, left=output - VIA_W / 2)
     drop(core, top, output, *drain)
     drop(core, top, output, bar[0], bar[1], "Metal1", "Metal3")
     column(core, top, output, drain[0], bar[1])
+    source_switch(core, top, diode, switch, gate)
 
-    low, high = nmos_buses(switch)
+
+def source_switch(core, top, mos, switch, gate):
+    """Source of an NMOS to vss through its switch, joined on a Metal3 link
+    on its right, with the switch's gate on the boost track."""
+    source, _ = nmos_buses(mos)
+    link = mos.x + mos.width + 0.3
+    bus(core, top, mos.strips(0), *source, right=link + VIA_W / 2)
+    _, high = nmos_buses(switch)
     bus(core, top, switch.strips(1), *high, left=link - VIA_W / 2)
     drop(core, top, link, *source)
     drop(core, top, link, *high)
@@ -1002,17 +1008,7 @@ def boost(core, top, sources):
     drop(core, top, diode, bar[0], bar[1], "Metal1", "Metal3")
     column(core, top, diode, drain[0], bar[1])
     gate = switch.x + switch.width + 0.6
-    link = lower.x + lower.width + 0.3
-    bus(core, top, lower.strips(0), *source, right=link + VIA_W / 2)
-    low, high = nmos_buses(switch)
-    bus(core, top, switch.strips(1), *high, left=link - VIA_W / 2)
-    drop(core, top, link, *source)
-    drop(core, top, link, *high)
-    column(core, top, link, source[0], high[1])
-    ground_bus(core, top, switch)
-    nmos_gate(core, top, switch, gate)
-    column(core, top, gate, switch.top, BST_TRACK + TRACK)
-    tap(core, top, gate, BST_TRACK)
+    source_switch(core, top, lower, switch, gate)
     bst.append(gate)
 
     # vlo_cm copy, supply switch at the row end and xr_lo_f along x under it
@@ -1054,17 +1050,7 @@ def boost(core, top, sources):
     tap(core, top, vb_lo, VB_LO_TRACK)
     core.rect(top, "Metal2", sources["vb_lo"], VB_LO_TRACK, vb_lo + WIRE / 2, VB_LO_TRACK + TRACK)
     gate = switch.x + switch.width + 0.6
-    link = sink.x + sink.width + 0.3
-    bus(core, top, sink.strips(0), *source, right=link + VIA_W / 2)
-    low, high = nmos_buses(switch)
-    bus(core, top, switch.strips(1), *high, left=link - VIA_W / 2)
-    drop(core, top, link, *source)
-    drop(core, top, link, *high)
-    column(core, top, link, source[0], high[1])
-    ground_bus(core, top, switch)
-    nmos_gate(core, top, switch, gate)
-    column(core, top, gate, switch.top, BST_TRACK + TRACK)
-    tap(core, top, gate, BST_TRACK)
+    source_switch(core, top, sink, switch, gate)
     bst.append(gate)
     end = gate + 2.0
 
