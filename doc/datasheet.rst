@@ -171,69 +171,63 @@ of the same run (section 7).
 ========================================== ============ ========== ========= ==========
 Row                                        Limit        Worst      At        Source
 ========================================== ============ ========== ========= ==========
-Conversion gain at tt                      >= 28 dB     41.1 dB    tt        extracted
-Conversion gain                            >= 28 dB     37.6 dB    ss_cold   extracted
-Supply power at tt                         <= 14 mW     12.3 mW    tt        extracted
+Conversion gain at tt                      >= 28 dB     41.0 dB    tt        extracted
+Conversion gain                            >= 28 dB     37.2 dB    ss_cold   extracted
+Supply power at tt                         <= 14 mW     11.4 mW    tt        extracted
 LNA noise figure at 900 MHz                <= 4.0 dB    2.04 dB    ss_hot    extracted
 S11, 880 to 920 MHz                        <= -8 dB     -11.2 dB   ss_hot    extracted
-Reflex loop gain margin                    >= 10 dB     15.5 dB    ff_cold   extracted
-Largest idle line at the IF pins           <= -50 dBV   -82.4 dBV  ff_cold   extracted
-Supply current after a 50 us ramp          >= 5 mA      7.19 mA    ss_cold   extracted
-Model gain against the transistors         <= 1.5 dB    0.36 dB    ff_cold   model and extracted
-IIP3, tones at 895 and 905 MHz             >= -28 dBm   -26.1 dBm  ff_cold   model
-Cascaded noise figure (stretch, estimate)  <= 6 dB      4.13 dB    ss_hot    budget
-IIP3 (stretch)                             >= -22 dBm   -26.1 dBm  ff_cold   model, unmet
+Reflex loop gain margin                    >= 10 dB     15.7 dB    ff_cold   extracted
+Largest idle line at the IF pins           <= -50 dBV   -82.6 dBV  ff_cold   extracted
+Supply current after a 50 us ramp          >= 5 mA      6.64 mA    ss_cold   extracted
+Model gain against the transistors         <= 1.5 dB    0.37 dB    ff_cold   model and extracted
+IIP3, tones at 895 and 905 MHz             >= -28 dBm   -26.2 dBm  ff_cold   model
+Cascaded noise figure (stretch, estimate)  <= 6 dB      4.15 dB    ss_hot    budget
+IIP3 (stretch)                             >= -22 dBm   -26.2 dBm  ff_cold   model, unmet
 ========================================== ============ ========== ========= ==========
 
-These figures come from the CI run of ``signoff run signoff/nevrflx.toml``
-on the power-down design, with the bias before its last wiring change
-(Metal1 widened for current density, no device changed). The idle line
-now includes the LO-harmonic bins, compared with a run without the kick,
-and the open balun tap, so it reads higher than the -120.9 dBV of the
-design before the power-down pin. Its largest line is a 10 MHz
-common-mode line with the tap open.
+These figures come from a whole run of .ci/run in a fresh clone of the
+design of this datasheet (commit 79cbe22), which differs from the present
+one only in a drawing helper whose GDS is identical. The idle line
+includes the LO-harmonic bins, measured against the 100 ns before the kick,
+and the open balun tap. Its largest line is a 10 MHz common-mode line with
+the tap open.
 
 6.2 At every corner and crossing
 --------------------------------
 
-The table below was recorded on the design before the power-down pin, the
-fast start and the headroom repairs (CI's signoff run and ``make
-crossings`` of that design). The locked corners of the present design are
-in section 6.1, and its crossings in doc/runs/crossings.txt. P1dB,
-selectivity and LO leakage (sections 6.5 to 6.7) were not run again on
-the present design.
+The table gives each figure at the locked corners and at the crossings of
+the present design. Locked corners come from the same CI run as section
+6.1 and crossings from ``make crossings`` (doc/runs/crossings.txt), both
+on the extracted core. The model at ff_hot_high comes from ``make
+build/model/runs/ff_hot_high.txt`` (doc/runs/model_corners.txt). Supply
+power is a row at tt alone, so CI prints it only there. The supply current
+with en low is the largest of the three low intervals, one of which holds
+en at 0.3 vdd. P1dB, selectivity and LO leakage over 100 samples
+(sections 6.5 to 6.7) were not run again on the present design.
 
-The table gives each figure at the locked corners and at the crossings.
-Locked corners come from CI's signoff run and crossings from ``make
-crossings`` (doc/runs/crossings.txt), both on the extracted core, except
-where the row names another run. Supply current is the supply power of the
-conv bench divided by the supply voltage.
+================================ =========== =========== =========== =========== =========== =========== =========== ===========
+Figure                           tt          ss_hot      ss_cold     ff_cold     ff_hot_low  ff_hot_high ss_bcs      ff_wcs
+================================ =========== =========== =========== =========== =========== =========== =========== ===========
+Conversion gain (dB)             40.96       39.15       37.24       42.21       42.90       44.13       40.65       38.99
+Supply power (mW)                11.39       -           -           -           14.84       17.42       9.36        9.84
+LNA noise figure (dB)            1.77        2.04        1.59        1.53        1.98        1.97        1.54        1.58
+S11, worst 880-920 MHz (dB)      -12.11      -11.35      -12.75      -13.13      -11.76      -11.46      -11.46      -14.74
+Loop gain margin (dB)            16.83       17.29       18.63       15.67       15.38       14.72       16.63       17.52
+Largest idle line (dBV)          -83.9       -85.9       -85.6       -82.6       -83.1       -82.7       -82.5       -85.5
+Current after start-up (mA)      9.56        9.67        6.64        9.80        13.18       13.94       8.37        7.85
+Least Vds - Vdsat (mV)           190         91          75          177         79          87          56          167
+Fast start, en to fast (us)      0.31        0.35        0.47        0.28        0.22        0.22        0.32        0.42
+Wake-up (us)                     0.49        0.49        0.59        0.39        0.39        0.39        0.49        0.59
+Gate settling after ramp (us)    3.49        5.97        6.31        1.65        0.00        2.03        3.40        3.41
+Supply current, en low (nA)      253         216         15          637         4662        6027        8           644
+Restart current change (%)       0.0049      0.0017      0.0007      0.0162      0.0220      0.0362      0.0003      0.0200
+IIP3, model (dBm)                -24.5       -25.1       -24.7       -26.2       -           -26.3       -           -
+Model gain error (dB)            0.12        0.16        0.09        0.37        -           0.32        -           -
+================================ =========== =========== =========== =========== =========== =========== =========== ===========
 
-================================ ====== ====== ======= ======= ========== ====== ======
-Figure                           tt     ss_hot ss_cold ff_cold ff_hot_low ss_bcs ff_wcs
-================================ ====== ====== ======= ======= ========== ====== ======
-Conversion gain (dB)             40.68  39.71  36.29   41.30   43.27      40.30  37.41
-Supply power (mW)                10.76  10.49  6.83    11.40   14.70      8.76   8.94
-Supply current (mA)              8.97   9.21   5.99    9.05    12.90      7.69   7.09
-LNA noise figure (dB)            1.81   2.08   1.65    1.57    2.01       1.59   1.63
-Cascaded NF, estimate (dB) [1]   3.62   4.10   3.77    3.42    3.85       3.51   3.63
-S11, worst 880-920 MHz (dB)      -12.04 -11.38 -12.58  -12.94  -11.73     -11.39 -14.40
-IIP3, model (dBm) [1]            -26.1  -26.2  -25.8   -26.9   -27.0      -27.0  -25.6
-Input P1dB (dBm) [2]             -34.6  -33.9  -33.7   -35.5   -36.2      -35.9  -33.3
-Loop gain margin (dB)            16.36  16.19  18.57   15.71   14.51      16.16  18.02
-Largest idle line (dBV)          -123.7 -126.4 -128.7  -120.9  -120.2     -122.1 -127.7
-Current after start-up (mA)      9.14   9.43   6.15    9.17    13.04      7.79   7.28
-================================ ====== ====== ======= ======= ========== ====== ======
-
-[1] ``make model-corners`` (doc/runs/model_corners.txt): the model bench at
-each corner and crossing, fitted from block runs of the extracted core at
-that corner. At the locked corners it equals the model bench of CI's run.
-
-[2] ``make p1db`` (doc/runs/p1db.txt): conv bench transients of the
-extracted core with the input stepped up from -50 dBm.
-
-The supply power exceeds 14 mW at ff_hot_low (14.7 mW). The specification
-limits supply power at typical only, where it is 10.8 mW.
+The supply power exceeds 14 mW at ff_hot_low (14.8 mW) and ff_hot_high
+(17.4 mW). The specification limits supply power at typical only, where it
+is 11.4 mW.
 
 6.3 Noise
 ---------
@@ -378,7 +372,10 @@ at tt the least margin is 15.1 dB (``make mismatch``).
 .. image:: plots/reflex_loop_gain.png
 
 With no antenna input, the largest line at the IF pins after a 1 ns kick is
--120.2 dBV or lower at every corner and crossing.
+-82.5 dBV or lower at every corner and crossing (``make crossings`` and
+CI's signoff run, extracted). It is a 10 MHz common-mode line with the
+balun centre tap open, and it is measured against the LO lines of the
+100 ns before the kick.
 
 6.9 Bias and start-up
 ---------------------
@@ -403,14 +400,15 @@ Parameter                        Value
 ================================ ===============================================
 Threshold                        0.51 to 0.53 vdd over the corners and crossings
 Input current                    about 7 uA at 0.3 vdd (keeper), off with en high
-Fast start, en to fast falling   0.46 us (ff_hot_low) to 1.18 us (ss_cold)
+Fast start, en to fast falling   0.22 us (ff_hot_low) to 0.47 us (ss_cold)
 ================================ ===============================================
 
 The threshold comes from a DC sweep of the bias schematic before the
 keeper was added, the input current from the drop across the 200 ohm of
-en_source with en held at 0.3 vdd (receiver with the extracted bias), and
-the fast start from a transient of the bias schematic with 60 fF on fast
-(scratch runs, not recorded in doc/runs). The startup bench
+en_source with en held at 0.3 vdd (receiver with the extracted bias,
+scratch runs not recorded in doc/runs), and the fast start from the conv
+bench's fast_us at every corner and crossing (CI's signoff run and ``make
+crossings``, extracted). The startup bench
 applies three en pulses of 10 us after the supply ramp, with the LO held
 and no tone, and the conv bench raises en at 10 ns with the LO and the
 -50 dBm tone running. The wake-up time is the time from en rising after
@@ -421,23 +419,43 @@ run, extracted).
 ================================== ========== ========== ==========
 Row                                Limit      Worst      At
 ================================== ========== ========== ==========
-Supply current, en low, tt         <= 1 uA    165 nA     tt
-Supply current, en low             <= 10 uA   450 nA     ss_hot
-Supply current after each restart  <= 2 %     0.0004 %   ss_cold
-Wake-up time                       <= 10 us   1.29 us    ss_cold
+Supply current, en low, tt         <= 1 uA    253 nA     tt
+Supply current, en low             <= 10 uA   637 nA     ff_cold
+Supply current after each restart  <= 2 %     0.016 %    ff_cold
+Wake-up time                       <= 10 us   0.59 us    ss_cold
+Fast start, en to fast falling     <= 0.5 us  0.47 us    ss_cold
+LNA gates settled after a ramp     <= 10 us   6.31 us    ss_cold
 ================================== ========== ========== ==========
 
-At the crossings, scratch runs of the startup bench during the bias design
-(extracted bias) gave 3.1 uA at ff_hot_low and 3.3 uA at ff_hot_high with
-en low, the largest of all, against 10 uA. These come from the subthreshold
-leakage of the large LNA and mixer devices at 85 C on the fast process.
+At the crossings the startup bench gives 3.27 to 4.66 uA at ff_hot_low and
+3.42 to 6.03 uA at ff_hot_high with en low, the largest of all, against
+10 uA (``make crossings``, extracted). The larger figure of each is the
+interval with en held at 0.3 vdd, which adds the keeper's and the input
+inverter's current. The bias core carries almost none of it since its
+return is switched off with en low. The table gives the split of the supply
+current with en at vss (scratch deck of the bias alone and the startup
+bench, extracted bias of the power-down design before the fast-start
+boost, whose copies are off with en low).
+
+==================== ========== ============
+Part                 tt         ff_hot_high
+==================== ========== ============
+Bias core (xr_core)  below 1 nA about 0.1 uA
+Rest of the bias     19 nA      0.55 uA
+Rest of the receiver 49 nA      2.61 uA
+Total                68 nA      3.26 uA
+==================== ========== ============
+
+The rest of the receiver is the subthreshold leakage of the large LNA and
+mixer devices at 85 C on the fast process.
 
 6.11 Headroom
 -------------
 
 The headroom bench (measure/headroom.py) reads Vds - Vdsat of every signal
 device and bias mirror output from the operating point of the receiver in
-each static LO state, and prints the least as a row of the project's own,
+each static LO state and with the quad balanced, and prints the least as a
+row of the project's own,
 at least 50 mV. It finds the devices of the extracted cells by their nets,
 and leaves out dummies, diodes and the switches on en, its inverse and
 fast. The table gives the least margin and the device that sets it.
@@ -446,15 +464,16 @@ fast. The table gives the least margin and the device that sets it.
 Corner     Least margin Device
 ========== ============ ======================================
 tt         190 mV       LNA CS device
-ss_hot     121 mV       Gilbert RF pair
-ss_cold    74 mV        vcas mirror output in bias
-ff_cold    192 mV       LNA CS device
+ss_hot     91 mV        Gilbert RF pair
+ss_cold    75 mV        vcas mirror output in bias
+ff_cold    177 mV       Gilbert quad
 ========== ============ ======================================
 
-The figures come from CI's signoff run (extracted). At ss_bcs the least is
-56 mV and at ff_hot_low 84 mV (schematic operating points of scratch runs
-during the bias design; ``make crossings`` records the crossings on the
-extracted core in doc/runs/crossings.txt where it has been run).
+The figures come from CI's signoff run (extracted), with the quad balanced
+as well as in both static states. At the crossings the least is 56 mV at
+ss_bcs, 79 mV at ff_hot_low, 87 mV at ff_hot_high and 167 mV at ff_wcs
+(``make crossings``, extracted). The fast-start copies of the replicas sit
+behind open switches at the operating point and are left out.
 
 6.12 IF spectrum
 ----------------
@@ -623,7 +642,9 @@ rf_tank_load_open       900 MHz tank load resistors ten times too long iip3
 
 With rf_tank_load_open the RF pass gains 6.8 dB at ff_cold and the
 model's IIP3 falls to -34.6 dBm there (a run of the model bench on a
-patched copy).
+patched copy of the power-down design). The fault is judged by iip3_typical,
+the iip3 row at tt alone, so that signoff reruns one model bench for it;
+it was caught in the CI run of commit 79cbe22.
 
 The stretch IIP3 of -22 dBm is not met at any corner and stands in
 signoff/pending with its best figure.

@@ -391,7 +391,7 @@ is ``make crossings`` on the design of this section.
        (xmn_tim_s).
      - ramp bench (5 us and 1 ms supply ramps, en tied high) and its row
        ramp_settling, at most 10 us from the end of the ramp until both
-       LNA gates stay within 1 mV. RAMP_RESULT
+       LNA gates stay within 1 mV. 6.31 us at worst (ss_cold) in the CI run of commit 79cbe22, 6.31 us at worst over the crossings (``make crossings``), extracted.
    * - PD2
      - The vlo_cm copy carries 0.8 mA (0.96 mW at tt) only to charge the
        bench LO source's 100 pF coupling capacitors.
@@ -400,14 +400,14 @@ is ``make crossings`` on the design of this section.
        (datasheet section 5, benches/fixture.spice). The vlo_cm copy runs
        at one RF finger through 7.5 kohm, and a copy at nine times the
        current is switched in only during the boost of the fast start.
-     - conv supply_mw. POWER_RESULT
+     - conv supply_mw. 11.39 mW at tt (CI run of commit 79cbe22, extracted), against 12.35 mW before.
    * - PD3
      - In power-down at ff_hot_high 2.6 uA of 5.24 uA leak from vdd
        through xmp_off and xmn_core_b into xr_core.
      - serious
      - xmn_core_on opens the return of xr_core with en low.
      - startup bench, rows powerdown_current_typical and
-       powerdown_current. PDOWN_RESULT
+       powerdown_current. 253 nA at tt, 637 nA at worst over the locked corners (CI run), 3.4 to 6.0 uA at ff_hot_high, the largest with en at 0.3 vdd (``make crossings``), extracted.
    * - PD4
      - The headroom bench reads only the two static LO states, and at the
        crossing of a running LO the RF pair is in triode (balanced quad
@@ -415,7 +415,7 @@ is ``make crossings`` on the design of this section.
      - serious
      - The bench reads the balanced state too (lo_static with state 0),
        and vlo_cm is raised to 0.83 V at tt.
-     - headroom bench and row. HEADROOM_RESULT
+     - headroom bench and row. 75 mV at worst (ss_cold, vcas mirror output) in the CI run and 56 mV at ss_bcs in the crossings run, extracted; the RF pair keeps 91 mV at ss_hot. The fast-start copies behind open switches are left out (tests/test_headroom.py).
    * - PD5
      - At en = 0.3 vdd the input inverter draws 11.2 uA at ff_hot_high,
        and an open en drifts toward its threshold.
@@ -424,7 +424,7 @@ is ``make crossings`` on the design of this section.
        narrower.
      - startup bench, which holds en at 0.3 vdd in its second low
        interval (judged by the power-down rows) and at 0.7 vdd in its last
-       high one (judged by restart_current). ENIN_RESULT
+       high one (judged by restart_current). Both rows met at every corner and crossing (same runs as PD3); restart within 0.036 % at worst (ff_hot_high).
    * - PD6
      - layout/rules.py spreads device current per grid cell, so strips
        and resistor heads read about half their current.
@@ -432,7 +432,7 @@ is ``make crossings`` on the design of this section.
      - Current is spread over a strip by length.
      - tests/test_rules.py (a strip fed along its length, a wire with a
        via at one end, a strip between two fingers) and ``make rules``.
-       RULES_RESULT
+       Least margins 40 % (lna_core), 23 % (gilbert) and 47 % (bias) of the kit limits in the CI run. rules.py simulates the operating point, where the fast-start boost is off, so the boost wiring was sized by hand (doc/notes/bias-boost-drawing.md) and is not measured.
    * - PD7
      - A pin drawn over a whole strap holds it at one potential, so the
        strap reads almost no current.
@@ -447,7 +447,7 @@ is ``make crossings`` on the design of this section.
      - The row stands. It is recorded with out_of_reach and its three
        attempts in signoff/gilbert.toml (doc/notes/gilbert-gain-attempts.md).
      - ``signoff run signoff/gilbert.toml``, OPEN on that row only.
-       GILBERT_RESULT
+       2.89 dB at ss_cold against 12 dB (CI run, extracted).
    * - PD9
      - CI took 26.5 min (152 CPU minutes). The model bench ran twice,
        idle had four receivers, and about 1.5 us of every record was fast
@@ -460,7 +460,7 @@ is ``make crossings`` on the design of this section.
        every transistor transient side by side, and its fault reruns a
        row at tt alone (iip3_typical).
      - Row fast_start (conv.fast_us, at most 0.5 us). CI time in the
-       README. FAST_RESULT ``make settle`` misses 0.1 dB at ss_cold
+       README. 0.47 us at worst (ss_cold) in the CI run and over the crossings. The CI run took 20.2 minutes on 8 cores, over the 15-minute target (README, signoff/pending). ``make settle`` misses 0.1 dB at ss_cold
        (doc/notes/fast-start-half-microsecond.md and signoff/pending).
    * - PD minor
      - The model bench was never run at ff_hot_high. Three single-line
@@ -472,4 +472,4 @@ is ``make crossings`` on the design of this section.
        case, tests/test_rules.py a strip between two fingers, and the
        startup figures are computed in measure/post.py and tested in
        tests/test_startup.py.
-     - MODELFFHH_RESULT
+     - ff_hot_high: gain error 0.32 dB, IIP3 -26.3 dBm. tests/test_headroom.py, tests/test_rules.py and tests/test_startup.py pass in CI.

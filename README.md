@@ -42,20 +42,25 @@ run.
 
 | Row | Limit | Worst | At |
 |---|---|---|---|
-| Conversion gain | at least 28 dB | 37.6 dB | ss_cold |
-| Supply power at tt | at most 14 mW | 12.3 mW | tt |
+| Conversion gain | at least 28 dB | 37.2 dB | ss_cold |
+| Supply power at tt | at most 14 mW | 11.4 mW | tt |
 | LNA noise figure | at most 4.0 dB | 2.04 dB | ss_hot |
-| S11, 880 to 920 MHz | at most -8 dB | -11.2 dB | ss_hot |
-| Reflex loop gain margin | at least 10 dB | 15.5 dB | ff_cold |
-| Largest idle line | at most -50 dBV | -82.4 dBV | ff_cold |
-| Supply current after start-up | at least 5 mA | 7.19 mA | ss_cold |
-| Model gain against transistors | at most 1.5 dB | 0.36 dB | ff_cold |
-| IIP3 from the model | at least -28 dBm | -26.1 dBm | ff_cold |
-| Wake-up time from en | at most 10 us | 1.29 us | ss_cold |
-| Supply current, en low, tt | at most 1 uA | 165 nA | tt |
-| Supply current, en low | at most 10 uA | 450 nA | ss_hot |
-| Supply current after restart | within 2 % | 0.0004 % | ss_cold |
-| Least Vds - Vdsat | at least 50 mV | 74 mV | ss_cold |
+| S11, 880 to 920 MHz | at most -8 dB | -11.4 dB | ss_hot |
+| Reflex loop gain margin | at least 10 dB | 15.7 dB | ff_cold |
+| Largest idle line | at most -50 dBV | -82.6 dBV | ff_cold |
+| Supply current after start-up | at least 5 mA | 6.64 mA | ss_cold |
+| Model gain against transistors | at most 1.5 dB | 0.37 dB | ff_cold |
+| IIP3 from the model | at least -28 dBm | -26.2 dBm | ff_cold |
+| Wake-up time from en | at most 10 us | 0.59 us | ss_cold |
+| Fast start, en to fast falling | at most 0.5 us | 0.47 us | ss_cold |
+| LNA gates settled after a 5 us or 1 ms ramp | at most 10 us | 6.31 us | ss_cold |
+| Supply current, en low, tt | at most 1 uA | 253 nA | tt |
+| Supply current, en low | at most 10 uA | 637 nA | ff_cold |
+| Supply current after restart | within 2 % | 0.016 % | ff_cold |
+| Least Vds - Vdsat | at least 50 mV | 75 mV | ss_cold |
+
+These figures come from a whole run of .ci/run in a fresh clone of commit
+79cbe22 (extracted cells). The crossings are in doc/datasheet.rst.
 
 The stretch IIP3 of -22 dBm is not met, and neither is the gilbert cell's
 own gain row once the cell is loaded by if_return as in the receiver
@@ -88,6 +93,36 @@ and extracts the core, and compiles the Verilog-A model first.
 | `make sheet-plots` | NF and S11 against frequency and the worst-case loop gain, into doc/plots/ |
 
 CI runs `make test` through .ci/run and then prints signoff/pending.
+
+That run took 20.2 minutes on 8 cores, against a target of 15 minutes
+(signoff/pending). `signoff run signoff/nevrflx.toml` took 14.3 minutes of
+it for its rows and 2.9 minutes for its faults. The table gives the CPU
+seconds of each bench at tt, from `signoff sim CONFIG BENCH --corner tt
+-j 1` under the shell's time on the same machine, except where a row says
+otherwise. The transient benches run at four corners, and leak runs 10
+mismatch samples at tt only.
+
+| Bench | CPU seconds at tt |
+|---|---|
+| conv (0.9 us) | 156 |
+| idle (two receivers, 1.1 us) | 312 |
+| model (block runs, fit, model runs, transistor conv and two-tone) | 647 |
+| leak, one sample (0.8 us) | about 150, the wall time of a sample in that CI run |
+| ramp (5 us and 1 ms ramps) | 52 |
+| startup | 31 |
+| loop | 11 |
+| headroom | 7 |
+| nf | 6 |
+| s11 | 6 |
+| bias_step (signoff/bias.toml) | 18 |
+| lna_core (signoff/lna_core.toml) | 21 |
+| gilbert (signoff/gilbert.toml) | 3 |
+
+conv now costs about 175 CPU seconds for each microsecond of transient at
+10 ps steps (extracted, 162 s for 0.9 us; 152 s on the schematic), against
+about 110 on the schematic before the fast-start boost and the 2 pF LO
+coupling, so the shorter records saved less than they were meant to. Which
+of the two changes costs the time was not measured.
 
 ## 4 Sign-off
 
