@@ -637,7 +637,7 @@ startup_never_off       start-up sense device's gate on vss, schematic bias_star
 startup_pull_up_ungated start-up pull-up's gate on vss, not on the     powerdown_current_typical
                         inverted enable, schematic and drawing
 quad_gate_wrong_lo      quad device q3's gate on lo_n in the drawing   LVS of gilbert
-rf_tank_load_open       900 MHz tank load resistors ten times too long iip3
+rf_tank_load_open       900 MHz tank load resistors ten times too long iip3_typical
 ======================= ============================================== ===========================
 
 With rf_tank_load_open the RF pass gains 6.8 dB at ff_cold and the
