@@ -104,7 +104,28 @@ conv: $(SETUP) $(EXTRACTED) $(MODEL)
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: pytest rules signoff
+# test runs pytest, rules and every sign-off configuration side by side,
+# each into its own log under build/test, since the receiver's runs keep
+# the cores busy for most of the time. The logs are printed whole in a
+# fixed order once all have ended, and a job that failed or left no exit
+# status fails the target.
+TEST_JOBS := pytest rules $(CONFIGS:signoff/%.toml=signoff-%)
+
+test: $(SETUP) $(EXTRACTED) $(MODEL)
+	@rm -rf build/test && mkdir -p build/test
+	@for job in $(TEST_JOBS); do \
+	  ( $(MAKE) --no-print-directory $$job > build/test/$$job.log 2>&1; \
+	    echo $$? > build/test/$$job.rc ) & \
+	done; \
+	wait; \
+	status=0; \
+	for job in $(TEST_JOBS); do \
+	  echo "== $$job"; \
+	  cat build/test/$$job.log; \
+	  rc=$$(cat build/test/$$job.rc 2>/dev/null || echo none); \
+	  [ "$$rc" = 0 ] || { echo "== $$job failed (exit status $$rc)"; status=1; }; \
+	done; \
+	exit $$status
 
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
@@ -114,6 +135,9 @@ signoff: $(SETUP) $(EXTRACTED) $(MODEL)
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+signoff-%: $(SETUP) $(EXTRACTED) $(MODEL)
+	signoff run signoff/$*.toml
 
 # -----------------------------------------------------------------------------
 # Recorded sweeps

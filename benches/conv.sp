@@ -41,13 +41,16 @@ xload   if_p   if_n   if_load
 * the long record.
 .csparam tstop={tstop}
 .csparam wstart={tstop-100n}
-.options method=gear reltol=1e-4
+* Steps of at most 20 ps with trtol=20 cost two thirds of the CPU time of
+* 10 ps steps and give 0.04 dB less gain at tt, with the same supply,
+* fast start and wake-up (doc/notes/ci-time-records.md).
+.options method=gear reltol=1e-4 trtol=20
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(if_p) v(if_n) v(emf) v(en) v(vdd) i(vsup) v(xdut.xrx.xlna.gate_p) v(xdut.xrx.xlna.gate_n) v(xdut.xrx.fast)
-tran 10p $&tstop 0 10p
+tran 20p $&tstop 0 20p
 
 * supply power over the FFT window
 let psup = -i(vsup)*v(vdd)

@@ -51,7 +51,9 @@ xopen   idle_case rct=1e12
 * in the LO-harmonic bins. The run ends 400 ns after the kick, so the last
 * window lies exactly 320 LO periods after the one before the kick, and
 * the LO lines of the two windows are in phase.
-.options method=gear reltol=1e-4
+* trtol=20 as in conv: about a tenth less CPU time, largest line within
+* 0.2 dB at tt (doc/notes/ci-time-records.md).
+.options method=gear reltol=1e-4 trtol=20
 .control
 set wr_singlescale
 set wr_vecnames

@@ -34,18 +34,22 @@ xlo     lo_p   lo_n   lo_source
 xdut    rf_p rf_n lo_p lo_n if_p if_n en vdd 0 nevrflx
 xload   if_p   if_n   if_load
 
-* The fast start ends within 0.5 us of en, so the last 100 ns start 0.2 us
-* after it.
-.options method=gear reltol=1e-4
+* leak runs at tt only, where the fast start ends about 0.31 us after en,
+* so the last 100 ns, 0.4 to 0.5 us, start about 0.08 us after it. post.py
+* refuses a record whose fast start has not ended 50 ns before the window.
+* Steps and trtol as in conv. Sample 1 reads within 0.06 dB of a 0.8 us
+* run at 10 ps (doc/notes/ci-time-records.md).
+.options method=gear reltol=1e-4 trtol=20
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.xrx.mif_p) v(xdut.xrx.mif_n)
-tran 10p 800n 0 10p
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.xrx.mif_p) v(xdut.xrx.mif_n) v(vdd) v(xdut.xrx.fast)
+tran 20p 500n 0 20p
 let vifd = v(if_p) - v(if_n)
 let vant = v(rf_p) - v(rf_n)
 let vmif = v(xdut.xrx.mif_p) - v(xdut.xrx.mif_n)
-wrdata leak.dat vifd vant vmif
+let vfast = v(xdut.xrx.fast)/v(vdd)
+wrdata leak.dat vifd vant vmif vfast
 .endc
 .end

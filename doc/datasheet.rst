@@ -132,7 +132,8 @@ Silent (nf, s11)            source present, amplitude 0, quad balanced
 
 The conversion gain is the 100 MHz line of the differential IF voltage over
 the 900 MHz line of the available source voltage, both taken by
-measure/post.py from the last 100 ns of a 0.9 us transient at 10 ps steps.
+measure/post.py from the last 100 ns of a 0.9 us transient with steps of
+at most 20 ps (trtol=20, 0.04 dB below 10 ps steps at tt).
 The record is resampled to 4096 uniform points and transformed without a
 taper, since 100 ns holds whole periods of 100, 800 and 900 MHz. The
 receiver starts powered down with the LO running, and en rises at 10 ns.

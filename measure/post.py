@@ -247,11 +247,17 @@ def idle(folder):
     }
 
 
+LEAK_AFTER_FAST_S = 50e-9
+
+
 def leak(folder):
     """LO line at the IF output, at the mixer output and at the antenna
-    port."""
-    time, col = sp.read_wrdata(os.path.join(folder, "leak.dat"), ["vifd", "vant", "vmif"])
+    port. The fast start must have ended LEAK_AFTER_FAST_S before the
+    window, or the window holds the release of the bias switches."""
+    time, col = sp.read_wrdata(os.path.join(folder, "leak.dat"), ["vifd", "vant", "vmif", "vfast"])
     start, stop = last_window(time)
+    if np.any(col["vfast"][time >= start - LEAK_AFTER_FAST_S] >= 0.5):
+        raise sp.RecordError(f"the fast start has not ended {LEAK_AFTER_FAST_S * 1e9:.0f} ns before the window")
     freq, out = sp.line_spectrum(time, col["vifd"], start, stop)
     _, antenna = sp.line_spectrum(time, col["vant"], start, stop)
     _, mixer = sp.line_spectrum(time, col["vmif"], start, stop)

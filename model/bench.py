@@ -85,7 +85,8 @@ def block_runs(env, netlist, pool):
     static_run = pool.submit(runs.simulate, env, "static", netlist, deck("static"))
     mixer_run = pool.submit(runs.simulate, env, "mixer", netlist, deck("mixer"))
     sweep_run = pool.submit(runs.simulate, env, "sweep", netlist, deck("sweep"))
-    folder, _ = lna_run.result()
+    folder, lna_output = lna_run.result()
+    fit.running_supply_ma(lna_output)
     _, static_output = static_run.result()
     mixer_folder, _ = mixer_run.result()
 

@@ -327,12 +327,17 @@ def test_idle_without_the_open_tap_case_fails(tmp_path):
     assert post.main(["post.py", "idle", str(tmp_path)]) == 1
 
 
-def test_leak_known_answer(tmp_path):
+def leak_record(folder, fast_ends=40e-9):
     time = uneven_time(stop=200e-9)
-    write_record(tmp_path, "leak.dat",
+    write_record(folder, "leak.dat",
                  {"vifd": sine(time, 2e-3, 800e6) + sine(time, 5e-3, 1600e6),
                   "vant": sine(time, 1e-3, 800e6),
-                  "vmif": sine(time, 8e-3, 800e6) + sine(time, 20e-3, 100e6)}, time)
+                  "vmif": sine(time, 8e-3, 800e6) + sine(time, 20e-3, 100e6),
+                  "vfast": (time < fast_ends).astype(float)}, time)
+
+
+def test_leak_known_answer(tmp_path):
+    leak_record(tmp_path)
     figures = post.leak(str(tmp_path))
     assert figures["lo_if_dbv"] == pytest.approx(sp.dbv_rms(2e-3), abs=0.05)
     assert figures["lo_mif_dbv"] == pytest.approx(sp.dbv_rms(8e-3), abs=0.05)
@@ -343,6 +348,14 @@ def test_leak_without_the_mixer_output_fails(tmp_path):
     time = uneven_time(stop=200e-9)
     write_record(tmp_path, "leak.dat", {"vifd": sine(time, 2e-3, 800e6), "vant": sine(time, 1e-3, 800e6)}, time)
     assert post.main(["post.py", "leak", str(tmp_path)]) == 1
+
+
+def test_leak_fast_start_ending_late_fails(tmp_path):
+    # the window is 100 to 200 ns, so fast must be low from 50 ns on
+    leak_record(tmp_path, fast_ends=60e-9)
+    assert post.main(["post.py", "leak", str(tmp_path)]) == 1
+    leak_record(tmp_path, fast_ends=45e-9)
+    assert post.main(["post.py", "leak", str(tmp_path)]) == 0
 
 
 # ----------------------------------------------------------------------------

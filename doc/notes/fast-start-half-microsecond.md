@@ -47,6 +47,16 @@ width, so it is neither the rectified LO ripple nor the switch resistance.
 Its cause was not found. Each 0.1 mV of the LNA gate is about 0.02 dB of
 conversion gain.
 
+A later scratch run points at a coupling path. Started from the
+operating point with the LO running from the first step, the receiver's
+LNA gate islands fall 6 mV below vb_lna within 10 ns, and they stay within
+0.3 mV with the LO at rest (doc/notes/ci-time-records.md). The first LO
+edges move the mixer's output common mode, which reaches the islands
+through the return's 3.16 pF. A common mode that still moves while the
+switches are closed would pass its current through them, and one that
+moves after fast falls would shift the islands. This was not measured
+during the fast start.
+
 ## Fix
 
 Attempt 4 is the design. fast falls by 0.45 us at ss_cold (table in the
