@@ -142,7 +142,8 @@ fast_start), so the windows from 0.7 us follow it by 0.2 us or more. The
 bench prints the gain of the window before the last and the move of the
 LNA gates over both windows (gate_drift_mv) in every run. ``make settle``
 (doc/runs/settle.txt, extracted) compares every printed figure with the
-last window of a 5 us run at tt and ss_cold. The table gives the result.
+last window of a 5 us run at tt and ss_cold. The table gives the result,
+from runs at 10 ps steps before conv moved to 20 ps.
 
 ========== ============ ============ =========== ==================
 Corner     Gain, 0.9 us Gain, 5 us   Difference  LNA gates, 0.9 us
@@ -172,23 +173,24 @@ of the same run (section 7).
 ========================================== ============ ========== ========= ==========
 Row                                        Limit        Worst      At        Source
 ========================================== ============ ========== ========= ==========
-Conversion gain at tt                      >= 28 dB     41.0 dB    tt        extracted
+Conversion gain at tt                      >= 28 dB     40.9 dB    tt        extracted
 Conversion gain                            >= 28 dB     37.2 dB    ss_cold   extracted
 Supply power at tt                         <= 14 mW     11.4 mW    tt        extracted
 LNA noise figure at 900 MHz                <= 4.0 dB    2.04 dB    ss_hot    extracted
-S11, 880 to 920 MHz                        <= -8 dB     -11.2 dB   ss_hot    extracted
+S11, 880 to 920 MHz                        <= -8 dB     -11.4 dB   ss_hot    extracted
 Reflex loop gain margin                    >= 10 dB     15.7 dB    ff_cold   extracted
-Largest idle line at the IF pins           <= -50 dBV   -82.6 dBV  ff_cold   extracted
+Largest idle line at the IF pins           <= -50 dBV   -82.7 dBV  ff_cold   extracted
 Supply current after a 50 us ramp          >= 5 mA      6.64 mA    ss_cold   extracted
-Model gain against the transistors         <= 1.5 dB    0.37 dB    ff_cold   model and extracted
+Model gain against the transistors         <= 1.5 dB    0.35 dB    ff_cold   model and extracted
 IIP3, tones at 895 and 905 MHz             >= -28 dBm   -26.2 dBm  ff_cold   model
 Cascaded noise figure (stretch, estimate)  <= 6 dB      4.15 dB    ss_hot    budget
 IIP3 (stretch)                             >= -22 dBm   -26.2 dBm  ff_cold   model, unmet
 ========================================== ============ ========== ========= ==========
 
-These figures come from a whole run of .ci/run in a fresh clone of the
-design of this datasheet (commit 79cbe22), which differs from the present
-one only in a drawing helper whose GDS is identical. The idle line
+These figures come from a whole run of .ci/run in a fresh clone of
+commit c93618d, in which conv, idle and leak run with steps of at most
+20 ps (trtol=20) and the model's LNA block run starts from the operating
+point (doc/notes/ci-time-records.md). The idle line
 includes the LO-harmonic bins, measured against the 100 ns before the kick,
 and the open balun tap. Its largest line is a 10 MHz common-mode line with
 the tap open.
@@ -199,7 +201,9 @@ the tap open.
 The table gives each figure at the locked corners and at the crossings of
 the present design. Locked corners come from the same CI run as section
 6.1 and crossings from ``make crossings`` (doc/runs/crossings.txt), both
-on the extracted core. The model at ff_hot_high comes from ``make
+on the extracted core. The crossings were run before conv, idle and leak
+moved to 20 ps steps (commit 79cbe22), which took up to 0.08 dB off the
+conversion gain at the locked corners. The model at ff_hot_high comes from ``make
 build/model/runs/ff_hot_high.txt`` (doc/runs/model_corners.txt). Supply
 power is a row at tt alone, so CI prints it only there. The supply current
 with en low is the largest of the three low intervals, one of which holds
@@ -209,12 +213,12 @@ en at 0.3 vdd. P1dB, selectivity and LO leakage over 100 samples
 ================================ =========== =========== =========== =========== =========== =========== =========== ===========
 Figure                           tt          ss_hot      ss_cold     ff_cold     ff_hot_low  ff_hot_high ss_bcs      ff_wcs
 ================================ =========== =========== =========== =========== =========== =========== =========== ===========
-Conversion gain (dB)             40.96       39.15       37.24       42.21       42.90       44.13       40.65       38.99
+Conversion gain (dB)             40.92       39.08       37.17       42.20       42.90       44.13       40.65       38.99
 Supply power (mW)                11.39       -           -           -           14.84       17.42       9.36        9.84
 LNA noise figure (dB)            1.77        2.04        1.59        1.53        1.98        1.97        1.54        1.58
 S11, worst 880-920 MHz (dB)      -12.11      -11.35      -12.75      -13.13      -11.76      -11.46      -11.46      -14.74
 Loop gain margin (dB)            16.83       17.29       18.63       15.67       15.38       14.72       16.63       17.52
-Largest idle line (dBV)          -83.9       -85.9       -85.6       -82.6       -83.1       -82.7       -82.5       -85.5
+Largest idle line (dBV)          -83.8       -85.6       -85.5       -82.7       -83.1       -82.7       -82.5       -85.5
 Current after start-up (mA)      9.56        9.67        6.64        9.80        13.18       13.94       8.37        7.85
 Least Vds - Vdsat (mV)           190         91          75          177         79          87          56          167
 Fast start, en to fast (us)      0.31        0.35        0.47        0.28        0.22        0.22        0.32        0.42
@@ -222,8 +226,8 @@ Wake-up (us)                     0.49        0.49        0.59        0.39       
 Gate settling after ramp (us)    3.49        5.97        6.31        1.65        0.00        2.03        3.40        3.41
 Supply current, en low (nA)      253         216         15          637         4662        6027        8           644
 Restart current change (%)       0.0049      0.0017      0.0007      0.0162      0.0220      0.0362      0.0003      0.0200
-IIP3, model (dBm)                -24.5       -25.1       -24.7       -26.2       -           -26.3       -           -
-Model gain error (dB)            0.12        0.16        0.09        0.37        -           0.32        -           -
+IIP3, model (dBm)                -24.5       -24.9       -24.7       -26.2       -           -26.3       -           -
+Model gain error (dB)            0.08        0.24        0.17        0.35        -           0.32        -           -
 ================================ =========== =========== =========== =========== =========== =========== =========== ===========
 
 The supply power exceeds 14 mW at ff_hot_low (14.8 mW) and ff_hot_high
@@ -348,8 +352,10 @@ of the antenna port is the user's.
 
 There is no trim. The table gives the LO line at the IF pins and at the
 antenna port over fixed-seed mismatch samples at tt (``make mismatch``,
-doc/runs/mismatch.txt, 100 samples, extracted). CI runs 10 of the same
-samples, whose largest values are -96.0 dBV and -77.2 dBm.
+doc/runs/mismatch.txt, 100 samples, extracted), run on an earlier design
+with the leak bench of that time at 10 ps steps. CI runs 10 of the same samples for
+0.5 us at 20 ps steps, whose largest values on the present design are
+-101.3 dBV and -84.0 dBm (CI run of commit c93618d).
 
 ======================================= ========= ========= =========
 Figure, 100 samples at tt               Least     Median    Largest

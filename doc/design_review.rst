@@ -139,11 +139,13 @@ were re-run. The findings and their covering runs are below.
        settling.
      - minor
      - The LNA gate bias settles with about 1.3 us after the LO starts
-       (doc/notes). conv runs for 1.6 us at 10 ps steps and prints the
-       gain of the window before the last (gain_prev_db) and the difference
-       (settling_db).
-     - conv bench. settling_db 0.025 to 0.032 dB at the four corners (CI's
-       signoff run, extracted) and 0.020 to 0.034 dB at the crossings.
+       (doc/notes). conv prints the gain of the window before the last
+       (gain_prev_db) and the difference (settling_db). It now runs for
+       0.9 us after a fast start of the gate islands (PD9).
+     - conv bench. settling_db 0.025 to 0.032 dB at the four corners
+       with 1.6 us records (CI's signoff run, extracted) and 0.020 to
+       0.034 dB at the crossings. The 0.9 us record against a 5 us one is
+       in section 5 (PD9, ``make settle``).
    * - RV2
      - The common-mode loop with the centre tap open had the least margin,
        12.4 dB at ss_hot on the schematic. The extracted core without the
@@ -458,10 +460,17 @@ is ``make crossings`` on the design of this section.
        end 0.4 to 0.5 us after it. idle runs two kicked receivers and reads
        its LO reference in the 100 ns before the kick. The model bench runs
        every transistor transient side by side, and its fault reruns a
-       row at tt alone (iip3_typical).
+       row at tt alone (iip3_typical). conv, idle and leak run with steps
+       of at most 20 ps and trtol=20, leak for 0.5 us, the model's LNA
+       block run from the operating point for 0.4 us, the longest benches
+       start first, and make test runs its jobs side by side
+       (doc/notes/ci-time-records.md).
      - Row fast_start (conv.fast_us, at most 0.5 us). CI time in the
-       README. 0.47 us at worst (ss_cold) in the CI run and over the crossings. The CI run took 20.2 minutes on 8 cores, over the 15-minute target (README, signoff/pending). ``make settle`` misses 0.1 dB at ss_cold
-       (doc/notes/fast-start-half-microsecond.md and signoff/pending).
+       README. 0.47 us at worst (ss_cold) in the CI run and over the
+       crossings. .ci/run in a fresh clone of commit c93618d with an empty
+       HOME took 13.6 minutes on 8 cores. ``make settle`` misses 0.1 dB at
+       ss_cold (doc/notes/fast-start-half-microsecond.md and
+       signoff/pending).
    * - PD minor
      - The model bench was never run at ff_hot_high. Three single-line
        changes survived the tests (headroom figure doubled, a strip between

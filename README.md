@@ -47,9 +47,9 @@ run.
 | LNA noise figure | at most 4.0 dB | 2.04 dB | ss_hot |
 | S11, 880 to 920 MHz | at most -8 dB | -11.4 dB | ss_hot |
 | Reflex loop gain margin | at least 10 dB | 15.7 dB | ff_cold |
-| Largest idle line | at most -50 dBV | -82.6 dBV | ff_cold |
+| Largest idle line | at most -50 dBV | -82.7 dBV | ff_cold |
 | Supply current after start-up | at least 5 mA | 6.64 mA | ss_cold |
-| Model gain against transistors | at most 1.5 dB | 0.37 dB | ff_cold |
+| Model gain against transistors | at most 1.5 dB | 0.35 dB | ff_cold |
 | IIP3 from the model | at least -28 dBm | -26.2 dBm | ff_cold |
 | Wake-up time from en | at most 10 us | 0.59 us | ss_cold |
 | Fast start, en to fast falling | at most 0.5 us | 0.47 us | ss_cold |
@@ -60,7 +60,7 @@ run.
 | Least Vds - Vdsat | at least 50 mV | 75 mV | ss_cold |
 
 These figures come from a whole run of .ci/run in a fresh clone of commit
-79cbe22 (extracted cells). The crossings are in doc/datasheet.rst.
+c93618d (extracted cells). The crossings are in doc/datasheet.rst.
 
 The stretch IIP3 of -22 dBm is not met, and neither is the gilbert cell's
 own gain row once the cell is loaded by if_return as in the receiver
@@ -93,36 +93,38 @@ and extracts the core, and compiles the Verilog-A model first.
 | `make sheet-plots` | NF and S11 against frequency and the worst-case loop gain, into doc/plots/ |
 
 CI runs `make test` through .ci/run and then prints signoff/pending.
+make test runs pytest, the current-density rules and the four sign-off
+configurations side by side, each into its own log under build/test, and
+prints the logs in a fixed order when all have ended.
 
-That run took 20.2 minutes on 8 cores, against a target of 15 minutes
-(signoff/pending). `signoff run signoff/nevrflx.toml` took 14.3 minutes of
-it for its rows and 2.9 minutes for its faults. The table gives the CPU
-seconds of each bench at tt, from `signoff sim CONFIG BENCH --corner tt
--j 1` under the shell's time on the same machine, except where a row says
-otherwise. The transient benches run at four corners, and leak runs 10
-mismatch samples at tt only.
+The run of commit c93618d took 13.6 minutes on 8 cores, within the target
+of 15 minutes. `signoff run signoff/nevrflx.toml` took 9.8 minutes of it
+for its rows and 3.5 minutes for its faults. The table gives the CPU
+seconds of each bench at tt on the same machine, one ngspice thread a run.
+The transient benches run at four corners, and leak runs 10 mismatch
+samples at tt only.
 
-| Bench | CPU seconds at tt |
-|---|---|
-| conv (0.9 us) | 156 |
-| idle (two receivers, 1.1 us) | 312 |
-| model (block runs, fit, model runs, transistor conv and two-tone) | 647 |
-| leak, one sample (0.8 us) | about 150, the wall time of a sample in that CI run |
-| ramp (5 us and 1 ms ramps) | 52 |
-| startup | 31 |
-| loop | 11 |
-| headroom | 7 |
-| nf | 6 |
-| s11 | 6 |
-| bias_step (signoff/bias.toml) | 18 |
-| lna_core (signoff/lna_core.toml) | 21 |
-| gilbert (signoff/gilbert.toml) | 3 |
+| Bench | CPU seconds at tt | Measured by |
+|---|---|---|
+| conv (0.9 us, 20 ps steps) | 103 | scratch copy of the CI deck under the shell's time |
+| idle (two receivers, 1.1 us) | 279 | scratch copy of the CI deck under the shell's time |
+| model (block runs, fit, model runs, transistor conv and two-tone) | 460 | `signoff sim signoff/nevrflx.toml model --corner tt` under the shell's time |
+| leak, one sample (0.5 us, 20 ps steps) | 55 | scratch copy of the CI deck under the shell's time |
+| ramp (5 us and 1 ms ramps) | 52 | `signoff sim ... --corner tt -j 1`, before these changes |
+| startup | 31 | as ramp |
+| loop | 11 | as ramp |
+| headroom | 7 | as ramp |
+| nf | 6 | as ramp |
+| s11 | 6 | as ramp |
+| bias_step (signoff/bias.toml) | 18 | as ramp |
+| lna_core (signoff/lna_core.toml) | 21 | as ramp |
+| gilbert (signoff/gilbert.toml) | 3 | as ramp |
 
-conv now costs about 175 CPU seconds for each microsecond of transient at
-10 ps steps (extracted, 162 s for 0.9 us; 152 s on the schematic), against
-about 110 on the schematic before the fast-start boost and the 2 pF LO
-coupling, so the shorter records saved less than they were meant to. Which
-of the two changes costs the time was not measured.
+The extracted receiver costs about 175 CPU seconds for each microsecond
+of transient at 10 ps steps, almost all of it in the evaluation of its
+transistors. conv, idle and leak therefore run with steps of at most 20 ps
+and trtol=20, which costs conv 0.04 dB of gain at tt, and the model's LNA
+block run starts from the operating point (doc/notes/ci-time-records.md).
 
 ## 4 Sign-off
 
