@@ -130,11 +130,7 @@ test: $(SETUP) $(EXTRACTED) $(MODEL)
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP) $(EXTRACTED) $(MODEL)
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+signoff: $(CONFIGS:signoff/%.toml=signoff-%)
 
 signoff-%: $(SETUP) $(EXTRACTED) $(MODEL)
 	signoff run signoff/$*.toml

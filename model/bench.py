@@ -86,7 +86,7 @@ def block_runs(env, netlist, pool):
     mixer_run = pool.submit(runs.simulate, env, "mixer", netlist, deck("mixer"))
     sweep_run = pool.submit(runs.simulate, env, "sweep", netlist, deck("sweep"))
     folder, lna_output = lna_run.result()
-    fit.running_supply_ma(lna_output)
+    running_supply_ma(lna_output)
     _, static_output = static_run.result()
     mixer_folder, _ = mixer_run.result()
 
@@ -111,17 +111,36 @@ def block_runs(env, netlist, pool):
     return records
 
 
+def printed(output, name):
+    """The one value that a run's log prints as 'name = number'."""
+    found = re.findall(rf"^{name} = (\S+)$", output, re.M)
+    if len(found) != 1:
+        raise fit.FitError(f"the run printed no single {name}")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise fit.FitError(f"{name} = {found[0]} is not a number") from error
+
+
+def running_supply_ma(output):
+    """Supply current of a run that starts from the operating point. A
+    failed operating point goes on as a transient from wherever it
+    stopped, so a run whose bias is not up is refused."""
+    supply = printed(output, "supply_ma")
+    if not supply >= post.LEAST_SUPPLY_MA:
+        raise fit.FitError(f"supply current {supply:.3g} mA, so the bias is not up")
+    return supply
+
+
 def transistor_conv(env, netlist):
     """The conv bench itself on the transistors: gain and supply."""
     folder, output = runs.simulate(env, "conv", netlist, runs.body(os.path.join(runs.ROOT, "benches", "conv.sp")))
     figures = post.conv(folder)
-    supply = re.findall(r"^supply_mw = (\S+)$", output, re.M)
-    if len(supply) != 1:
-        raise fit.FitError("conv printed no supply_mw")
+    supply = printed(output, "supply_mw")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise fit.FitError("SIGNOFF_VDD is not set")
-    figures["supply_ma"] = float(supply[0]) / vdd
+    figures["supply_ma"] = supply / vdd
     return figures
 
 

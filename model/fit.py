@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import re
 
 import numpy as np
 
@@ -158,25 +157,6 @@ def lna_products(time, gate, rfm, ifl, start, stop):
     if min(b_gate, b_out, rf) <= 0:
         raise FitError("the lna run lost a tone")
     return {"b_gate": b_gate, "b_out": b_out, "cross_ratio": cross / rf, "im3_ratio": im3 / b_out}
-
-
-LEAST_SUPPLY_MA = 5.0
-
-
-def running_supply_ma(output):
-    """Supply current printed by a run that starts from the operating
-    point. A failed operating point goes on as a transient from wherever
-    it stopped, so a run whose bias is not up is refused."""
-    found = re.findall(r"^supply_ma = (\S+)$", output, re.M)
-    if len(found) != 1:
-        raise FitError("the run printed no single supply_ma")
-    try:
-        supply = float(found[0])
-    except ValueError as error:
-        raise FitError(f"supply_ma = {found[0]} is not a number") from error
-    if not supply >= LEAST_SUPPLY_MA:
-        raise FitError(f"supply current {supply:.3g} mA, so the bias is not up")
-    return supply
 
 
 def drain_terms(products, k3):

@@ -233,13 +233,3 @@ def test_device_noise_needs_its_total():
 def test_source_density_of_100_ohm():
     assert fit.source_density() == pytest.approx(1.6011e-18, rel=1e-4)
 
-
-def test_running_supply_known_answer():
-    assert fit.running_supply_ma("x\nsupply_ma = 9.25\n") == pytest.approx(9.25)
-
-
-def test_running_supply_refuses_a_dead_bias_a_garble_or_none():
-    for output in ("supply_ma = 0.02\n", "supply_ma = nan\n", "supply_ma = x\n", "nothing\n",
-                   "supply_ma = 9\nsupply_ma = 9\n"):
-        with pytest.raises(fit.FitError):
-            fit.running_supply_ma(output)

@@ -58,3 +58,16 @@ def test_model_has_the_ports_of_the_transistor_top():
         top = [line.split() for line in handle if line.lower().startswith(".subckt nevrflx")]
     wrapper = [line.split() for line in runs.model("* card").splitlines() if line.startswith(".subckt")]
     assert len(top) == 1 and wrapper == top
+
+
+def test_running_supply_known_answer():
+    from model import bench
+    assert bench.running_supply_ma("x\nsupply_ma = 9.25\n") == pytest.approx(9.25)
+
+
+def test_running_supply_refuses_a_dead_bias_a_garble_or_none():
+    from model import bench
+    for output in ("supply_ma = 0.02\n", "supply_ma = nan\n", "supply_ma = x\n", "nothing\n",
+                   "supply_ma = 9\nsupply_ma = 9\n"):
+        with pytest.raises(bench.fit.FitError):
+            bench.running_supply_ma(output)
