@@ -274,11 +274,10 @@ SHEET_LOCKED     := tt ss_hot ss_cold ff_cold
 SHEET_CORNERS    := $(SHEET_LOCKED) ff_hot_low ff_hot_high ss_bcs ff_wcs
 SHEET_CONFIGS    := $(SHEET_CORNERS:%=$(SHEET)/nevrflx-%.toml)
 SHEET_NOTE       := figures from the schematic with the drawn cells extracted
-SELECTIVITY_MHZ  := 900 700 100 850
 P1DB_STEP        := 2
 P1DB_TOP         := -10
 
-SELECTIVITY_RUNS := $(foreach corner,$(SHEET_CORNERS),$(SELECTIVITY_MHZ:%=$(SHEET)/tone/$(corner)/%_-50.txt))
+SELECTIVITY_RUNS := $(SHEET_CORNERS:%=$(SHEET)/selectivity/%.txt) $(SHEET_CORNERS:%=$(SHEET)/tone/%/850_-50.txt)
 P1DB_CURVES      := $(SHEET_CORNERS:%=$(SHEET)/p1db/%.txt)
 
 .PHONY: selectivity p1db sheet-plots sheet-extracted
@@ -330,16 +329,30 @@ $(SHEET)/tone/%.txt: benches/tone.sp measure/post.py $(SHEET_CONFIGS) | $(SETUP)
 	    echo "no figures: $$(tail -n 3 $$out.log | tr '\n' ' ')"; } > $@
 
 # --- selectivity --------------------------------------------------------------
+# The selectivity bench gives the image and IF rejection, and a tone run at
+# 850 MHz the half-IF line, each at every corner.
+
+$(SHEET)/selectivity/%.txt: benches/selectivity.sp measure/post.py $(SHEET_CONFIGS) | $(SETUP) $(MODEL) sheet-extracted
+	@mkdir -p $(@D) $(SHEET)/runs
+	@out=$(SHEET)/runs/selectivity-$*; \
+	command="signoff sim $(SHEET)/nevrflx-$*.toml selectivity --corner $* -j 1 --out $$out"; \
+	echo "$$command"; \
+	$$command > $$out.log 2>&1; \
+	{ echo "\$$ $$command"; \
+	  cat $$out/spec/selectivity/*/post.log 2>/dev/null | grep ' = ' || \
+	    echo "no figures: $$(tail -n 3 $$out.log | tr '\n' ' ')"; } > $@
 
 selectivity: $(SELECTIVITY_RUNS)
 	@mkdir -p doc/runs
-	@$(PYTHON) measure/selectivity.py $(SHEET)/tone $(SHEET_CORNERS) > $(SHEET)/selectivity.txt; \
+	@$(PYTHON) measure/selectivity.py $(SHEET)/selectivity $(SHEET)/tone $(SHEET_CORNERS) > $(SHEET)/selectivity.txt; \
 	status=$$?; \
-	{ echo "# make selectivity: signoff sim $(SHEET)/nevrflx-CORNER.toml tone --corner CORNER --at ftone=MHZe6 --at pin_dbm=-50, $(SHEET_NOTE)"; \
+	{ echo "# make selectivity: signoff sim $(SHEET)/nevrflx-CORNER.toml selectivity --corner CORNER, and tone --at ftone=850e6 --at pin_dbm=-50, $(SHEET_NOTE)"; \
 	  echo; \
-	  echo "Gain from the antenna to the 100 MHz IF line at -50 dBm available, 800 MHz LO,"; \
-	  echo "last 100 ns of 0.9 us. The unwanted tones are given against the 900 MHz"; \
-	  echo "conversion gain of the same corner, so a negative number is rejection."; \
+	  echo "Rejection of each unwanted tone at -50 dBm against the conversion gain at its"; \
+	  echo "own IF line, 800 MHz LO. The selectivity bench takes the image at 693.3 MHz"; \
+	  echo "and the antenna tone at 100 MHz from the last 300 ns of 1 us, and the gain is"; \
+	  echo "its wanted pair interpolated to 100 MHz. The half-IF tone at 850 MHz is a tone"; \
+	  echo "run of its own, last 100 ns of 0.9 us."; \
 	  echo; cat $(SHEET)/selectivity.txt; } > doc/runs/selectivity.txt; \
 	cat doc/runs/selectivity.txt; exit $$status
 

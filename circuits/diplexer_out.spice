@@ -28,20 +28,29 @@ xc_it2_n   tap_n     lna_n      cap_cmim  w=60.1u  l=60.1u             $ second 
 xr_it_n    tap_n     lna_n      vss       rppd     w=2u   l=2.8u  b=0  $ 397 ohm, IF gain 23 dB, loaded Q 2.4
 
 * --- RF branch to the mixer -------------------------------------------------
-xc_o_p     tap_p     rf_p       cap_cmim  w=25.8u  l=25.8u             $ 1.0 pF DC block, 1.6 kohm at 100 MHz
-xc_sh_p    rf_p      vss        cap_cmim  w=16.3u  l=16.3u             $ 0.4 pF, divider of 0.8 to the mixer
+* The image notch sits at the mixer side of the DC block, where the source
+* impedance is a few hundred ohms, and not at the tank tap, where a Q = 10
+* notch reached only 14 dB at the cmim corners. Above its resonance the
+* notch is an inductive shunt that resonates with xc_o above the band, so
+* xc_o and xc_sh set the 900 MHz gain instead of the tank capacitor.
+xc_o_p     tap_p     rf_p       cap_cmim  w=20u    l=20u               $ 0.6 pF DC block, 1.4 dB below the notch-free branch
+xc_sh_p    rf_p      vss        cap_cmim  w=23.1u  l=23.1u             $ 0.8 pF, puts the branch peak near 1 GHz
 xr_nt_p    rf_p      trap_p     vss       rppd     w=4u   l=1.3u  b=0  $ 102 ohm damps the trap resonance near 320 MHz
 xl_nt_p    trap_p    trap_mid_p coil      l=150n   f0=100e6            $ series trap at 100 MHz
 xc_nt1_p   trap_mid_p vss       cap_cmim  w=61.2u  l=61.2u             $ trap, 3 x 5.6 pF
 xc_nt2_p   trap_mid_p vss       cap_cmim  w=61.2u  l=61.2u             $ trap
 xc_nt3_p   trap_mid_p vss       cap_cmim  w=61.2u  l=61.2u             $ trap
-xc_o_n     tap_n     rf_n       cap_cmim  w=25.8u  l=25.8u             $ 1.0 pF DC block, 1.6 kohm at 100 MHz
-xc_sh_n    rf_n      vss        cap_cmim  w=16.3u  l=16.3u             $ 0.4 pF, divider of 0.8 to the mixer
+xc_im_p    rf_p      notch_p    cap_cmim  w=31.4u  l=31.4u             $ 1.48 pF, image notch at 700 MHz
+xl_im_p    notch_p   vss        coil      l=35n    f0=700e6            $ 15 ohm at the notch, j78 ohm at 900 MHz
+xc_o_n     tap_n     rf_n       cap_cmim  w=20u    l=20u               $ 0.6 pF DC block, 1.4 dB below the notch-free branch
+xc_sh_n    rf_n      vss        cap_cmim  w=23.1u  l=23.1u             $ 0.8 pF, puts the branch peak near 1 GHz
 xr_nt_n    rf_n      trap_n     vss       rppd     w=4u   l=1.3u  b=0  $ 102 ohm damps the trap resonance near 320 MHz
 xl_nt_n    trap_n    trap_mid_n coil      l=150n   f0=100e6            $ series trap at 100 MHz
 xc_nt1_n   trap_mid_n vss       cap_cmim  w=61.2u  l=61.2u             $ trap, 3 x 5.6 pF
 xc_nt2_n   trap_mid_n vss       cap_cmim  w=61.2u  l=61.2u             $ trap
 xc_nt3_n   trap_mid_n vss       cap_cmim  w=61.2u  l=61.2u             $ trap
+xc_im_n    rf_n      notch_n    cap_cmim  w=31.4u  l=31.4u             $ 1.48 pF, image notch at 700 MHz
+xl_im_n    notch_n   vss        coil      l=35n    f0=700e6            $ 15 ohm at the notch, j78 ohm at 900 MHz
 
 * --- IF branch to the buffer ------------------------------------------------
 xr_f_p     lna_p     filter_p   vss       rppd     w=2u   l=1.27u b=0  $ 199 ohm damps the filter peak
@@ -58,6 +67,8 @@ cw_tap_p   tap_p     vss  20f                                           $ tank t
 cw_tap_n   tap_n     vss  20f                                           $ tank tap pad route
 cw_rf_p    rf_p      vss  15f                                           $ route to the mixer
 cw_rf_n    rf_n      vss  15f                                           $ route to the mixer
+cw_notch_p notch_p   vss  20f                                           $ notch coil pad route
+cw_notch_n notch_n   vss  20f                                           $ notch coil pad route
 cw_if_p    if_p      vss  10f                                           $ route to the buffer
 cw_if_n    if_n      vss  10f                                           $ route to the buffer
 

@@ -163,6 +163,88 @@ def tone(folder):
     }
 
 
+# The selectivity deck's tones. The wanted pair brackets the IF of each
+# unwanted line, and its gain is interpolated in dB to that IF, so every
+# rejection compares lines at the same IF. The IF lines are two bins
+# apart, so that the Hann taper keeps them apart.
+SELECT_BIN_HZ = 1e7 / 3
+SELECT_TONES = {
+    "low": 900e6 - 2 * SELECT_BIN_HZ,
+    "high": 900e6 + 4 * SELECT_BIN_HZ,
+    "if": IF_HZ,
+    "image": 700e6 - 2 * SELECT_BIN_HZ,
+}
+SELECT_WINDOW_S = 300e-9
+SELECT_EARLIER_S = 100e-9
+SELECT_POINTS = 16384
+SELECT_TONE_SPREAD = 0.01
+SELECT_CLEAN = 1e-3
+
+
+def if_of(rf_hz):
+    """IF line of an antenna tone: the tone itself below the IF band's
+    top, otherwise its distance from the LO."""
+    return rf_hz if rf_hz < LO_HZ / 2 else abs(rf_hz - LO_HZ)
+
+
+def wanted_gain_at(gains, if_hz):
+    """Conversion gain in dB at if_hz, on the straight line in dB through
+    the two wanted tones, which must bracket it."""
+    low, high = if_of(SELECT_TONES["low"]), if_of(SELECT_TONES["high"])
+    if not low <= if_hz <= high:
+        raise sp.RecordError(f"{if_hz / 1e6:g} MHz lies outside the wanted pair")
+    fraction = (if_hz - low) / (high - low)
+    return gains["low"] + fraction * (gains["high"] - gains["low"])
+
+
+def select_window(time, col, start, stop):
+    """Gain of every tone to its own IF line, and the image and IF
+    rejection, in one window. The EMF must hold the four tones at equal
+    amplitude and nothing else, or the stimulus is not the planned one."""
+    freq, out = sp.line_spectrum(time, col["vif"], start, stop, SELECT_POINTS, hann=True)
+    _, emf = sp.line_spectrum(time, col["vemf"], start, stop, SELECT_POINTS)
+    drive = {name: sp.tone(freq, emf, hz) for name, hz in SELECT_TONES.items()}
+    largest = max(drive.values())
+    if min(drive.values()) < (1 - SELECT_TONE_SPREAD) * largest:
+        raise sp.RecordError("the antenna tones are not all present at one level: " +
+                             ", ".join(f"{name} {1e3 * peak:.3g} mV" for name, peak in drive.items()))
+    rest = emf.copy()
+    rest[0] = 0
+    for hz in SELECT_TONES.values():
+        rest[sp.bin_of(freq, hz)] = 0
+    if np.max(rest) > SELECT_CLEAN * largest:
+        raise sp.RecordError(f"the EMF holds a line at {freq[int(np.argmax(rest))] / 1e6:g} MHz "
+                             "outside the frequency plan")
+    gains = {name: sp.db20(sp.tone(freq, out, if_of(hz)) / (drive[name] / 2))
+             for name, hz in SELECT_TONES.items()}
+    image_if, antenna_if = if_of(SELECT_TONES["image"]), if_of(SELECT_TONES["if"])
+    return {
+        "gain_db": wanted_gain_at(gains, antenna_if),
+        "gain_low_db": gains["low"],
+        "gain_high_db": gains["high"],
+        "image_gain_db": gains["image"],
+        "if_gain_db": gains["if"],
+        "image_rejection_db": wanted_gain_at(gains, image_if) - gains["image"],
+        "if_rejection_db": wanted_gain_at(gains, antenna_if) - gains["if"],
+        "pin_dbm": sp.dbm_in(largest / 2, ANTENNA_OHMS),
+    }
+
+
+def selectivity(folder):
+    """Image and IF rejection in the last window, their move from the
+    window 100 ns earlier, and the gate drift over the last window."""
+    time, col = sp.read_wrdata(os.path.join(folder, "selectivity.dat"),
+                               ["vif", "vemf", "vgate_p", "vgate_n"])
+    stop = time[-1]
+    start = stop - SELECT_WINDOW_S
+    figures = select_window(time, col, start, stop)
+    earlier = select_window(time, col, start - SELECT_EARLIER_S, stop - SELECT_EARLIER_S)
+    figures["settling_db"] = max(abs(figures[name] - earlier[name])
+                                 for name in ("gain_db", "image_rejection_db", "if_rejection_db"))
+    figures["gate_drift_mv"] = 1e3 * gate_drift(time, col, start)
+    return figures
+
+
 IDLE_CASES = {"terminated": "term", "open": "open"}
 KICK_TO_END_S = 400e-9
 KICK_EDGE_S = 1e-9
@@ -395,7 +477,8 @@ def ramp(folder):
     return figures
 
 
-BENCHES = {"conv": conv, "idle": idle, "leak": leak, "tone": tone, "startup": startup, "ramp": ramp}
+BENCHES = {"conv": conv, "idle": idle, "leak": leak, "tone": tone, "selectivity": selectivity,
+           "startup": startup, "ramp": ramp}
 
 
 def main(argv):

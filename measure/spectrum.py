@@ -72,18 +72,24 @@ def resample(time, value, start, stop, points):
     return np.interp(grid, time, value)
 
 
-def line_phasors(time, value, start, stop, points=4096, detrend=False):
+def line_phasors(time, value, start, stop, points=4096, detrend=False, hann=False):
     """Frequencies and complex peak phasors of every bin of the window.
     The window must hold a whole number of periods of each tone of
     interest, so no taper is applied. detrend subtracts the straight
     line through the values at the window's two ends, which leaves a
     periodic signal untouched and keeps a slow settling tail from
-    leaking into the low bins."""
+    leaking into the low bins. hann applies a periodic Hann taper, which
+    spreads each line over its two neighbouring bins and keeps the
+    skirts of large, slowly settling lines out of every bin further
+    away. A line on a bin keeps its amplitude."""
     samples = resample(time, value, start, stop, points)
     if detrend:
         end = float(np.interp(stop, time, value))
         samples = samples - (end - samples[0]) * np.arange(points) / points
-    phasor = np.fft.rfft(samples) / points
+    taper = np.ones(points)
+    if hann:
+        taper = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(points) / points)
+    phasor = np.fft.rfft(samples * taper) / np.sum(taper)
     phasor[1:] *= 2
     if points % 2 == 0:
         phasor[-1] /= 2
@@ -91,10 +97,10 @@ def line_phasors(time, value, start, stop, points=4096, detrend=False):
     return frequency, phasor
 
 
-def line_spectrum(time, value, start, stop, points=4096, detrend=False):
+def line_spectrum(time, value, start, stop, points=4096, detrend=False, hann=False):
     """Frequencies and peak amplitudes of every bin of the window, as
     line_phasors."""
-    frequency, phasor = line_phasors(time, value, start, stop, points, detrend)
+    frequency, phasor = line_phasors(time, value, start, stop, points, detrend, hann)
     return frequency, np.abs(phasor)
 
 
