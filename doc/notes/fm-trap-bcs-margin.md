@@ -15,9 +15,11 @@ ratio of the wanted line to the antenna line is least there.
 
 ## Fix
 
-The trap became 40 nH with 9 x 7.24 pF (65.2 pF), 2.5 ohm at resonance
-and tuned to 98.5 MHz. .ac of the receiver with the quad balanced puts the
-100 MHz antenna path 3.2 dB lower at ff_cold and 0.7 dB lower at ss_cold
-and ss_hot than the first trap. At 900 MHz the branch is j223 ohm in
-shunt, and S11 and the loop margin both improved (the common-mode loop
-near 316 MHz is damped by the traps to vss).
+The trap became 40 nH with 9 x 7.24 pF (65.2 pF), 2.5 ohm at resonance and
+tuned to 98.5 MHz. .ac of the receiver with the quad balanced puts the 100
+MHz antenna path 3.2 dB lower at ff_cold and 0.7 dB lower at ss_cold and
+ss_hot than the first trap. At 900 MHz the branch is j223 ohm in shunt,
+and S11 and the loop margin both improved (the common-mode loop near 316
+MHz is damped by the traps to vss). The selectivity bench then gives 43.49
+dB at ff_cold, 44.18 dB at ss_cold and 45.15 dB at ss_hot, and 42.27 dB at
+ss_bcs, the least of the crossings.

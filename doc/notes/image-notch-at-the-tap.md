@@ -26,11 +26,13 @@ its loss at 900 MHz costs RF gain dB for dB.
 The notch moved to the mixer side of the RF branch's DC block (xc_im and
 xl_im in diplexer_out, 35 nH and 1.48 pF from rf to vss), where the tap
 drives it through xc_o. Above 700 MHz the notch is an inductive shunt,
-which resonates with xc_o above the band. xc_o (0.6 pF) and xc_sh
-(0.8 pF) set the 900 MHz gain, 1.4 dB below the notch-free branch at tt,
-and the tank capacitor stays as it was. The same .ac gives 27.9 dB at tt,
-23.7 dB at ff_cold and 25.0 dB at ss_cold, and more than 21 dB from 680
-to 720 MHz at all three. The branch peak sits above the band, so the RF
-gain falls by about 1.5 dB from 920 to 880 MHz, and it moves with cmim
-(4.8 dB lower at bcs, 1.2 dB higher at wcs), which narrows the
-conversion gain's spread over the corners.
+which resonates with xc_o above the band. xc_o (0.6 pF) and xc_sh (0.8 pF)
+set the 900 MHz gain, 1.4 dB below the notch-free branch at tt, and the
+tank capacitor stays as it was. The same .ac gives 27.9 dB at tt, 23.7 dB
+at ff_cold and 25.0 dB at ss_cold, and more than 21 dB from 680 to 720 MHz
+at all three. The branch peak sits above the band, so the RF gain rises by
+about 3 dB from 880 to 920 MHz, and it moves with cmim (4.8 dB lower at
+bcs, 1.2 dB higher at wcs), which narrows the conversion gain's spread
+over the corners. The selectivity bench, with the image tone at 693.3 MHz,
+gives 23.97 dB at ff_cold and 24.01 dB at ss_bcs, the least of the corners
+and crossings.

@@ -20,6 +20,6 @@ size, which is as large as the antenna line itself.
 The IF lines are now two bins apart (93.33, 100, 106.67 and 113.33 MHz)
 and post.py takes the IF spectrum through a periodic Hann taper, which
 keeps a line on a bin at its amplitude and puts nothing of it beyond the
-next bin. The two windows of the tt run then agree within 2 dB on the
-antenna line at 66 dB of rejection, where the line is 6 dB above the
-floor, and within 0.2 dB at ss_cold, where the rejection is near the row.
+next bin. In the final design the two windows agree within 0.45 dB at tt,
+where the IF rejection is 63 dB, and within 0.23 dB at ss_cold, where it
+is 44 dB.
