@@ -51,11 +51,12 @@ def corner_row(select_folder, tone_folder, corner):
         return "*" if run["settling_db"] > UNSTEADY_DB else " "
 
     if select:
-        cells = [f"{select['gain_db']:8.2f}{mark(select)}",
+        cells = [f"{select['gain_db']:8.2f} ",
                  f"{select['image_rejection_db']:9.2f} ",
-                 f"{select['if_rejection_db']:9.2f} "]
+                 f"{select['if_rejection_db']:9.2f} ",
+                 f"{select['settling_db']:9.2f} "]
     else:
-        cells = [f"{'none':>8} ", f"{'none':>9} ", f"{'none':>9} "]
+        cells = [f"{'none':>8} ", f"{'none':>9} ", f"{'none':>9} ", f"{'none':>9} "]
     if select and half:
         cells.append(f"{select['gain_db'] - half['gain_db']:9.2f}{mark(half)}")
     else:
@@ -69,13 +70,15 @@ def record(select_folder, tone_folder, corners):
         row, missing = corner_row(select_folder, tone_folder, corner)
         rows.append(row)
         faults += missing
-    head = [f"{'corner':<12} {'gain':>8}  {'image':>9}  {'IF':>9}  {'half-IF':>9}",
-            f"{'':<12} {'dB':>8}  {'dB':>9}  {'dB':>9}  {'dB':>9}"]
-    note = ["", f"* The last two windows differ by more than {UNSTEADY_DB} dB, so the figure is",
-            "an estimate."]
+    head = [f"{'corner':<12} {'gain':>8}  {'image':>9}  {'IF':>9}  {'settling':>9}  {'half-IF':>9}",
+            f"{'':<12} {'dB':>8}  {'dB':>9}  {'dB':>9}  {'dB':>9}  {'dB':>9}"]
+    note = ["", "Settling is the largest move of the gain, image or IF figure from the",
+            "window 100 ns earlier.",
+            "", f"* The half-IF run's last two windows differ by more than {UNSTEADY_DB} dB, so",
+            "the figure is an estimate."]
     tail = ["", "Runs without figures:"] + faults if faults else []
     unsteady = any("*" in row for row in rows)
-    return head + rows + note * unsteady + tail, not faults
+    return head + rows + note[:2] + note[2:] * unsteady + tail, not faults
 
 
 def main(argv):
