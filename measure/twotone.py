@@ -15,12 +15,14 @@ FLOOR = 1e-7
 
 class Lines:
     """Peak amplitudes of the two input tones, the two output tones and the
-    two IM3 lines (2 f1 - f2, then 2 f2 - f1)."""
+    two IM3 lines, the lower side first, with the output tones'
+    frequencies where they are known."""
 
-    def __init__(self, inputs, outputs, im3):
+    def __init__(self, inputs, outputs, im3, frequencies=None):
         self.inputs = tuple(inputs)
         self.outputs = tuple(outputs)
         self.im3 = tuple(im3)
+        self.frequencies = tuple(frequencies) if frequencies is not None else None
         for name, pair in (("input", self.inputs), ("output", self.outputs), ("IM3", self.im3)):
             if len(pair) != 2 or min(pair) <= 0:
                 raise sp.RecordError(f"{name} lines must be two positive amplitudes, not {pair}")
@@ -45,6 +47,13 @@ class Lines:
             raise sp.RecordError("IM3 lines are lost in numerical noise")
         return self.input_amplitude() * math.sqrt(self.output_amplitude() / self.worst_im3())
 
+    def side_intercepts(self):
+        """Intercepts of the lower and the upper IM3 line, each on its own."""
+        if min(self.im3) < FLOOR * self.output_amplitude():
+            raise sp.RecordError("an IM3 line is lost in numerical noise")
+        return tuple(self.input_amplitude() * math.sqrt(self.output_amplitude() / line)
+                     for line in self.im3)
+
 
 def read_lines(time, output, source, tones_in, tones_out, start, stop):
     """Lines of a record. tones_in are the two source frequencies and
@@ -58,7 +67,7 @@ def read_lines(time, output, source, tones_in, tones_out, start, stop):
     inputs = [sp.tone(freq, src, tone) for tone in tones_in]
     outputs = [sp.tone(freq, out, tone) for tone in tones_out]
     im3 = [sp.tone(freq, out, abs(2 * low - high)), sp.tone(freq, out, 2 * high - low)]
-    return Lines(inputs, outputs, im3)
+    return Lines(inputs, outputs, im3, tones_out)
 
 
 def available_dbm(amplitude, ohms=ANTENNA_OHMS):
@@ -80,7 +89,7 @@ def slopes(low, high):
     return fundamental, third
 
 
-def check_slopes(low, high, third_tolerance=0.5, fundamental_tolerance=0.1):
+def check_slopes(low, high, third_tolerance=0.1, fundamental_tolerance=0.1):
     """Slopes of two levels, raising RecordError unless they show weakly
     nonlinear operation (fundamental 1, IM3 3)."""
     fundamental, third = slopes(low, high)

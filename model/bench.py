@@ -27,7 +27,8 @@ LO_HZ = 800e6
 TWO_TONES = (895e6, 905e6)
 TWO_TONES_IF = tuple(tone - LO_HZ for tone in TWO_TONES)
 TRANSISTOR_LEVEL_DBM = -45.0
-MODEL_LEVELS_DBM = (-55.0, -65.0)
+MODEL_LEVELS_DBM = (-45.0, -55.0)
+MODEL_STEP = "2p"
 LNA_GATE_V = 0.02
 CONV_EMF = 2.8284e-3
 RECORD_S = 1.0e-6
@@ -95,7 +96,7 @@ def block_runs(env, netlist, pool):
                                       time[-1] - 200e-9, time[-1])
 
     records["noise"].update(runs.blocks(static_output))
-    for name in ("rf_900", "rf_700", "if_100", "mix_100"):
+    for name in ("rf_900", "rf_700", "rf_2300", "rf_2500", "if_100", "mix_100"):
         if name not in records["noise"]:
             raise fit.FitError(f"noise block {name} was not printed")
 
@@ -165,16 +166,24 @@ def model_gain(env, netlist):
     return gain
 
 
-def two_tone(env, name, netlist, level_dbm, stop, options=None):
+def two_tone(env, name, netlist, level_dbm, stop, options=None, step="10p"):
     emf = emf_of(level_dbm)
     time, column = tones(env, name, netlist, {"f1": "895meg", "f2": "905meg",
-                                              "emf1": emf, "emf2": emf, "tstop": stop}, options)
+                                              "emf1": emf, "emf2": emf, "tstop": stop,
+                                              "tstep": step}, options)
     return twotone.read_lines(time, column["vif"], column["vemf"] / 2, TWO_TONES, TWO_TONES_IF,
                               time[-1] - 200e-9, time[-1])
 
 
 def iip3_dbm(lines):
     return twotone.available_dbm(lines.intercept())
+
+
+def worst_side_difference(differences):
+    """The larger size of the model's error on either IM3 side."""
+    if len(differences) != 2:
+        raise fit.FitError("a difference for each IM3 side is needed")
+    return max(abs(value) for value in differences)
 
 
 # ----------------------------------------------------------------------------
@@ -211,20 +220,20 @@ def main():
     figures["transistor_gain_db"] = conv["gain_db"]
     figures["gain_error_db"] = abs(figures["gain_db"] - conv["gain_db"])
 
-    # The row's intercept comes from tones 10 dB below the transistor
-    # run's level, with a run 10 dB lower again for the slopes, so that it
-    # stays in the weakly nonlinear range when the intercept falls. The
-    # model is also run at the transistor run's level for the comparison.
+    # The row's intercept comes from the transistor run's level, and a run
+    # 10 dB lower gives the slopes. Both take 2 ps steps, so that the IM3
+    # lines of a high intercept stay far above the numerical floor.
     level, lower_level = MODEL_LEVELS_DBM
-    lines = two_tone(env, "model_two_tone", behavioural, level, "600n", MODEL_OPTIONS)
-    lower = two_tone(env, "model_two_tone_low", behavioural, lower_level, "600n", MODEL_OPTIONS)
+    lines = two_tone(env, "model_two_tone", behavioural, level, "600n", MODEL_OPTIONS, MODEL_STEP)
+    lower = two_tone(env, "model_two_tone_low", behavioural, lower_level, "600n", MODEL_OPTIONS,
+                     MODEL_STEP)
     fundamental_slope, im3_slope = twotone.check_slopes(lower, lines)
     figures["iip3_dbm"] = iip3_dbm(lines)
     figures["fundamental_slope"] = fundamental_slope
     figures["im3_slope"] = im3_slope
-    compared = two_tone(env, "model_two_tone_high", behavioural, TRANSISTOR_LEVEL_DBM, "600n",
-                        MODEL_OPTIONS)
-    figures["iip3_at_transistor_level_dbm"] = iip3_dbm(compared)
+    model_sides = lines.side_intercepts()
+    figures["iip3_low_side_dbm"] = twotone.available_dbm(model_sides[0])
+    figures["iip3_high_side_dbm"] = twotone.available_dbm(model_sides[1])
 
     plan = budget.summary(blocks)
     figures["nf_cascade_db"] = plan["nf_cascade_db"]
@@ -232,10 +241,19 @@ def main():
         if name != "nf_cascade_db":
             figures["budget_" + name] = value
 
+    # Each IM3 side of the model against the same side of the transistors,
+    # both at the transistor run's level
     if transistor_lines is not None:
         figures["transistor_iip3_dbm"] = iip3_dbm(transistor_lines)
-        figures["iip3_difference_db"] = abs(figures["transistor_iip3_dbm"]
-                                            - figures["iip3_at_transistor_level_dbm"])
+        figures["iip3_difference_db"] = abs(figures["transistor_iip3_dbm"] - figures["iip3_dbm"])
+        transistor_sides = transistor_lines.side_intercepts()
+        differences = [twotone.available_dbm(model) - twotone.available_dbm(transistor)
+                       for model, transistor in zip(model_sides, transistor_sides)]
+        figures["transistor_iip3_low_side_dbm"] = twotone.available_dbm(transistor_sides[0])
+        figures["transistor_iip3_high_side_dbm"] = twotone.available_dbm(transistor_sides[1])
+        figures["iip3_difference_low_side_db"] = differences[0]
+        figures["iip3_difference_high_side_db"] = differences[1]
+        figures["iip3_side_difference_db"] = worst_side_difference(differences)
 
     for name, value in params.items():
         figures["param_" + name] = value

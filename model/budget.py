@@ -4,10 +4,15 @@
 """python3 model/budget.py RUN/blocks.json
 
 Reads the block figures that the model bench fitted at one corner and
-prints the share of each pass beside the whole. The noise figure is an
-estimate built from .noise of each pass, because the mixer is clocked and
-ngspice has no periodic noise analysis: the mixer's own noise is taken with
-its quad held static and referred through its conversion gain."""
+prints the share of each pass beside the whole.
+
+The noise figure is an estimate built from .noise of each pass, because
+the mixer is clocked and ngspice has no periodic noise analysis. The
+mixer's own noise is taken with its quad held static and referred through
+its conversion gain, so the noise that the quad makes while its LO edges
+cross, when all four devices conduct, is left out. The bands that the LO's
+third harmonic converts (2.3 and 2.5 GHz) are counted through the switch's
+third harmonic. Higher harmonics are left out."""
 
 import json
 import math
@@ -21,8 +26,9 @@ from measure import spectrum as sp
 from measure import twotone
 
 NEEDED = ["a_rf", "g_rf", "g_mix", "g_ret", "a_if", "g_if", "g_buf", "k3", "kx", "ko",
-          "mixer_iip3_v", "gain_rf_900", "gain_rf_700", "noise_rf_900",
-          "noise_rf_700", "noise_mix_100", "noise_if_100", "source"]
+          "mixer_iip3_v", "switch_third", "gain_rf_900", "gain_rf_700", "gain_rf_2300",
+          "gain_rf_2500", "noise_rf_900", "noise_rf_700", "noise_rf_2300", "noise_rf_2500",
+          "noise_mix_100", "noise_if_100", "source"]
 
 
 class BudgetError(ValueError):
@@ -68,7 +74,8 @@ def noise(blocks):
     """Shares of the noise factor above 1, each stage's own noise referred
     to the antenna EMF and divided by the source's. The image term is the
     source and the RF pass at 700 MHz, which the mixer converts like the
-    wanted band."""
+    wanted band. The third-harmonic term is the same at 2.3 and 2.5 GHz,
+    converted by the switch's third harmonic against its fundamental."""
     blocks = checked(blocks)
     source = blocks["source"]
     to_mixer = blocks["gain_rf_900"]
@@ -76,10 +83,12 @@ def noise(blocks):
     to_pins = to_mixer_output * blocks["g_ret"] * blocks["a_if"] * blocks["g_if"] * blocks["g_buf"]
     if min(to_mixer, to_mixer_output, to_pins, source) <= 0:
         raise BudgetError("a gain or the source density is zero")
-    image = (source * blocks["gain_rf_700"] ** 2 + blocks["noise_rf_700"]) / (source * to_mixer ** 2)
+    def band(name):
+        return (source * blocks[f"gain_{name}"] ** 2 + blocks[f"noise_{name}"]) / (source * to_mixer ** 2)
     return {
         "rf_pass": blocks["noise_rf_900"] / (source * to_mixer ** 2),
-        "image": image,
+        "image": band("rf_700"),
+        "lo_third": blocks["switch_third"] ** 2 * (band("rf_2300") + band("rf_2500")),
         "mixer": blocks["noise_mix_100"] / (source * to_mixer_output ** 2),
         "if_pass": blocks["noise_if_100"] / (source * to_pins ** 2),
     }

@@ -113,6 +113,17 @@ def path(freq, response, centre, order, tolerance=0.05):
     return found, gain, error
 
 
+def lowest_path(freq, response, centre, orders, tolerance=0.05):
+    """The path of the lowest of these orders whose fit holds the
+    tolerance. Raises the highest order's FitError if none does."""
+    for order in orders:
+        try:
+            return path(freq, response, centre, order, tolerance)
+        except FitError as error:
+            failure = error
+    raise failure
+
+
 # ----------------------------------------------------------------------------
 # LNA device
 # ----------------------------------------------------------------------------
@@ -183,14 +194,19 @@ def trapezoid(time, amplitude, edge, period):
     return amplitude * (2 * (rise - fall) - 1)
 
 
-def switch_fundamental(amplitude, edge, period, v_sw, points=8192):
-    """Peak of the LO-frequency line of tanh(v_lo / v_sw) for the bench LO
-    of this differential amplitude. A hard switch gives 4/pi."""
+def switch_harmonic(amplitude, edge, period, v_sw, order=1, points=8192):
+    """Peak of the line at order times the LO frequency of tanh(v_lo /
+    v_sw) for the bench LO of this differential amplitude. A hard switch
+    gives 4/(pi order) for odd orders."""
     if min(amplitude, period, v_sw) <= 0 or not 0 < edge < period / 2:
         raise FitError("LO amplitude, edge, period and v_sw must be positive")
     time = period * np.arange(points) / points
     switch = np.tanh(trapezoid(time, amplitude, edge, period) / v_sw)
-    return float(2 * abs(np.mean(switch * np.exp(-2j * np.pi * time / period))))
+    return float(2 * abs(np.mean(switch * np.exp(-2j * np.pi * order * time / period))))
+
+
+def switch_fundamental(amplitude, edge, period, v_sw, points=8192):
+    return switch_harmonic(amplitude, edge, period, v_sw, 1, points)
 
 
 # ----------------------------------------------------------------------------
@@ -242,9 +258,16 @@ def source_density():
 # Whole fit
 # ----------------------------------------------------------------------------
 
-def section_params(name, found, gain):
+# The image notch at the mixer input makes the RF pass fourth order, and
+# the model has two RF sections.
+RF_ORDERS = (2, 4)
+
+def section_params(name, found, gain, numbered=False):
     params = {f"{name}_k": gain}
-    labels = [name] if len(found) == 1 else [f"{name}{index}" for index in range(1, len(found) + 1)]
+    if len(found) == 1 and not numbered:
+        labels = [name]
+    else:
+        labels = [f"{name}{index}" for index in range(1, len(found) + 1)]
     for label, (c0, c1, c2, r0, r1) in zip(labels, found):
         params.update({f"{label}_c0": c0, f"{label}_c1": c1, f"{label}_c2": c2,
                        f"{label}_r0": r0, f"{label}_r1": r1})
@@ -258,12 +281,12 @@ def fit(records, lo, v_sw=0.05, r_lo=3e3, r_source=50.0):
     (frequency, gate per return, LNA IF output per gate, pins per LNA IF
     output), the last three complex; mixer (Lines of mif against rfm and of
     ret against mif), sweep (voltage, current), lna (lna_products), noise
-    blocks rf_900, rf_700, if_100, mix_100 as printed, and supply_ma. lo
+    blocks rf_900, rf_700, rf_2300, rf_2500, if_100, mix_100 as printed, and supply_ma. lo
     holds the bench LO's amplitude, edge and period."""
     freq, gate_per_emf, rfm_per_gate = records["rf"]
     a_rf = 2 * abs(value_at(freq, gate_per_emf, 900e6))
     g_rf = abs(value_at(freq, rfm_per_gate, 900e6))
-    rf_found, rf_gain, _ = path(freq, rfm_per_gate, 900e6, 2)
+    rf_found, rf_gain, _ = lowest_path(freq, rfm_per_gate, 900e6, RF_ORDERS)
 
     freq_if, gate_per_ret, ifl_per_gate, if_per_ifl = records["if"]
     band = (np.asarray(freq_if) >= 70e6) & (np.asarray(freq_if) <= 130e6)
@@ -278,6 +301,7 @@ def fit(records, lo, v_sw=0.05, r_lo=3e3, r_source=50.0):
     g_ret = ret.gain()
     amplitude = 2 * lo["amp"] * r_lo / (r_lo + r_source)
     c1 = switch_fundamental(amplitude, lo["edge"], lo["period"], v_sw)
+    c3 = switch_harmonic(amplitude, lo["edge"], lo["period"], v_sw, 3)
     k_mix = 2 * g_mix / c1
 
     _, k3 = lna_cubic(*records["sweep"])
@@ -294,9 +318,14 @@ def fit(records, lo, v_sw=0.05, r_lo=3e3, r_source=50.0):
     s_if = group_density(if_100, mixer=False)
     gain_rf_900 = records["noise"]["rf_900"]["onoise_spectrum"] / records["noise"]["rf_900"]["inoise_spectrum"]
     gain_rf_700 = records["noise"]["rf_700"]["onoise_spectrum"] / records["noise"]["rf_700"]["inoise_spectrum"]
+    third = {}
+    for band in ("rf_2300", "rf_2500"):
+        block = records["noise"][band]
+        third["gain_" + band] = block["onoise_spectrum"] / block["inoise_spectrum"]
+        third["noise_" + band] = group_density(device_noise(block), mixer=False)
 
     params = {"a_rf": a_rf}
-    params.update(section_params("rf", rf_found, rf_gain))
+    params.update(section_params("rf", rf_found, rf_gain, numbered=True))
     params.update({"k3": k3, "kx": kx, "ko": ko,
                    "k_mix": k_mix, "k3_mix": 4 / (3 * mixer.intercept() ** 2),
                    "v_sw": v_sw, "r_lo": r_lo, "g_ret": g_ret})
@@ -315,7 +344,9 @@ def fit(records, lo, v_sw=0.05, r_lo=3e3, r_source=50.0):
         "noise_rf_900": s_rf, "noise_rf_700": s_rf_image,
         "noise_mix_100": s_mix, "noise_if_100": s_if,
         "source": source_density(),
+        "switch_third": c3 / c1,
     }
+    blocks.update(third)
     return params, blocks
 
 

@@ -15,7 +15,7 @@ module nevrflx_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss);
     electrical rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss;
 
     // section states and noise nodes
-    electrical rf_a, rf_b, if_a, if_b, rg1_a, rg1_b, rg2_a, rg2_b, ret_a, ret_b;
+    electrical rf_a, rf_b, rf2_a, rf2_b, if_a, if_b, rg1_a, rg1_b, rg2_a, rg2_b, ret_a, ret_b;
     electrical noise_rf, noise_mix, noise_if;
 
     // ports
@@ -34,11 +34,14 @@ module nevrflx_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss);
     // antenna to gate, 900 MHz
     parameter real a_rf   = 3      from (0:inf);   // gate per available antenna voltage
 
-    // gate to mixer input
+    // gate to mixer input, two sections; the second is unity by default
     parameter real rf_k   = 3;
-    parameter real rf_c0  = 1, rf_c1 = 0, rf_c2 = 0;
-    parameter real rf_r0  = 1      from (0:inf);
-    parameter real rf_r1  = 0.3    from (0:inf);
+    parameter real rf1_c0 = 1, rf1_c1 = 0, rf1_c2 = 0;
+    parameter real rf1_r0 = 1      from (0:inf);
+    parameter real rf1_r1 = 0.3    from (0:inf);
+    parameter real rf2_c0 = 1, rf2_c1 = 0.3, rf2_c2 = 1;
+    parameter real rf2_r0 = 1      from (0:inf);
+    parameter real rf2_r1 = 0.3    from (0:inf);
 
     // shared lna device
     parameter real k3     = 0;                     // 1/V^2 on the gate, positive compresses
@@ -77,7 +80,7 @@ module nevrflx_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss);
     parameter real sn_if  = 0      from [0:inf);   // IF pass, at its output
 
     real w_rf, w_if, w_ret, x_ret, h_ret, gain_ret;
-    real v_ant, v_ret, v_rg1, v_gate, v_lna, v_if, v_rf_in, v_if_in, v_mix_in, v_mix_lin, v_mix_out, v_out;
+    real v_ant, v_ret, v_rg1, v_rf1, v_gate, v_lna, v_if, v_rf_in, v_if_in, v_mix_in, v_mix_lin, v_mix_out, v_out;
 
     analog begin
         w_rf  = `M_TWO_PI * f_rf;
@@ -132,11 +135,15 @@ module nevrflx_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss);
 
         // RF pass
         I(rf_a) <+ ddt(V(rf_a)) / w_rf - V(rf_b);
-        I(rf_b) <+ ddt(V(rf_b)) / w_rf - (v_rf_in - rf_r0 * V(rf_a) - rf_r1 * V(rf_b));
+        I(rf_b) <+ ddt(V(rf_b)) / w_rf - (v_rf_in - rf1_r0 * V(rf_a) - rf1_r1 * V(rf_b));
+        v_rf1 = rf1_c0 * V(rf_a) + rf1_c1 * V(rf_b)
+              + rf1_c2 * (v_rf_in - rf1_r0 * V(rf_a) - rf1_r1 * V(rf_b));
+        I(rf2_a) <+ ddt(V(rf2_a)) / w_rf - V(rf2_b);
+        I(rf2_b) <+ ddt(V(rf2_b)) / w_rf - (v_rf1 - rf2_r0 * V(rf2_a) - rf2_r1 * V(rf2_b));
 
         // mixer, its own cubic and a tanh switch
-        v_mix_in  = rf_k * (rf_c0 * V(rf_a) + rf_c1 * V(rf_b)
-                            + rf_c2 * (v_rf_in - rf_r0 * V(rf_a) - rf_r1 * V(rf_b)))
+        v_mix_in  = rf_k * (rf2_c0 * V(rf2_a) + rf2_c1 * V(rf2_b)
+                            + rf2_c2 * (v_rf1 - rf2_r0 * V(rf2_a) - rf2_r1 * V(rf2_b)))
                   + V(noise_mix);
         v_mix_lin = v_mix_in - k3_mix * v_mix_in * v_mix_in * v_mix_in;
         v_mix_out = k_mix * tanh(V(lo_p, lo_n) / v_sw) * v_mix_lin;

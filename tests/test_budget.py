@@ -18,8 +18,9 @@ def blocks(**changes):
     figures = {
         "a_rf": 2.0, "g_rf": 5.0, "g_mix": 2.0, "g_ret": 0.5, "a_if": 2.0,
         "g_if": 20.0, "g_buf": 0.5, "k3": 1.0, "kx": 0.0, "ko": 0.0, "mixer_iip3_v": 1.0,
-        "gain_rf_900": 5.0, "gain_rf_700": 0.0,
-        "noise_rf_900": 0.0, "noise_rf_700": 0.0, "noise_mix_100": 0.0,
+        "switch_third": 1 / 3, "gain_rf_900": 5.0, "gain_rf_700": 0.0,
+        "gain_rf_2300": 0.0, "gain_rf_2500": 0.0, "noise_rf_900": 0.0, "noise_rf_700": 0.0,
+        "noise_rf_2300": 0.0, "noise_rf_2500": 0.0, "noise_mix_100": 0.0,
         "noise_if_100": 0.0, "source": SOURCE,
     }
     figures.update(changes)
@@ -52,6 +53,14 @@ def test_rf_pass_noise_equal_to_the_source_gives_3_db():
 def test_image_band_counts_source_and_rf_pass():
     shares = budget.noise(blocks(gain_rf_700=5.0, noise_rf_700=25 * SOURCE))
     assert shares["image"] == pytest.approx(2.0)
+
+
+def test_third_harmonic_bands_weigh_a_ninth():
+    # source and RF pass at 2.3 GHz as at 900 MHz, converted at a third
+    shares = budget.noise(blocks(gain_rf_2300=5.0, noise_rf_2300=25 * SOURCE))
+    assert shares["lo_third"] == pytest.approx(2.0 / 9)
+    both = budget.noise(blocks(gain_rf_2300=5.0, gain_rf_2500=5.0))
+    assert both["lo_third"] == pytest.approx(2.0 / 9)
 
 
 def test_stages_in_both_orders():

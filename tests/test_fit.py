@@ -50,6 +50,22 @@ def test_one_section_is_too_few_for_two_resonances():
         fit.path(freq, fourth_order(freq), 100e6, 2)
 
 
+def test_lowest_order_that_fits_is_taken():
+    freq = np.linspace(70e6, 130e6, 13)
+    found, _, error = fit.lowest_path(freq, fourth_order(freq), 100e6, (2, 4))
+    assert len(found) == 2 and error < 1e-6
+    single = 0.5 / (1 - (freq / 100e6) ** 2 + 1j * freq / 100e6 / 3)
+    found, gain, _ = fit.lowest_path(freq, single, 100e6, (2, 4))
+    assert len(found) == 1
+    assert abs(gain) == pytest.approx(0.5 * 3, rel=1e-6)
+
+
+def test_no_order_that_fits_is_refused():
+    freq = np.linspace(70e6, 130e6, 13)
+    with pytest.raises(fit.FitError):
+        fit.lowest_path(freq, fourth_order(freq), 100e6, (2,))
+
+
 def test_right_half_plane_pole_is_refused():
     numerator = np.array([1.0, 0.0, 0.0])
     denominator = np.array([1.0, -0.2, 1.0])
@@ -165,6 +181,13 @@ def test_lna_products_fail_on_a_lost_tone():
 def test_hard_switch_gives_four_over_pi():
     c1 = fit.switch_fundamental(0.6, 100e-12, 1.25e-9, 1e-6)
     assert c1 == pytest.approx(4 / math.pi, rel=1e-3)
+
+
+def test_hard_switch_third_is_a_third():
+    c1 = fit.switch_harmonic(0.6, 100e-12, 1.25e-9, 1e-6, 1)
+    c3 = fit.switch_harmonic(0.6, 100e-12, 1.25e-9, 1e-6, 3)
+    # a square wave, whose odd lines fall as 1/n
+    assert c3 / c1 == pytest.approx(1 / 3, rel=2e-3)
 
 
 def test_linear_switch_gives_trapezoid_fundamental():

@@ -2,6 +2,8 @@
 # test_runs.py    deck composition and log reading of the model bench
 # ============================================================================
 
+import os
+
 import pytest
 
 from model import runs
@@ -71,3 +73,13 @@ def test_running_supply_refuses_a_dead_bias_a_garble_or_none():
                    "supply_ma = 9\nsupply_ma = 9\n"):
         with pytest.raises(bench.fit.FitError):
             bench.running_supply_ma(output)
+
+
+def test_a_clean_log_is_not_taken_for_a_failure():
+    # a whole log and stderr of a transistor run that ended well
+    cases = os.path.join(os.path.dirname(__file__), "cases")
+    for name in ("clean_run.log", "clean_run.err"):
+        with open(os.path.join(cases, name)) as handle:
+            text = handle.read()
+        assert text.strip()
+        assert runs.FAILED.search(text) is None, name

@@ -67,9 +67,10 @@ def test_available_power_of_minus_50_dbm():
 # Slopes
 # ----------------------------------------------------------------------------
 
-def scaled(factor, third=3.0):
-    """Lines for an input scaled by factor, with IM3 growing as factor^third."""
-    return twotone.Lines((1e-3 * factor,) * 2, (1e-2 * factor,) * 2,
+def scaled(factor, third=3.0, first=1.0):
+    """Lines for an input scaled by factor, with the output tones growing
+    as factor^first and IM3 as factor^third."""
+    return twotone.Lines((1e-3 * factor,) * 2, (1e-2 * factor ** first,) * 2,
                          (1e-5 * factor ** third, 2e-5 * factor ** third))
 
 
@@ -86,6 +87,29 @@ def test_slopes_in_either_order():
 def test_slope_of_two_rejected():
     with pytest.raises(sp.RecordError):
         twotone.check_slopes(scaled(1), scaled(math.sqrt(10), third=2.0))
+
+
+@pytest.mark.parametrize("first", [0.85, 1.15])
+def test_wrong_fundamental_slope_rejected(first):
+    with pytest.raises(sp.RecordError):
+        twotone.check_slopes(scaled(1), scaled(math.sqrt(10), first=first))
+
+
+@pytest.mark.parametrize("third, passes", [(2.85, False), (2.95, True), (3.05, True), (3.15, False)])
+def test_im3_slope_held_to_a_tenth(third, passes):
+    if passes:
+        twotone.check_slopes(scaled(1), scaled(math.sqrt(10), third=third))
+    else:
+        with pytest.raises(sp.RecordError):
+            twotone.check_slopes(scaled(1), scaled(math.sqrt(10), third=third))
+
+
+def test_side_intercepts_in_both_orders():
+    low, high = lines(im3_low=1e-5, im3_high=2e-5).side_intercepts()
+    assert low == pytest.approx(1e-3 * math.sqrt(1e-2 / 1e-5), rel=1e-3)
+    assert high == pytest.approx(1e-3 * math.sqrt(1e-2 / 2e-5), rel=1e-3)
+    swapped = lines(im3_low=2e-5, im3_high=1e-5).side_intercepts()
+    assert swapped == pytest.approx((high, low), rel=1e-3)
 
 
 def test_levels_too_close_rejected():
@@ -119,3 +143,12 @@ def test_garbled_record_fails(tmp_path):
     path.write_text("time vif vemf\n0 1e-3 2e-3\n1e-12 1e-3 oops\n2e-12 1e-3 2e-3\n")
     with pytest.raises(sp.RecordError):
         sp.read_wrdata(str(path), ["vif", "vemf"])
+
+
+def test_worst_side_difference_in_both_orders():
+    from model import bench
+    assert bench.worst_side_difference([1.5, -2.5]) == pytest.approx(2.5)
+    assert bench.worst_side_difference([-2.5, 1.5]) == pytest.approx(2.5)
+    assert bench.worst_side_difference([2.0, 0.5]) == pytest.approx(2.0)
+    with pytest.raises(bench.fit.FitError):
+        bench.worst_side_difference([1.0])

@@ -68,6 +68,16 @@ echo "block rf_700 begin"
 print all
 echo "block rf_700 end"
 
+* the bands that the LO's third harmonic converts
+noise v(xdut.xrx.rfm_p, xdut.xrx.rfm_n) vemf lin 1 2300meg 2300meg 1
+echo "block rf_2300 begin"
+print all
+echo "block rf_2300 end"
+noise v(xdut.xrx.rfm_p, xdut.xrx.rfm_n) vemf lin 1 2500meg 2500meg 1
+echo "block rf_2500 begin"
+print all
+echo "block rf_2500 end"
+
 * noise of every device at the if pins
 noise v(if_p, if_n) iret_p lin 1 100meg 100meg 1
 echo "block if_100 begin"

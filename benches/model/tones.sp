@@ -4,10 +4,12 @@
 * ============================================================================
 * The model bench puts the models, the netlist of nevrflx (transistors or
 * the Verilog-A model) and the fixture ahead of this body, and sets the
-* parameters below. emf1 and emf2 are peak differential EMFs.
+* parameters below. emf1 and emf2 are peak differential EMFs. The model's
+* runs take 2 ps steps, whose numerical floor lies near -115 dBc.
 
-.param f1=900meg f2=905meg emf1=2.8284m emf2=0 tstop=400n
+.param f1=900meg f2=905meg emf1=2.8284m emf2=0 tstop=400n tstep=10p
 .csparam tstop={tstop}
+.csparam tstep={tstep}
 
 * --- stimulus -----------------------------------------------------------------
 vsup    vdd    0      {vdd}
@@ -26,8 +28,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(if_p) v(if_n) v(emf)
-tran 10p $&tstop 0 10p
+tran $&tstep $&tstop 0 $&tstep
 let vif = v(if_p) - v(if_n)
 let vemf = v(emf)
+* At the LO edges the step falls far below 2 ps, and wrdata prints such
+* neighbours as one time, so the record goes on the step's own grid.
+linearize vif vemf
 wrdata tones.dat vif vemf
 .endc
