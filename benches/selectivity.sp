@@ -66,14 +66,23 @@ xload   if_p   if_n   if_load
 
 * Window 0.7 to 1.0 us, 0.23 us after the latest fast start. The same
 * figures from 0.6 to 0.9 us are printed as the settling check.
+.param wstart={tstop-300n}
 .csparam tstop={tstop}
+.csparam wstart={wstart}
 .options method=gear reltol=1e-4 trtol=20
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(if_p) v(if_n) v(emf) v(xdut.xrx.xlna.gate_p) v(xdut.xrx.xlna.gate_n)
+save v(if_p) v(if_n) v(emf) v(vdd) i(vsup) v(xdut.xrx.xlna.gate_p) v(xdut.xrx.xlna.gate_n)
 tran 20p $&tstop 0 20p
+
+* supply power over the window
+let psup = -i(vsup)*v(vdd)
+meas tran psup_avg avg psup from=$&wstart to=$&tstop
+let supply_mw = psup_avg*1000
+echo "supply_mw = $&supply_mw"
+
 let vif = v(if_p) - v(if_n)
 let vemf = v(emf)
 let vgate_p = v(xdut.xrx.xlna.gate_p)

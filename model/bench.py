@@ -133,10 +133,12 @@ def running_supply_ma(output):
     return supply
 
 
-def transistor_conv(env, netlist):
-    """The conv bench itself on the transistors: gain and supply."""
-    folder, output = runs.simulate(env, "conv", netlist, runs.body(os.path.join(runs.ROOT, "benches", "conv.sp")))
-    figures = post.conv(folder)
+def transistor_selectivity(env, netlist):
+    """The selectivity deck on the transistors: the conversion gain of its
+    wanted pair at 100 MHz, the image and IF rejection, and the supply."""
+    folder, output = runs.simulate(env, "selectivity", netlist,
+                                   runs.body(os.path.join(runs.ROOT, "benches", "selectivity.sp")))
+    figures = post.selectivity(folder)
     supply = printed(output, "supply_mw")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
@@ -160,10 +162,25 @@ def tones(env, name, netlist, params, options=None):
 
 
 def model_gain(env, netlist):
+    """Conversion gain of the model at 100 MHz, from the selectivity deck's
+    wanted pair at its level, window and interpolation."""
+    low, high = post.SELECT_TONES["low"], post.SELECT_TONES["high"]
     time, column = tones(env, "model_conv", netlist,
-                         {"f1": "900meg", "emf1": CONV_EMF, "emf2": 0, "tstop": "600n"}, MODEL_OPTIONS)
-    gain, _, _ = post.window_gain(time, column, time[-1] - 100e-9, time[-1])
-    return gain
+                         {"f1": f"{low:.6f}", "f2": f"{high:.6f}", "emf1": CONV_EMF, "emf2": CONV_EMF,
+                          "tstop": "600n"}, MODEL_OPTIONS)
+    return wanted_pair_gain(time, column, time[-1] - post.SELECT_WINDOW_S, time[-1])
+
+
+def wanted_pair_gain(time, column, start, stop):
+    """Gain of the selectivity deck's two wanted tones, each to its own IF
+    line, on the straight line in dB at 100 MHz."""
+    freq, out = sp.line_spectrum(time, column["vif"], start, stop, post.SELECT_POINTS, hann=True)
+    _, emf = sp.line_spectrum(time, column["vemf"], start, stop, post.SELECT_POINTS)
+    gains = {}
+    for name in ("low", "high"):
+        hz = post.SELECT_TONES[name]
+        gains[name] = sp.db20(sp.tone(freq, out, post.if_of(hz)) / (sp.tone(freq, emf, hz) / 2))
+    return post.wanted_gain_at(gains, post.IF_HZ)
 
 
 def two_tone(env, name, netlist, level_dbm, stop, options=None, step="10p"):
@@ -198,7 +215,7 @@ def main():
     # each ngspice on one thread, so the bench takes about as long as its
     # longest record.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        pending_conv = pool.submit(transistor_conv, env, netlist)
+        pending_conv = pool.submit(transistor_selectivity, env, netlist)
         pending_two_tone = None
         if env["SIGNOFF_CORNER"] == "tt":
             pending_two_tone = pool.submit(two_tone, env, "transistor_two_tone", netlist,
@@ -219,6 +236,8 @@ def main():
     figures["gain_db"] = model_gain(env, behavioural)
     figures["transistor_gain_db"] = conv["gain_db"]
     figures["gain_error_db"] = abs(figures["gain_db"] - conv["gain_db"])
+    for name in ("image_rejection_db", "if_rejection_db", "settling_db"):
+        figures["selectivity_" + name] = conv[name]
 
     # The row's intercept comes from the transistor run's level, and a run
     # 10 dB lower gives the slopes. Both take 2 ps steps, so that the IM3

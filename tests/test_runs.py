@@ -4,6 +4,7 @@
 
 import os
 
+import numpy as np
 import pytest
 
 from model import runs
@@ -83,3 +84,22 @@ def test_a_clean_log_is_not_taken_for_a_failure():
             text = handle.read()
         assert text.strip()
         assert runs.FAILED.search(text) is None, name
+
+
+def wanted_pair_record(gain_low_db, gain_high_db):
+    from measure import post
+    time = np.linspace(0, 600e-9, 120001)
+    low, high = post.SELECT_TONES["low"], post.SELECT_TONES["high"]
+    emf = 2e-3 * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time))
+    vif = (1e-3 * 10 ** (gain_low_db / 20) * np.sin(2 * np.pi * post.if_of(low) * time)
+           + 1e-3 * 10 ** (gain_high_db / 20) * np.sin(2 * np.pi * post.if_of(high) * time))
+    return time, {"vif": vif, "vemf": emf}
+
+
+@pytest.mark.parametrize("low, high", [(40.0, 37.0), (37.0, 40.0)])
+def test_wanted_pair_gain_is_a_third_of_the_way_to_the_upper_tone(low, high):
+    from model import bench
+    time, column = wanted_pair_record(low, high)
+    # 100 MHz lies a third of the way from 93.3 to 113.3 MHz
+    gain = bench.wanted_pair_gain(time, column, 300e-9, 600e-9)
+    assert gain == pytest.approx(low + (high - low) / 3, abs=0.02)
