@@ -26,31 +26,41 @@ xc_tr2_n   rf_mid_n  coil_in_n  cap_cmim  w=65.1u  l=65.1u        $ trap
 xl_g_n     coil_in_n gate_n     coil      l=26n    f0=900e6       $ gate coil, tunes the extracted gate
 
 * --- FM-band trap -----------------------------------------------------------
-* A series LC to vss at each antenna pin, 2.5 ohm at 100 MHz against the
+* A series LC to vss at each antenna pin, 1.6 ohm at 100 MHz against the
 * 50 ohm source, so a 100 MHz antenna tone is shorted before it reaches the
-* RF trap. At 900 MHz the branch is j223 ohm in shunt, with almost no loss.
+* RF trap. At 900 MHz the branch is j140 ohm in shunt, with almost no loss.
 * It resonates at 98.5 MHz, 1.5 % low, because the receiver's IF rejection
 * is least at the bcs corners, where cmim moves the trap up by 5 %.
-xl_fm_p    ant_p     fm_p       coil      l=40n    f0=100e6       $ 2.5 ohm at 100 MHz
-xc_fm1_p   fm_p      vss        cap_cmim  w=69.5u  l=69.5u        $ 9 x 7.24 pF, 65.2 pF
-xc_fm2_p   fm_p      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm3_p   fm_p      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm4_p   fm_p      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm5_p   fm_p      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm6_p   fm_p      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm7_p   fm_p      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm8_p   fm_p      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm9_p   fm_p      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xl_fm_n    ant_n     fm_n       coil      l=40n    f0=100e6       $ 2.5 ohm at 100 MHz
-xc_fm1_n   fm_n      vss        cap_cmim  w=69.5u  l=69.5u        $ 9 x 7.24 pF, 65.2 pF
-xc_fm2_n   fm_n      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm3_n   fm_n      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm4_n   fm_n      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm5_n   fm_n      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm6_n   fm_n      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm7_n   fm_n      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm8_n   fm_n      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
-xc_fm9_n   fm_n      vss        cap_cmim  w=69.5u  l=69.5u        $ FM trap
+xl_fm_p    ant_p     fm_p       coil      l=25n    f0=100e6       $ 1.6 ohm at 100 MHz
+xc_fm1_p   fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ 14 x 7.46 pF, 104.4 pF
+xc_fm2_p   fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm3_p   fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm4_p   fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm5_p   fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm6_p   fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm7_p   fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm8_p   fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm9_p   fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm10_p  fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm11_p  fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm12_p  fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm13_p  fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm14_p  fm_p      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xl_fm_n    ant_n     fm_n       coil      l=25n    f0=100e6       $ 1.6 ohm at 100 MHz
+xc_fm1_n   fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ 14 x 7.46 pF, 104.4 pF
+xc_fm2_n   fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm3_n   fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm4_n   fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm5_n   fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm6_n   fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm7_n   fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm8_n   fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm9_n   fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm10_n  fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm11_n  fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm12_n  fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm13_n  fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
+xc_fm14_n  fm_n      vss        cap_cmim  w=70.5u  l=70.5u        $ FM trap
 
 * --- IF branch --------------------------------------------------------------
 xc_if_p    ret_p     if_mid_p   cap_cmim  w=45.9u  l=45.9u        $ 3.16 pF, series resonance with xl_if_p at 100 MHz

@@ -33,24 +33,30 @@ xr_it_n    tap_n     lna_n      vss       rppd     w=2u   l=2.8u  b=0  $ 397 ohm
 * notch reached only 14 dB at the cmim corners. Above its resonance the
 * notch is an inductive shunt that resonates with xc_o above the band, so
 * xc_o and xc_sh set the 900 MHz gain instead of the tank capacitor.
-xc_o_p     tap_p     rf_p       cap_cmim  w=20u    l=20u               $ 0.6 pF DC block, 1.4 dB below the notch-free branch
-xc_sh_p    rf_p      vss        cap_cmim  w=23.1u  l=23.1u             $ 0.8 pF, puts the branch peak near 1 GHz
+* The branch gives the mixer 9 dB less RF at tt than the plain 1 pF block
+* before the notch, for the stretch IIP3. The loss is taken in the shunt
+* (a 25 nH notch) rather than in a smaller xc_o, because the LNA noise
+* figure at the mixer input grows as xc_o shrinks. The branch peak stays
+* above the band, so its gain rises at the cmim wcs corners, where the
+* mixer's own gain is least.
+xc_o_p     tap_p     rf_p       cap_cmim  w=19.3u  l=19.3u             $ 0.56 pF DC block, sets the RF at the mixer
+xc_sh_p    rf_p      vss        cap_cmim  w=16.7u  l=16.7u             $ 0.42 pF, least spread of the 900 MHz gain over cmim
 xr_nt_p    rf_p      trap_p     vss       rppd     w=4u   l=1.3u  b=0  $ 102 ohm damps the trap resonance near 320 MHz
 xl_nt_p    trap_p    trap_mid_p coil      l=150n   f0=100e6            $ series trap at 100 MHz
 xc_nt1_p   trap_mid_p vss       cap_cmim  w=61.2u  l=61.2u             $ trap, 3 x 5.6 pF
 xc_nt2_p   trap_mid_p vss       cap_cmim  w=61.2u  l=61.2u             $ trap
 xc_nt3_p   trap_mid_p vss       cap_cmim  w=61.2u  l=61.2u             $ trap
-xc_im_p    rf_p      notch_p    cap_cmim  w=31.4u  l=31.4u             $ 1.48 pF, image notch at 700 MHz
-xl_im_p    notch_p   vss        coil      l=35n    f0=700e6            $ 15 ohm at the notch, j78 ohm at 900 MHz
-xc_o_n     tap_n     rf_n       cap_cmim  w=20u    l=20u               $ 0.6 pF DC block, 1.4 dB below the notch-free branch
-xc_sh_n    rf_n      vss        cap_cmim  w=23.1u  l=23.1u             $ 0.8 pF, puts the branch peak near 1 GHz
+xc_im_p    rf_p      notch_p    cap_cmim  w=37.1u  l=37.1u             $ 2.07 pF, image notch at 700 MHz
+xl_im_p    notch_p   vss        coil      l=25n    f0=700e6            $ 11 ohm at the notch, j56 ohm at 900 MHz
+xc_o_n     tap_n     rf_n       cap_cmim  w=19.3u  l=19.3u             $ 0.56 pF DC block, sets the RF at the mixer
+xc_sh_n    rf_n      vss        cap_cmim  w=16.7u  l=16.7u             $ 0.42 pF, least spread of the 900 MHz gain over cmim
 xr_nt_n    rf_n      trap_n     vss       rppd     w=4u   l=1.3u  b=0  $ 102 ohm damps the trap resonance near 320 MHz
 xl_nt_n    trap_n    trap_mid_n coil      l=150n   f0=100e6            $ series trap at 100 MHz
 xc_nt1_n   trap_mid_n vss       cap_cmim  w=61.2u  l=61.2u             $ trap, 3 x 5.6 pF
 xc_nt2_n   trap_mid_n vss       cap_cmim  w=61.2u  l=61.2u             $ trap
 xc_nt3_n   trap_mid_n vss       cap_cmim  w=61.2u  l=61.2u             $ trap
-xc_im_n    rf_n      notch_n    cap_cmim  w=31.4u  l=31.4u             $ 1.48 pF, image notch at 700 MHz
-xl_im_n    notch_n   vss        coil      l=35n    f0=700e6            $ 15 ohm at the notch, j78 ohm at 900 MHz
+xc_im_n    rf_n      notch_n    cap_cmim  w=37.1u  l=37.1u             $ 2.07 pF, image notch at 700 MHz
+xl_im_n    notch_n   vss        coil      l=25n    f0=700e6            $ 11 ohm at the notch, j56 ohm at 900 MHz
 
 * --- IF branch to the buffer ------------------------------------------------
 xr_f_p     lna_p     filter_p   vss       rppd     w=2u   l=1.27u b=0  $ 199 ohm damps the filter peak
