@@ -70,11 +70,13 @@ def block_runs(env, netlist, pool):
                                        [f"{name}_{part}" for name in names for part in ("re", "im")],
                                        scale="frequency")
     records["rf"] = (frequency, *[column[f"{name}_re"] + 1j * column[f"{name}_im"] for name in names])
-    names = ["gate_ret", "ifl_gate", "if_ifl"]
+    names = ["gate_ret", "ifl_gate", "if_ifl", "rfm_if"]
     frequency, column = sp.read_wrdata(os.path.join(folder, "if_pass.dat"),
                                        [f"{name}_{part}" for name in names for part in ("re", "im")]
                                        + ["ret_ohms"], scale="frequency")
-    records["if"] = (frequency, *[column[f"{name}_re"] + 1j * column[f"{name}_im"] for name in names])
+    responses = [column[f"{name}_re"] + 1j * column[f"{name}_im"] for name in names]
+    records["if"] = (frequency, *responses[:3])
+    records["rf_at_if"] = (frequency, responses[3])
     records["noise"].update(runs.blocks(output))
 
     # IF tones of LNA_GATE_V at the gate, from the return's impedance

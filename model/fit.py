@@ -31,17 +31,21 @@ def value_at(axis, values, target):
     return values[index]
 
 
-def rational(freq, response, centre, order, iterations=12):
+def rational(freq, response, centre, order, iterations=12, relative=False):
     """Real coefficients b and a, lowest power first, of the rational
     function b(p)/a(p) with a[0] = 1 and p = j f/centre that fits a complex
     response, by Sanathanan-Koerner iteration of the linearised least
-    squares."""
+    squares. relative weighs each point by its own size, for a response
+    that spans bands tens of dB apart."""
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
     if len(freq) < 2 * order + 2 or not np.all(np.isfinite(response)):
         raise FitError(f"an order-{order} fit needs {2 * order + 2} or more finite points")
+    if relative and np.min(np.abs(response)) <= 0:
+        raise FitError("a relative fit needs a response with no zero point")
     p = 1j * freq / centre
-    weight = np.ones(len(freq))
+    scale = 1 / np.abs(response) if relative else np.ones(len(freq))
+    weight = scale.copy()
     for _ in range(iterations):
         columns = [p ** k for k in range(order + 1)] + [-(p ** k) * response for k in range(1, order + 1)]
         matrix = np.column_stack(columns) * weight[:, None]
@@ -50,7 +54,7 @@ def rational(freq, response, centre, order, iterations=12):
                                        np.concatenate([target.real, target.imag]), rcond=None)
         numerator = solution[:order + 1]
         denominator = np.concatenate([[1.0], solution[order + 1:]])
-        weight = 1 / np.abs(np.polyval(denominator[::-1], p))
+        weight = scale / np.abs(np.polyval(denominator[::-1], p))
     return numerator, denominator
 
 
@@ -122,6 +126,56 @@ def lowest_path(freq, response, centre, orders, tolerance=0.05):
         except FitError as error:
             failure = error
     raise failure
+
+
+HIGH_PASS_Q = 0.7071
+
+
+def high_pass(freq, corner, centre):
+    """Second-order high-pass of this corner, with unit magnitude at the
+    centre."""
+    p = 1j * np.asarray(freq, dtype=float) / corner
+    at_centre = (1j * centre / corner) ** 2 / (1 + 1j * centre / corner / HIGH_PASS_Q - (centre / corner) ** 2)
+    return p * p / (1 + p / HIGH_PASS_Q + p * p) / abs(at_centre)
+
+
+def two_band_path(pass_band, stop_band, centre, orders, tolerance=0.05, stop_db=6.0, corners=121):
+    """Sections, gain and high-pass corner of a path that passes its own
+    band and holds off the other pass's band, each band a (frequency,
+    response) pair. The in-band sections are fitted to the response over a
+    second-order high-pass, and the corner is the one of a logarithmic
+    scan from centre/50 to the centre whose whole path meets the stop band's
+    magnitude best. Raises FitError unless the whole path holds tolerance
+    in the pass band and lies within stop_db of the stop band's magnitude.
+    The stop band's phase is not followed."""
+    pass_freq, pass_response = (np.asarray(part) for part in pass_band)
+    stop_freq, stop_response = (np.asarray(part) for part in stop_band)
+    best = None
+    for corner in centre * np.logspace(math.log10(0.02), 0, corners):
+        shaped = pass_response / high_pass(pass_freq, corner, centre)
+        try:
+            found, gain, inside = lowest_path(pass_freq, shaped, centre, orders, tolerance)
+        except FitError:
+            continue
+        whole = _product(found, gain, stop_freq, centre) * high_pass(stop_freq, corner, centre)
+        outside = float(np.max(np.abs(20 * np.log10(np.abs(whole / stop_response)))))
+        if best is None or outside < best[0]:
+            best = (outside, found, gain, float(corner), inside)
+    if best is None:
+        raise FitError(f"no order of {orders} follows the pass band around {centre:g} Hz")
+    outside, found, gain, corner, inside = best
+    if outside > stop_db:
+        raise FitError(f"path around {centre:g} Hz is {100 * inside:.1f} % off in band and "
+                       f"{outside:.1f} dB off out of band")
+    return found, gain, corner
+
+
+def _product(found, gain, freq, centre):
+    p = 1j * np.asarray(freq, dtype=float) / centre
+    value = gain * np.ones(len(p), dtype=complex)
+    for c0, c1, c2, r0, r1 in found:
+        value *= (c0 + c1 * p + c2 * p * p) / (r0 + r1 * p + p * p)
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -259,7 +313,9 @@ def source_density():
 # ----------------------------------------------------------------------------
 
 # The image notch at the mixer input makes the RF pass fourth order, and
-# the model has two RF sections.
+# the model has two RF sections. The RF pass is fitted at IF too, because
+# the returned IF at the gate would otherwise reach the mixer's cubic
+# through it at the full RF gain.
 RF_ORDERS = (2, 4)
 
 def section_params(name, found, gain, numbered=False):
@@ -286,7 +342,8 @@ def fit(records, lo, v_sw=0.05, r_lo=3e3, r_source=50.0):
     freq, gate_per_emf, rfm_per_gate = records["rf"]
     a_rf = 2 * abs(value_at(freq, gate_per_emf, 900e6))
     g_rf = abs(value_at(freq, rfm_per_gate, 900e6))
-    rf_found, rf_gain, _ = lowest_path(freq, rfm_per_gate, 900e6, RF_ORDERS)
+    rf_found, rf_gain, rf_corner = two_band_path((freq, rfm_per_gate), records["rf_at_if"], 900e6,
+                                                 RF_ORDERS)
 
     freq_if, gate_per_ret, ifl_per_gate, if_per_ifl = records["if"]
     band = (np.asarray(freq_if) >= 70e6) & (np.asarray(freq_if) <= 130e6)
@@ -326,6 +383,7 @@ def fit(records, lo, v_sw=0.05, r_lo=3e3, r_source=50.0):
 
     params = {"a_rf": a_rf}
     params.update(section_params("rf", rf_found, rf_gain, numbered=True))
+    params["rf_hp"] = rf_corner
     params.update({"k3": k3, "kx": kx, "ko": ko,
                    "k_mix": k_mix, "k3_mix": 4 / (3 * mixer.intercept() ** 2),
                    "v_sw": v_sw, "r_lo": r_lo, "g_ret": g_ret})

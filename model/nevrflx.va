@@ -15,7 +15,7 @@ module nevrflx_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss);
     electrical rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss;
 
     // section states and noise nodes
-    electrical rf_a, rf_b, rf2_a, rf2_b, if_a, if_b, rg1_a, rg1_b, rg2_a, rg2_b, ret_a, ret_b;
+    electrical hp_a, hp_b, rf_a, rf_b, rf2_a, rf2_b, if_a, if_b, rg1_a, rg1_b, rg2_a, rg2_b, ret_a, ret_b;
     electrical noise_rf, noise_mix, noise_if;
 
     // ports
@@ -34,7 +34,10 @@ module nevrflx_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss);
     // antenna to gate, 900 MHz
     parameter real a_rf   = 3      from (0:inf);   // gate per available antenna voltage
 
-    // gate to mixer input, two sections; the second is unity by default
+    // gate to mixer input: a second-order high-pass (Q 0.7071, unit gain at
+    // f_rf) that holds the returned IF off the mixer, then two sections, the
+    // second unity by default
+    parameter real rf_hp  = 1M     from (0:inf);
     parameter real rf_k   = 3;
     parameter real rf1_c0 = 1, rf1_c1 = 0, rf1_c2 = 0;
     parameter real rf1_r0 = 1      from (0:inf);
@@ -79,11 +82,14 @@ module nevrflx_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss);
     parameter real sn_mix = 0      from [0:inf);   // mixer, at its input
     parameter real sn_if  = 0      from [0:inf);   // IF pass, at its output
 
-    real w_rf, w_if, w_ret, x_ret, h_ret, gain_ret;
-    real v_ant, v_ret, v_rg1, v_rf1, v_gate, v_lna, v_if, v_rf_in, v_if_in, v_mix_in, v_mix_lin, v_mix_out, v_out;
+    real w_rf, w_hp, u_hp, g_hp, w_if, w_ret, x_ret, h_ret, gain_ret;
+    real v_ant, v_ret, v_rg1, v_rf1, v_rf_hp, v_gate, v_lna, v_if, v_rf_in, v_if_in, v_mix_in, v_mix_lin, v_mix_out, v_out;
 
     analog begin
         w_rf  = `M_TWO_PI * f_rf;
+        w_hp  = `M_TWO_PI * rf_hp;
+        u_hp  = f_rf / rf_hp;
+        g_hp  = sqrt(pow(1 - u_hp * u_hp, 2) + pow(u_hp / 0.7071, 2)) / (u_hp * u_hp);
         w_if  = `M_TWO_PI * f_if;
         w_ret = `M_TWO_PI * f_ret;
         x_ret    = f_if / f_ret;
@@ -134,10 +140,13 @@ module nevrflx_model(rf_p, rf_n, lo_p, lo_n, if_p, if_n, vdd, vss);
         v_rf_in = v_lna * (1 - kx * v_if * v_if) + V(noise_rf);
 
         // RF pass
+        I(hp_a) <+ ddt(V(hp_a)) / w_hp - V(hp_b);
+        I(hp_b) <+ ddt(V(hp_b)) / w_hp - (v_rf_in - V(hp_a) - V(hp_b) / 0.7071);
+        v_rf_hp = g_hp * (v_rf_in - V(hp_a) - V(hp_b) / 0.7071);
         I(rf_a) <+ ddt(V(rf_a)) / w_rf - V(rf_b);
-        I(rf_b) <+ ddt(V(rf_b)) / w_rf - (v_rf_in - rf1_r0 * V(rf_a) - rf1_r1 * V(rf_b));
+        I(rf_b) <+ ddt(V(rf_b)) / w_rf - (v_rf_hp - rf1_r0 * V(rf_a) - rf1_r1 * V(rf_b));
         v_rf1 = rf1_c0 * V(rf_a) + rf1_c1 * V(rf_b)
-              + rf1_c2 * (v_rf_in - rf1_r0 * V(rf_a) - rf1_r1 * V(rf_b));
+              + rf1_c2 * (v_rf_hp - rf1_r0 * V(rf_a) - rf1_r1 * V(rf_b));
         I(rf2_a) <+ ddt(V(rf2_a)) / w_rf - V(rf2_b);
         I(rf2_b) <+ ddt(V(rf2_b)) / w_rf - (v_rf1 - rf2_r0 * V(rf2_a) - rf2_r1 * V(rf2_b));
 

@@ -256,3 +256,29 @@ def test_device_noise_needs_its_total():
 def test_source_density_of_100_ohm():
     assert fit.source_density() == pytest.approx(1.6011e-18, rel=1e-4)
 
+
+
+def test_two_band_path_finds_the_high_pass_corner():
+    # one band-pass section at 900 MHz behind a 500 MHz high-pass
+    pass_freq = np.linspace(860e6, 940e6, 17)
+    stop_freq = np.linspace(60e6, 140e6, 17)
+
+    def path(freq):
+        p = 1j * freq / 900e6
+        return 2.0 * fit.high_pass(freq, 500e6, 900e6) * p / (1 + 0.4 * p + p * p) / (1 / 0.4)
+
+    found, gain, corner = fit.two_band_path((pass_freq, path(pass_freq)), (stop_freq, path(stop_freq)),
+                                            900e6, (2, 4))
+    assert corner == pytest.approx(500e6, rel=0.02)
+    assert len(found) == 1
+
+
+def test_two_band_path_refuses_a_stop_band_it_cannot_meet():
+    pass_freq = np.linspace(860e6, 940e6, 17)
+    stop_freq = np.linspace(60e6, 140e6, 17)
+    p = 1j * pass_freq / 900e6
+    inside = 1 / (1 + 0.4 * p + p * p)
+    # a stop band that rises 40 dB across it, which no high-pass follows
+    outside = 1e-4 * (stop_freq / 60e6) ** 5.5
+    with pytest.raises(fit.FitError):
+        fit.two_band_path((pass_freq, inside), (stop_freq, outside), 900e6, (2, 4))

@@ -56,7 +56,12 @@ let ifl_gate_im  = imag(ifl_per_gate)
 let if_ifl_re    = real(if_per_ifl)
 let if_ifl_im    = imag(if_per_ifl)
 let ret_ohms     = mag(vret)/1m
-wrdata if_pass.dat gate_ret_re gate_ret_im ifl_gate_re ifl_gate_im if_ifl_re if_ifl_im ret_ohms
+* the RF pass at IF, which the traps and the DC block hold off the mixer
+let vrfm         = v(xdut.xrx.rfm_p) - v(xdut.xrx.rfm_n)
+let rfm_per_gate = vrfm/vgate
+let rfm_if_re    = real(rfm_per_gate)
+let rfm_if_im    = imag(rfm_per_gate)
+wrdata if_pass.dat gate_ret_re gate_ret_im ifl_gate_re ifl_gate_im if_ifl_re if_ifl_im ret_ohms rfm_if_re rfm_if_im
 
 * noise of every device, rf pass at 900 MHz and its image at 700 MHz
 noise v(xdut.xrx.rfm_p, xdut.xrx.rfm_n) vemf lin 1 900meg 900meg 1
