@@ -194,9 +194,11 @@ were re-run. The findings and their covering runs are below.
 The receiver with lna_core, gilbert and bias drawn, and its Verilog-A
 model, were read as netlists, GDS and waveforms, and parts were re-run.
 The power-down design (section 4, DB3) carries the repairs of RV5 to RV8
-and RV13 to RV17. The model findings RV9 to RV12, RV18 and RV19 belong to
-the linearity work, which has not been done, and stand open in
-signoff/pending.
+and RV13 to RV17. The model findings RV9 to RV12, RV18 and RV19 were taken up with the
+linearity and selectivity work (section 4). RV19 is repaired. RV10, RV12
+and RV18 are repaired in part, and RV9 and RV11 stand open in
+signoff/pending, with the refit that was tried and not adopted in
+doc/notes/model-refit-trial.md.
 
 .. list-table::
    :header-rows: 1
@@ -248,27 +250,42 @@ signoff/pending.
      - The model's IF tilt is reversed, so its worst IM3 side is not the
        transistors'.
      - serious
-     - Not done yet: the mixer and return fitted as complex sections over
-       70 to 130 MHz, per-side differences.
-     - None yet (signoff/pending).
+     - Not repaired. A refit with the mixer's load response in the return
+       path moved the model's gain by 3 dB for a cause not found, so the
+       mixer conversion stays flat at IF (doc/notes/model-refit-trial.md).
+       The model bench prints each IM3 side against the transistors.
+     - iip3_side_model_vs_transistors (printed, tt). The model's worse side
+       is 115 MHz and the transistors' 85 MHz. Open in signoff/pending.
    * - RV10
      - The model's out-of-band paths are free, so it rejects a 100 MHz
        antenna tone by 12.4 dB where the transistors give 30.2 dB.
      - serious
-     - Not done yet: each path fitted at the other pass's frequency.
-     - None yet (signoff/pending).
+     - In part. The RF pass is fitted at IF as well, behind a high-pass
+       whose corner (about 0.5 GHz) meets the transistors' IF response
+       within 6 dB. Without it the returned IF reached the model's mixer
+       cubic at the full RF gain, and the model read 9 dB below the
+       transistors at ss_hot. The antenna path and the IF path at 900 MHz
+       are not fitted.
+     - model bench at every corner (gain error and IIP3 rows) and
+       tests/test_fit.py (two-band fit, known corner). The selectivity rows
+       are taken on the transistors. Open in part in signoff/pending.
    * - RV11
      - The model folds back and diverges in compression.
      - serious
-     - Not done yet: bounded nonlinearities with the same cubic.
+     - Not repaired. Bounded forms were tried with the refit and not
+       adopted.
      - None yet (signoff/pending).
    * - RV12
      - 11 of 15 single-line changes to the measurement and fit survived
        every test.
      - serious
-     - Not done yet: known-answer tests of the fit and of the model's
-       IIP3 against the budget.
-     - None yet (signoff/pending).
+     - In part. Known-answer tests of the section and two-band fits, IM3
+       and fundamental slope refusals at a tolerance of 0.1, per-side picks
+       in both orders, a clean ngspice log that the failure pattern must
+       not match, and the wanted-pair gain on a synthetic record.
+     - tests/test_fit.py, tests/test_twotone.py, tests/test_runs.py in
+       ``make test``. No test runs the compiled model against the budget
+       yet (signoff/pending).
    * - RV13
      - ff at 1.26 V and 85 C with bcs passives was never run.
      - minor
@@ -307,23 +324,30 @@ signoff/pending.
      - Model runs at 10 ps have a floor of -92 dBc, and the slope tolerance
        of 0.5 is loose.
      - minor
-     - Not done yet: 2 ps steps and a slope tolerance of 0.1.
-     - None yet (signoff/pending).
+     - In part. The model's two-tones run at 2 ps at -45 and -55 dBm per
+       tone with a slope tolerance of 0.1 (the old levels put the IM3
+       lines of a -18 dBm intercept at the 10 ps floor). The block runs
+       and the transistor two-tone still take one level.
+     - model bench, fundamental_slope and im3_slope within 0.1 at every
+       corner. Open in part in signoff/pending.
    * - RV19
      - The cascaded NF omits switch noise during LO edges and the bands at
        3 LO +- IF.
      - minor
-     - Not done yet: the omissions stated and .noise points at 2.3 and
-       2.5 GHz.
-     - None yet (signoff/pending).
+     - The budget states what it leaves out (switch noise while the LO
+       edges cross, harmonics above the third) and counts the bands at
+       2.3 and 2.5 GHz from .noise points of the RF pass, converted by the
+       switch's third harmonic.
+     - model bench (budget_noise_share_lo_third, below 0.001 at tt) and
+       tests/test_budget.py (a ninth for a hard switch).
 
 4 Review of the plan beyond the specification
 =============================================
 
 Section 11 of the architecture was reviewed by reading. DB3 is covered by
-the power-down design. DB1 and DB2 belong to the linearity and selectivity
-work and DB4 and DB5 to the self-oscillating variant, none of which has
-been built.
+the power-down design, DB1 and DB2 by the linearity and selectivity work.
+DB4 and DB5 belong to the self-oscillating variant, which has not been
+built.
 
 .. list-table::
    :header-rows: 1
@@ -337,13 +361,27 @@ been built.
    * - DB1
      - No single IIP3 lever reaches -22 dBm.
      - serious
-     - Not done yet: three levers of 2 to 3 dB each, budgeted per corner.
-     - None yet; iip3_stretch stands unmet in signoff/pending.
+     - Of the three levers only the RF gain pays. A longer cascode moved
+       the intercept by 0.1 dB in three attempts and less IF gain by 0.2
+       to 0.3 dB for 2.5 dB of gain, because the cross-modulation follows
+       the IF returned to the LNA gate (doc/notes/cascode-length-cross-modulation.md).
+       The RF branch to the mixer gives it about 9 dB less RF at tt,
+       together with the image notch (doc/notes/rf-branch-notch-and-stretch-iip3.md).
+     - Transistor two-tone (scratch decks, extracted) -18.2 to -20.5 dBm
+       on the worse side at the four corners. Model row iip3_linearity_typical
+       at tt. The stretch row misses at ss_hot on the model (-22.5 dBm) and
+       stands in signoff/pending, as do the 30 dB gain floor at ss_bcs and
+       the cascaded NF at tt and ff_cold.
    * - DB2
      - A second series trap gives about 30.5 dB of IF rejection, not 40 dB.
      - serious
-     - Not done yet: a shunt series LC at 100 MHz from each antenna pin.
-     - None yet (signoff/pending).
+     - A shunt series LC at 100 MHz from each antenna pin (25 nH with
+       104.4 pF) and an image notch at the mixer input (25 nH with 2.07 pF
+       at 700 MHz) in place of the tank tap, where a Q = 10 notch reached
+       only 14 dB at the cmim corners (doc/notes/image-notch-at-the-tap.md).
+     - image_rejection and if_rejection rows, from the selectivity deck in
+       the model bench at every corner, and ``make selectivity`` at the
+       crossings (doc/runs/selectivity.txt).
    * - DB3
      - Pulling the buffer gates down in power-down would draw about 10 mA
        through the LNA load.

@@ -21,11 +21,9 @@ again. The image notch takes another 1.8 dB off and moves it further up.
 
 ## Fix
 
-Not made on this branch, because a fault that is caught must be checked by
-a model bench of its own, and making the design weaker so that the fault is
-caught is not allowed. A fault of the same kind that the row still sees is
-one that raises the RF at the mixer by more than the design's margin of
-about 8 dB over -28 dBm. The divider's shunt capacitor xc_sh left out
-raises it by about 6 dB and detunes the tank, so it may not be enough
-either. Any candidate needs one model bench at tt with the notch in place
-before it replaces the present patch.
+The design is not made weaker for the fault. With the built RF branch the
+model meets the stretch intercept at tt (-18.5 dBm), so the project holds
+it there with a row of its own, iip3_linearity_typical (at least -22 dBm),
+and the fault is aimed at that row. The fault's roughly 7 dB of extra RF
+at the tank takes the intercept well below -22 dBm. The patch is
+unchanged and still applies.
