@@ -261,8 +261,8 @@ doc/notes/model-refit-trial.md.
        antenna tone by 12.4 dB where the transistors give 30.2 dB.
      - serious
      - In part. The RF pass is fitted at IF as well, behind a high-pass
-       whose corner (about 0.5 GHz) meets the transistors' IF response
-       within 6 dB. Without it the returned IF reached the model's mixer
+       whose corner (about 0.5 GHz) meets the transistors' IF response,
+       40 to 49 dB below the RF band, within 10 dB. Without it the returned IF reached the model's mixer
        cubic at the full RF gain, and the model read 9 dB below the
        transistors at ss_hot. The antenna path and the IF path at 900 MHz
        are not fitted.

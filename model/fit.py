@@ -139,7 +139,7 @@ def high_pass(freq, corner, centre):
     return p * p / (1 + p / HIGH_PASS_Q + p * p) / abs(at_centre)
 
 
-def two_band_path(pass_band, stop_band, centre, orders, tolerance=0.05, stop_db=6.0, corners=121):
+def two_band_path(pass_band, stop_band, centre, orders, tolerance=0.05, stop_db=10.0, corners=121):
     """Sections, gain and high-pass corner of a path that passes its own
     band and holds off the other pass's band, each band a (frequency,
     response) pair. The in-band sections are fitted to the response over a
@@ -315,7 +315,9 @@ def source_density():
 # The image notch at the mixer input makes the RF pass fourth order, and
 # the model has two RF sections. The RF pass is fitted at IF too, because
 # the returned IF at the gate would otherwise reach the mixer's cubic
-# through it at the full RF gain.
+# through it at the full RF gain. Its IF response carries the notch of the
+# branch's 100 MHz trap, which the high-pass follows only within about
+# 6 dB, so the stop band is held to 10 dB.
 RF_ORDERS = (2, 4)
 
 def section_params(name, found, gain, numbered=False):
