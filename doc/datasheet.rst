@@ -15,6 +15,15 @@ buffer drives the differential IF pins. The reflex arrangement follows *RF
 CMOS receiver front-end using a reflex amplifier* (chapters 3, 4 and 6). The
 second pass saves the separate IF amplifier and its current.
 
+The RF branch from the 900 MHz tank to the mixer is a capacitive divider
+with an image notch at the mixer input (a series 25 nH and 2.07 pF to vss,
+resonant at 700 MHz). It gives the mixer about 9 dB less RF at tt than a
+plain DC block would, which lowers every IM3 term that the returned IF
+makes in the shared LNA, and rejects the 700 MHz image by 20 dB or more.
+A series 25 nH and 104.4 pF from each antenna pin to vss shorts antenna
+tones near 100 MHz (the FM broadcast band) before they reach the LNA gate,
+where the IF pass would amplify them.
+
 An enable pin powers the receiver down between pages. With en low the
 bias cell switches off its core, its start-up pull-up and every mirror, and
 pulls each bias line to vss, so the supply draws leakage only. When en
@@ -96,6 +105,7 @@ ones are fitted once per half.
 ========================= ============ ======= ======= =====
 Coil                      Block        L       f0      Count
 ========================= ============ ======= ======= =====
+FM-band trap              diplexer_in  25 nH   100 MHz 2
 input trap                diplexer_in  200 nH  100 MHz 2
 gate                      diplexer_in  26 nH   900 MHz 2
 IF branch                 diplexer_in  800 nH  100 MHz 2
@@ -104,6 +114,7 @@ common-mode degeneration  lna          15 nH   200 MHz 1
 900 MHz tank              diplexer_out 7.5 nH  900 MHz 2
 100 MHz tank              diplexer_out 190 nH  100 MHz 2
 output trap               diplexer_out 150 nH  100 MHz 2
+image notch               diplexer_out 25 nH   700 MHz 2
 IF low-pass               diplexer_out 330 nH  100 MHz 2
 ========================= ============ ======= ======= =====
 
@@ -173,66 +184,87 @@ of the same run (section 7).
 ========================================== ============ ========== ========= ==========
 Row                                        Limit        Worst      At        Source
 ========================================== ============ ========== ========= ==========
-Conversion gain at tt                      >= 28 dB     40.9 dB    tt        extracted
-Conversion gain                            >= 28 dB     37.2 dB    ss_cold   extracted
-Supply power at tt                         <= 14 mW     11.4 mW    tt        extracted
-LNA noise figure at 900 MHz                <= 4.0 dB    2.04 dB    ss_hot    extracted
-S11, 880 to 920 MHz                        <= -8 dB     -11.4 dB   ss_hot    extracted
-Reflex loop gain margin                    >= 10 dB     15.7 dB    ff_cold   extracted
-Largest idle line at the IF pins           <= -50 dBV   -82.7 dBV  ff_cold   extracted
+Conversion gain at tt                      >= 28 dB     32.2 dB    tt        extracted
+Conversion gain                            >= 28 dB     30.3 dB    ss_cold   extracted
+Supply power at tt                         <= 14 mW     11.3 mW    tt        extracted
+LNA noise figure at 900 MHz                <= 4.0 dB    2.36 dB    ss_hot    extracted
+S11, 880 to 920 MHz                        <= -8 dB     -15.2 dB   ss_hot    extracted
+Reflex loop gain margin                    >= 10 dB     27.1 dB    ff_cold   extracted
+Largest idle line at the IF pins           <= -50 dBV   -112.9 dBV tt        extracted
 Supply current after a 50 us ramp          >= 5 mA      6.64 mA    ss_cold   extracted
-Model gain against the transistors         <= 1.5 dB    0.35 dB    ff_cold   model and extracted
-IIP3, tones at 895 and 905 MHz             >= -28 dBm   -26.2 dBm  ff_cold   model
-Cascaded noise figure (stretch, estimate)  <= 6 dB      4.15 dB    ss_hot    budget
-IIP3 (stretch)                             >= -22 dBm   -26.2 dBm  ff_cold   model, unmet
+Model gain against the transistors         <= 1.5 dB    0.78 dB    ss_hot    model and extracted
+IIP3, tones at 895 and 905 MHz             >= -28 dBm   -22.5 dBm  ss_hot    model
+Cascaded noise figure (stretch, estimate)  <= 6 dB      7.60 dB    ff_cold   budget, unmet
+IIP3 (stretch)                             >= -22 dBm   -22.5 dBm  ss_hot    model, unmet
 ========================================== ============ ========== ========= ==========
 
 These figures come from a whole run of .ci/run in a fresh clone of
-commit c93618d, in which conv, idle and leak run with steps of at most
-20 ps (trtol=20) and the model's LNA block run starts from the operating
-point (doc/notes/ci-time-records.md). The idle line
-includes the LO-harmonic bins, measured against the 100 ns before the kick,
-and the open balun tap. Its largest line is a 10 MHz common-mode line with
-the tap open.
+commit 307da55 (26.2 minutes on 8 cores). The idle line includes the
+LO-harmonic bins, measured against the 100 ns before the kick, and the
+open balun tap. The two stretch rows that miss stand in signoff/pending.
+The transistor two-tone meets the stretch intercept at every corner
+(section 6.5), and the model misses it at ss_hot by 0.5 dB because its
+worse IM3 side is not the transistors'.
+
+The rows of the project's own that the same run holds are the conversion
+gain floor of 30 dB (30.3 dB at ss_cold), image rejection of at least
+15 dB (19.9 dB at ff_cold), rejection of a 100 MHz antenna tone of at
+least 40 dB (42.6 dB at ff_cold), the stretch intercept at tt (-18.5 dBm
+against -22 dBm) and the power-down, wake-up and headroom rows of
+section 6.2.
 
 6.2 At every corner and crossing
 --------------------------------
 
-The table gives each figure at the locked corners and at the crossings of
-the present design. Locked corners come from the same CI run as section
-6.1 and crossings from ``make crossings`` (doc/runs/crossings.txt), both
-on the extracted core. The crossings were run before conv, idle and leak
-moved to 20 ps steps (commit 79cbe22), which took up to 0.08 dB off the
-conversion gain at the locked corners. The model at ff_hot_high comes from ``make
-build/model/runs/ff_hot_high.txt`` (doc/runs/model_corners.txt). Supply
-power is a row at tt alone, so CI prints it only there. The supply current
-with en low is the largest of the three low intervals, one of which holds
-en at 0.3 vdd. P1dB, selectivity and LO leakage over 100 samples
-(sections 6.5 to 6.7) were not run again on the present design.
+The first table gives each figure at the locked corners, from the same CI
+run as section 6.1 (commit 307da55, extracted core). Supply power is a row
+at tt alone, so CI prints it only there. The supply current with en low is
+the largest of the three low intervals, one of which holds en at 0.3 vdd.
 
-================================ =========== =========== =========== =========== =========== =========== =========== ===========
-Figure                           tt          ss_hot      ss_cold     ff_cold     ff_hot_low  ff_hot_high ss_bcs      ff_wcs
-================================ =========== =========== =========== =========== =========== =========== =========== ===========
-Conversion gain (dB)             40.92       39.08       37.17       42.20       42.90       44.13       40.65       38.99
-Supply power (mW)                11.39       -           -           -           14.84       17.42       9.36        9.84
-LNA noise figure (dB)            1.77        2.04        1.59        1.53        1.98        1.97        1.54        1.58
-S11, worst 880-920 MHz (dB)      -12.11      -11.35      -12.75      -13.13      -11.76      -11.46      -11.46      -14.74
-Loop gain margin (dB)            16.83       17.29       18.63       15.67       15.38       14.72       16.63       17.52
-Largest idle line (dBV)          -83.8       -85.6       -85.5       -82.7       -83.1       -82.7       -82.5       -85.5
-Current after start-up (mA)      9.56        9.67        6.64        9.80        13.18       13.94       8.37        7.85
-Least Vds - Vdsat (mV)           190         91          75          177         79          87          56          167
-Fast start, en to fast (us)      0.31        0.35        0.47        0.28        0.22        0.22        0.32        0.42
-Wake-up (us)                     0.49        0.49        0.59        0.39        0.39        0.39        0.49        0.59
-Gate settling after ramp (us)    3.49        5.97        6.31        1.65        0.00        2.03        3.40        3.41
-Supply current, en low (nA)      253         216         15          637         4662        6027        8           644
-Restart current change (%)       0.0049      0.0017      0.0007      0.0162      0.0220      0.0362      0.0003      0.0200
-IIP3, model (dBm)                -24.5       -24.9       -24.7       -26.2       -           -26.3       -           -
-Model gain error (dB)            0.08        0.24        0.17        0.35        -           0.32        -           -
-================================ =========== =========== =========== =========== =========== =========== =========== ===========
+================================ =========== =========== =========== ===========
+Figure                           tt          ss_hot      ss_cold     ff_cold
+================================ =========== =========== =========== ===========
+Conversion gain (dB)             32.25       32.15       30.30       31.13
+Supply power (mW)                11.33       -           -           -
+LNA noise figure (dB)            2.20        2.36        1.89        2.23
+S11, worst 880-920 MHz (dB)      -17.81      -15.24      -17.81      -17.51
+Loop gain margin (dB)            28.94       29.36       31.32       27.06
+Largest idle line (dBV)          -112.9      -128.3      -120.4      -121.6
+Current after start-up (mA)      9.56        9.67        6.64        9.80
+Least Vds - Vdsat (mV)           190         91          75          177
+Fast start, en to fast (us)      0.31        0.35        0.47        0.28
+Wake-up (us)                     0.49        0.49        0.59        0.39
+Gate settling after ramp (us)    3.68        6.07        6.39        1.15
+Supply current, en low (nA)      253         216         15          637
+Restart current change (%)       0.0048      0.0030      0.0014      0.0162
+Image rejection (dB)             24.7        22.4        22.2        19.9
+100 MHz antenna tone (dB)        51.1        45.7        44.1        42.6
+IIP3, model (dBm)                -18.5       -22.5       -21.0       -16.5
+Model gain error (dB)            0.39        0.78        0.67        0.51
+Cascaded NF, estimate (dB)       6.17        5.81        5.43        7.60
+================================ =========== =========== =========== ===========
 
-The supply power exceeds 14 mW at ff_hot_low (14.8 mW) and ff_hot_high
-(17.4 mW). The specification limits supply power at typical only, where it
-is 11.4 mW.
+The crossings were run on the present design for the conversion gain
+(conv, on a copy of the configuration with the crossing added, as ``make
+crossings`` builds it) and for the selectivity (``make
+build/sheet/selectivity/CORNER.txt``, doc/runs/selectivity.txt), both
+extracted. The other benches were last run at the crossings on commit
+79cbe22, before the RF branch, the image notch and the FM-band trap, and
+were not run again (doc/runs/crossings.txt holds that run).
+
+================================ =========== =========== =========== ===========
+Figure                           ff_hot_low  ff_hot_high ss_bcs      ff_wcs
+================================ =========== =========== =========== ===========
+Conversion gain (dB)             31.70       33.02       29.39       32.22
+Image rejection (dB)             20.0        20.1        20.0        22.2
+100 MHz antenna tone (dB)        43.1        44.2        40.9        46.0
+================================ =========== =========== =========== ===========
+
+The conversion gain spreads 3.6 dB over the corners and crossings (29.4 to
+33.0 dB), within the 5 dB of the linearity plan, but ss_bcs lies 0.6 dB
+below the plan's 30 dB floor (the specification's 28 dB holds). It stands
+in signoff/pending. The selectivity bench's own gain at ss_bcs reads
+28.9 dB, because it is interpolated from its wanted pair.
 
 6.3 Noise
 ---------
@@ -250,69 +282,101 @@ ngspice has no periodic noise analysis. model/budget.py builds it from the
 antenna EMF through the block gains. The mixer's own noise is taken at its
 output at 100 MHz with the quad held static and referred through its
 conversion gain. The image term is the source and the RF pass at 700 MHz,
-which the mixer converts like the wanted band. The table gives the shares of
-the noise factor above 1 at tt (model bench, ``make model``).
+which the mixer converts like the wanted band, and the third-harmonic term
+the same at 2.3 and 2.5 GHz, converted by the switch's third harmonic. The
+noise that the quad makes while its LO edges cross, when all four devices
+conduct, and the bands of higher LO harmonics are left out. The table gives
+the shares of the noise factor above 1 at tt (model bench of CI's run of
+307da55).
 
 ================================= ========= ==================================
 Share of F - 1 at tt              Value     From
 ================================= ========= ==================================
-RF pass (LNA, diplexers, bias)    0.515     .noise at the mixer input, 900 MHz
-Image band                        0.487     source and RF pass at 700 MHz
-Mixer                             0.224     .noise at the mixer output, quad static
-IF pass (return, LNA, buffer)     0.075     .noise at the IF pins, 100 MHz
-Cascaded noise figure             3.62 dB
+RF pass (LNA, diplexers, bias)    0.656     .noise at the mixer input, 900 MHz
+Image band                        0.083     source and RF pass at 700 MHz
+LO third harmonic bands           0.006     source and RF pass at 2.3 and 2.5 GHz
+Mixer                             1.745     .noise at the mixer output, quad static
+IF pass (return, LNA, buffer)     0.655     .noise at the IF pins, 100 MHz
+Cascaded noise figure             6.17 dB
 ================================= ========= ==================================
 
-The image band is only 5 dB below the wanted band at the mixer input
-(section 6.6), so it adds nearly as much as the RF pass itself.
+The RF branch gives the mixer about 9 dB less RF for the intercept, so the
+mixer and the IF pass now weigh more than the RF pass, and the estimate
+exceeds the 6 dB stretch row at tt (6.17 dB) and ff_cold (7.60 dB). The
+image notch has taken the image band from about half of the noise factor
+to a tenth of it. The LNA noise figure itself, the binding row, stays at
+2.36 dB or less.
 
 6.4 Input match
 ---------------
 
 S11 is the reflection at the 100 ohm antenna port with the quad balanced,
-worst over 880 to 920 MHz. Its worst value is -11.4 dB at ss_hot and ss_bcs.
-The match is best near 950 MHz at tt (plot in section 6.3).
+worst over 880 to 920 MHz. Its worst value at the locked corners is
+-15.2 dB at ss_hot (CI's run of 307da55). The FM-band trap is j140 ohm in
+shunt at each antenna pin at 900 MHz. The plot in section 6.3 is from the
+design before the traps and was not made again.
 
 6.5 Linearity
 -------------
 
 The row's IIP3 comes from the Verilog-A model with two tones at 895 and
-905 MHz, -55 dBm each, and the IM3 line taken is the larger of 85 and
-115 MHz. A second run at -65 dBm checks the slopes (fundamental 1, IM3 3,
-within 0.1 and 0.5). At tt the model bench also runs the transistors with
-two tones of -45 dBm each and compares their intercept with the model's at
-the same level.
+905 MHz, -45 dBm each, and the IM3 line taken is the larger of 85 and
+115 MHz. A second run at -55 dBm checks the slopes (fundamental 1 and IM3
+3, each within 0.1). Both run at 2 ps steps, whose numerical floor lies
+near -115 dBc. At tt the model bench also runs the transistors with two
+tones of -45 dBm each and compares the intercepts, on the worse line and
+on each side. The figures below come from the model bench of CI's run of
+307da55 (the transistor two-tone extracted).
 
-====================================== ========= =================================
-IIP3 at tt                             Value     Source
-====================================== ========= =================================
-Model, -55 dBm tones                   -26.1 dBm model bench
-Model, -45 dBm tones                   -25.9 dBm model bench
-Transistors, -45 dBm tones             -26.1 dBm model bench, extracted
-Difference (goal at most 3 dB)         0.24 dB
-Budget, all terms in phase             -26.7 dBm model/budget.py
-====================================== ========= =================================
+====================================== ========== ==========
+IIP3 at tt, -45 dBm tones              85 MHz     115 MHz
+====================================== ========== ==========
+Model                                  -16.2 dBm  -18.5 dBm
+Transistors                            -18.2 dBm  -18.0 dBm
+Model less transistors                 2.0 dB     -0.5 dB
+====================================== ========== ==========
+
+The worse lines differ by 0.31 dB, within the project's goal of 3 dB. On
+each side alone the model is 2.0 dB off on the 85 MHz side, because its
+IF tilt is not the transistors' (signoff/pending). The budget, with all
+terms in phase, gives -17.7 dBm.
 
 .. image:: plots/two_tone_tt.png
 
-The budget splits the intercept into terms (``make model``, tt). Each figure
-is the intercept that the term would give alone. The shared LNA's IF output
-swing, which moves the RF gain, sets the intercept, ahead of the mixer and
-the IF output's own cubic. The LNA's gate cubic, including the RF by IF
-products at the gate, lies far above them at this bias
-(doc/notes/lna-if-swing-cross-modulation.md).
+The plot is from the design before the RF branch and was not made again.
 
-======================================== ==========
-Term at tt                               IIP3 alone
-======================================== ==========
-RF gain moved by the IF output swing     -24.3 dBm
-Mixer's own cubic                        -19.4 dBm
-IF output cubic                          -19.1 dBm
-Gate cubic, RF by IF by IF               -11.8 dBm
-Gate cubic, IF pass                      -8.8 dBm
-Gate cubic, RF by RF by IF               0.7 dBm
-Gate cubic, RF pass                      3.7 dBm
-======================================== ==========
+The intercept is set by the RF that reaches the mixer. The IF that the
+mixer returns to the LNA gate moves the RF gain of the shared LNA, and
+that cross product follows the returned IF at the gate, not the IF swing
+at the drain. A longer cascode and less IF gain were tried and moved the
+intercept by 0.1 and 0.3 dB (doc/notes/cascode-length-cross-modulation.md),
+so the RF branch gives the mixer about 9 dB less RF at tt instead
+(doc/notes/rf-branch-notch-and-stretch-iip3.md). The budget splits the
+intercept into terms at tt, each the intercept that the term would give
+alone.
+
+======================================== ========== ==========
+Term at tt                               Before     Present
+======================================== ========== ==========
+RF gain moved by the IF output swing     -24.3 dBm  -13.6 dBm
+Mixer's own cubic                        -19.4 dBm  -14.2 dBm
+IF output cubic                          -19.1 dBm  -9.3 dBm
+Gate cubic, RF by IF by IF               -11.8 dBm  0.4 dBm
+Gate cubic, IF pass                      -8.8 dBm   3.4 dBm
+Gate cubic, RF by RF by IF               0.7 dBm    3.6 dBm
+Gate cubic, RF pass                      3.7 dBm    6.6 dBm
+======================================== ========== ==========
+
+The transistor two-tone meets the stretch intercept of -22 dBm at every
+locked corner, on its worse side -18.2 dBm at tt, -19.7 dBm at ss_hot,
+-20.5 dBm at ss_cold and -16.7 dBm at ff_cold (scratch copies of the
+two-tone deck, extracted, doc/notes/rf-branch-notch-and-stretch-iip3.md).
+The model gives -22.5 dBm at ss_hot, so the stretch row misses there by
+0.5 dB.
+
+The model is valid for small signals only. Its cubic terms are not
+bounded, so it diverges in compression, and no valid input range is given
+(signoff/pending).
 
 Input P1dB is the available input power at which the conversion gain of the
 conv bench has fallen 1 dB below its value at -50 dBm (``make p1db``,
@@ -321,31 +385,37 @@ doc/runs/p1db.txt, extracted).
 6.6 Selectivity
 ---------------
 
-The table gives the gain from the antenna to the 100 MHz IF line for a tone
-at the image (700 MHz), at the IF itself (100 MHz) and at the half-IF spur
-(850 MHz, 2 x 850 - 2 x 800), each against the wanted 900 MHz gain of the
-same corner, at -50 dBm (``make selectivity``, doc/runs/selectivity.txt,
-extracted). A negative number is rejection.
+The image notch at the mixer input and the FM-band trap at the antenna
+pins set the selectivity (section 1). One transient of 1 us through the
+whole receiver carries four tones of -50 dBm each (benches/selectivity.sp):
+a wanted pair at 893.3 and 913.3 MHz, an image tone at 693.3 MHz and an
+antenna tone at exactly 100 MHz. Their IF lines (93.3, 113.3, 106.7 and
+100 MHz) each have a bin of their own in the last 300 ns, which
+measure/post.py reads with a Hann taper. Each rejection is the wanted
+pair's gain, interpolated in dB to the unwanted line's own IF, against
+the unwanted tone's gain. The image tone is 6.7 MHz below the exact image,
+which reads 0.4 to 1.4 dB away from a 700 MHz tone over the cmim corners
+(doc/notes/selectivity-bench-bins.md). The model bench runs the deck on
+the transistors at every corner, so the rows image_rejection and
+if_rejection gate CI. The table gives the figures (extracted).
 
-=========== ======= ======= ======= ===========
-Corner      900 MHz 700 MHz 100 MHz 850 MHz [3]
-=========== ======= ======= ======= ===========
-tt          40.68   -5.18   -30.21  -104.0
-ss_hot      39.71   -4.54   -27.77  -104.7
-ss_cold     36.29   -4.55   -25.19  -104.8
-ff_cold     41.30   -5.01   -26.30  -105.2
-ff_hot_low  43.27   -4.99   -28.17  -107.5
-ss_bcs      40.30   -5.10   -25.45  -106.0
-ff_wcs      37.41   -4.57   -26.17  -104.3
-=========== ======= ======= ======= ===========
+=========== ============= ============= ===============
+Corner      Image (dB)    100 MHz (dB)  Run
+=========== ============= ============= ===============
+tt          24.7          51.1          CI, 307da55
+ss_hot      22.4          45.7          CI, 307da55
+ss_cold     22.2          44.1          CI, 307da55
+ff_cold     19.9          42.6          CI, 307da55
+ff_hot_low  20.0          43.1          make, 307da55
+ff_hot_high 20.1          44.2          make, 307da55
+ss_bcs      20.0          40.9          make, 307da55
+ff_wcs      22.2          46.0          make, 307da55
+=========== ============= ============= ===============
 
-[3] The half-IF line is more than 100 dB down and has not settled in the
-1.6 us run (its last two windows differ by more than 0.1 dB), so it is an
-estimate.
-
-The front end has almost no image rejection, since the image reaches the
-mixer through the same gate and 900 MHz tanks. An image-reject filter ahead
-of the antenna port is the user's.
+Both rows hold at every corner and crossing, against 15 and 40 dB. The
+design before the notch and the trap rejected the image by 4.5 to 5.2 dB
+and a 100 MHz tone by 25.2 to 30.2 dB. The half-IF spur (850 MHz) was
+more than 100 dB down on that design and was not run again.
 
 6.7 LO leakage
 --------------
@@ -355,7 +425,7 @@ antenna port over fixed-seed mismatch samples at tt (``make mismatch``,
 doc/runs/mismatch.txt, 100 samples, extracted), run on an earlier design
 with the leak bench of that time at 10 ps steps. CI runs 10 of the same samples for
 0.5 us at 20 ps steps, whose largest values on the present design are
--101.3 dBV and -84.0 dBm (CI run of commit c93618d).
+-96.0 dBV and -81.3 dBm (CI run of commit 307da55).
 
 ======================================= ========= ========= =========
 Figure, 100 samples at tt               Least     Median    Largest
@@ -371,18 +441,21 @@ The reflex loop is broken at the IF return and measured by double
 injection, differential in each static LO state and common mode with the
 balun centre tap terminated and open. The margin is -20 log10 of the
 largest loop gain magnitude from 1 MHz to 10 GHz, whatever its phase. Its
-worst case is common mode with the tap open, which peaks near 316 MHz
-(``make sheet-plots``, doc/runs/sheet_plots.txt). The differential margins
-are 22.1 dB or more at every corner and crossing. Over 100 mismatch samples
-at tt the least margin is 15.1 dB (``make mismatch``).
+least margin at the locked corners is 27.1 dB at ff_cold (CI's run of
+307da55), about 10 dB more than before the RF branch, because the reflex
+loop runs through the mixer input as well. On the design before the RF
+branch the worst case was common mode with the tap open, peaking near
+316 MHz (``make sheet-plots``, doc/runs/sheet_plots.txt), and over 100
+mismatch samples at tt the least margin was 15.1 dB (``make mismatch``).
+Neither was run again, nor were the crossings.
 
 .. image:: plots/reflex_loop_gain.png
 
 With no antenna input, the largest line at the IF pins after a 1 ns kick is
--82.5 dBV or lower at every corner and crossing (``make crossings`` and
-CI's signoff run, extracted). It is a 10 MHz common-mode line with the
-balun centre tap open, and it is measured against the LO lines of the
-100 ns before the kick.
+-112.9 dBV or lower at the locked corners (CI's run of 307da55, extracted),
+measured against the LO lines of the 100 ns before the kick. The design
+before the RF branch gave -82.5 dBV or lower at every corner and crossing,
+a 10 MHz common-mode line with the balun centre tap open.
 
 6.9 Bias and start-up
 ---------------------
@@ -505,7 +578,10 @@ add at the LNA gate, where one cubic acts on their sum, so that the RF by IF
 products of the shared device are there. The IF pass's output swing moves
 the RF gain, and the IF output has a cubic of its own. The mixer has a cubic
 on its input. Each path between the nodes is a gain times second-order
-sections, fitted to the transistors' complex response over the band. White
+sections, fitted to the transistors' complex response over the band. The
+RF pass also has a second-order high-pass ahead of its sections, which
+holds the returned IF off the mixer's cubic as the RF branch's traps and
+DC block do. White
 noise of each pass is added at its input (the IF pass at its output).
 
 7.1 Block runs and fit
@@ -525,35 +601,41 @@ benches/model/mixer.sp     tran, two currents into the       k_mix, k3_mix, g_re
 benches/model/sweep.sp     .dc, differential gate sweep      k3
 benches/model/lna.sp       tran, RF tone and two returned    kx, ko
                            IF tones, quad balanced
-benches/conv.sp            the conv bench itself             transistor gain, supply current
+benches/selectivity.sp     tran, wanted pair, image and      transistor gain, supply current,
+                           100 MHz antenna tone              selectivity rows
 benches/model/tones.sp     tran, model and transistors       model gain, IIP3, transistor IIP3 at tt
 ========================== ================================= =========================================
 
 The sections come from a Sanathanan-Koerner
-least-squares fit of a rational function: order 2 for the gate to mixer
-input (860 to 940 MHz) and gate to LNA IF output, order 4 for the return to
-the gate (70 to 130 MHz), each within 5 % of the transistors or the bench
-fails. Benches share no results, so the bench runs the transistor conv
-itself.
+least-squares fit of a rational function: order 2 for the gate to LNA IF
+output, order 4 for the return to the gate (70 to 130 MHz), and order 2 or
+4, whichever is the lowest that fits, for the gate to mixer input (860 to
+940 MHz), each within 5 % of the transistors or the bench fails. The RF
+pass's high-pass corner is the one of a scan up to 900 MHz that meets its
+response from 60 to 140 MHz best, 40 to 49 dB below the RF band, and the
+bench fails if the model is more than 10 dB off there (the corner came
+out at 500 to 534 MHz). Benches share no results, so the bench runs the
+selectivity deck on the transistors itself, and its wanted pair gives the
+transistor gain.
 
 7.2 Agreement
 -------------
 
-The model's conversion gain on the conv stimulus is compared with the
-transistor conv at the same corner, and the bench prints the absolute error
-(``make model-corners``, doc/runs/model_corners.txt).
+The model's conversion gain is taken with the selectivity deck's wanted
+pair (893.3 and 913.3 MHz, -50 dBm each, interpolated to 100 MHz) and
+compared with the same figure of the transistors at the same corner. The
+figures come from CI's run of 307da55.
 
 =========== ============ ================ ========
 Corner      Model (dB)   Transistors (dB) Error
 =========== ============ ================ ========
-tt          40.88        40.68            0.19
-ss_hot      40.06        39.71            0.35
-ss_cold     36.70        36.29            0.42
-ff_cold     41.19        41.30            0.11
-ff_hot_low  43.16        43.27            0.12
-ss_bcs      40.19        40.30            0.12
-ff_wcs      37.84        37.41            0.43
+tt          32.44        32.05            0.39
+ss_hot      32.84        32.06            0.78
+ss_cold     30.86        30.19            0.67
+ff_cold     31.16        30.64            0.51
 =========== ============ ================ ========
+
+The model was not run at the crossings on the present design.
 
 8 Layout
 ========
@@ -644,14 +726,17 @@ startup_never_off       start-up sense device's gate on vss, schematic bias_star
 startup_pull_up_ungated start-up pull-up's gate on vss, not on the     powerdown_current_typical
                         inverted enable, schematic and drawing
 quad_gate_wrong_lo      quad device q3's gate on lo_n in the drawing   LVS of gilbert
-rf_tank_load_open       900 MHz tank load resistors ten times too long iip3_typical
+rf_tank_load_open       900 MHz tank load resistors ten times too long iip3_linearity_typical
 ======================= ============================================== ===========================
 
-With rf_tank_load_open the RF pass gains 6.8 dB at ff_cold and the
-model's IIP3 falls to -34.6 dBm there (a run of the model bench on a
-patched copy of the power-down design). The fault is judged by iip3_typical,
-the iip3 row at tt alone, so that signoff reruns one model bench for it;
-it was caught in the CI run of commit 79cbe22.
+With rf_tank_load_open the model's IIP3 at tt falls from -18.5 dBm to
+-24.8 dBm (the model bench's runs on a patched copy, with the fit of
+commit 307da55). Since the RF branch gives the mixer less RF, the iip3 row
+at tt (-28 dBm) no longer catches it (doc/notes/rf-tank-fault-after-divider.md),
+so the fault is judged by iip3_linearity_typical, the stretch intercept at
+tt alone, and signoff reruns one model bench for it. All four faults were
+caught in the CI run of commit 307da55.
 
-The stretch IIP3 of -22 dBm is not met at any corner and stands in
-signoff/pending with its best figure.
+The stretch IIP3 of -22 dBm is met by the model at tt, ss_cold and
+ff_cold and missed at ss_hot (-22.5 dBm). It stands in signoff/pending
+with that figure.

@@ -254,8 +254,9 @@ doc/notes/model-refit-trial.md.
        path moved the model's gain by 3 dB for a cause not found, so the
        mixer conversion stays flat at IF (doc/notes/model-refit-trial.md).
        The model bench prints each IM3 side against the transistors.
-     - iip3_side_model_vs_transistors (printed, tt). The model's worse side
-       is 115 MHz and the transistors' 85 MHz. Open in signoff/pending.
+     - iip3_side_model_vs_transistors (printed, tt), 2.0 dB on the 85 MHz
+       side in CI's run of 307da55, where the worse lines agree within
+       0.31 dB. Open in signoff/pending.
    * - RV10
      - The model's out-of-band paths are free, so it rejects a 100 MHz
        antenna tone by 12.4 dB where the transistors give 30.2 dB.
@@ -338,7 +339,7 @@ doc/notes/model-refit-trial.md.
        edges cross, harmonics above the third) and counts the bands at
        2.3 and 2.5 GHz from .noise points of the RF pass, converted by the
        switch's third harmonic.
-     - model bench (budget_noise_share_lo_third, below 0.001 at tt) and
+     - model bench (budget_noise_share_lo_third, 0.006 at tt) and
        tests/test_budget.py (a ninth for a hard switch).
 
 4 Review of the plan beyond the specification
@@ -367,7 +368,7 @@ built.
        the IF returned to the LNA gate (doc/notes/cascode-length-cross-modulation.md).
        The RF branch to the mixer gives it about 9 dB less RF at tt,
        together with the image notch (doc/notes/rf-branch-notch-and-stretch-iip3.md).
-     - Transistor two-tone (scratch decks, extracted) -18.2 to -20.5 dBm
+     - Transistor two-tone (scratch decks, extracted) -16.7 to -20.5 dBm
        on the worse side at the four corners. Model row iip3_linearity_typical
        at tt. The stretch row misses at ss_hot on the model (-22.5 dBm) and
        stands in signoff/pending, as do the 30 dB gain floor at ss_bcs and
