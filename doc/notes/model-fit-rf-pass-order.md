@@ -18,5 +18,18 @@ around the chosen one was below 5 % at tt, ff_cold and ss_cold together.
 
 ## Fix
 
-None in this branch, since the model is being refitted elsewhere. An
-order-4 fit of the same run's gate-to-mixer-input record is 0.009 % off.
+The model's RF pass has two sections, and the fit takes the lowest of
+order 2 and 4 that holds 5 %. An order-4 fit of the same run's
+gate-to-mixer-input record is 0.009 % off.
+
+With the RF branch of the stretch IIP3 the fit then passed, but the model
+bench read -29.2 dBm at ss_hot, below the specification's -28 dBm, where
+the transistor two-tone gave -19.7 dBm and the model's own budget
+-20.8 dBm (model bench at the four corners, extracted). The fitted RF
+pass was as large at 100 MHz as at 900 MHz, so the IF returned to the LNA
+gate reached the model's mixer cubic at the full RF gain, where the
+branch's DC block and 100 MHz trap hold it 40 to 49 dB down. The RF pass
+now has a second-order high-pass ahead of its sections, its corner set so
+that the model meets the transistors' response from 60 to 140 MHz within
+10 dB (about 500 to 534 MHz), and the model gives -22.5 dBm at ss_hot and
+-18.5 dBm at tt (CI's run of 307da55).
