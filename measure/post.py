@@ -197,12 +197,27 @@ def wanted_gain_at(gains, if_hz):
     return gains["low"] + fraction * (gains["high"] - gains["low"])
 
 
+def select_spectra(time, col, start, stop):
+    """Frequencies and line amplitudes of the IF output, through the Hann
+    taper, and of the EMF, in one window of the selectivity plan."""
+    freq, out = sp.line_spectrum(time, col["vif"], start, stop, SELECT_POINTS, hann=True)
+    _, emf = sp.line_spectrum(time, col["vemf"], start, stop, SELECT_POINTS)
+    return freq, out, emf
+
+
+def select_gains(freq, out, emf, names):
+    """Gain in dB of each named tone of SELECT_TONES, from its available
+    voltage (half its EMF line) to its own IF line."""
+    return {name: sp.db20(sp.tone(freq, out, if_of(SELECT_TONES[name]))
+                          / (sp.tone(freq, emf, SELECT_TONES[name]) / 2))
+            for name in names}
+
+
 def select_window(time, col, start, stop):
     """Gain of every tone to its own IF line, and the image and IF
     rejection, in one window. The EMF must hold the four tones at equal
     amplitude and nothing else, or the stimulus is not the planned one."""
-    freq, out = sp.line_spectrum(time, col["vif"], start, stop, SELECT_POINTS, hann=True)
-    _, emf = sp.line_spectrum(time, col["vemf"], start, stop, SELECT_POINTS)
+    freq, out, emf = select_spectra(time, col, start, stop)
     drive = {name: sp.tone(freq, emf, hz) for name, hz in SELECT_TONES.items()}
     largest = max(drive.values())
     if min(drive.values()) < (1 - SELECT_TONE_SPREAD) * largest:
@@ -215,8 +230,7 @@ def select_window(time, col, start, stop):
     if np.max(rest) > SELECT_CLEAN * largest:
         raise sp.RecordError(f"the EMF holds a line at {freq[int(np.argmax(rest))] / 1e6:g} MHz "
                              "outside the frequency plan")
-    gains = {name: sp.db20(sp.tone(freq, out, if_of(hz)) / (drive[name] / 2))
-             for name, hz in SELECT_TONES.items()}
+    gains = select_gains(freq, out, emf, SELECT_TONES)
     image_if, antenna_if = if_of(SELECT_TONES["image"]), if_of(SELECT_TONES["if"])
     return {
         "gain_db": wanted_gain_at(gains, antenna_if),

@@ -15,14 +15,12 @@ FLOOR = 1e-7
 
 class Lines:
     """Peak amplitudes of the two input tones, the two output tones and the
-    two IM3 lines, the lower side first, with the output tones'
-    frequencies where they are known."""
+    two IM3 lines, the lower side first."""
 
-    def __init__(self, inputs, outputs, im3, frequencies=None):
+    def __init__(self, inputs, outputs, im3):
         self.inputs = tuple(inputs)
         self.outputs = tuple(outputs)
         self.im3 = tuple(im3)
-        self.frequencies = tuple(frequencies) if frequencies is not None else None
         for name, pair in (("input", self.inputs), ("output", self.outputs), ("IM3", self.im3)):
             if len(pair) != 2 or min(pair) <= 0:
                 raise sp.RecordError(f"{name} lines must be two positive amplitudes, not {pair}")
@@ -67,7 +65,7 @@ def read_lines(time, output, source, tones_in, tones_out, start, stop):
     inputs = [sp.tone(freq, src, tone) for tone in tones_in]
     outputs = [sp.tone(freq, out, tone) for tone in tones_out]
     im3 = [sp.tone(freq, out, abs(2 * low - high)), sp.tone(freq, out, 2 * high - low)]
-    return Lines(inputs, outputs, im3, tones_out)
+    return Lines(inputs, outputs, im3)
 
 
 def available_dbm(amplitude, ohms=ANTENNA_OHMS):

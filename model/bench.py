@@ -176,12 +176,7 @@ def model_gain(env, netlist):
 def wanted_pair_gain(time, column, start, stop):
     """Gain of the selectivity deck's two wanted tones, each to its own IF
     line, on the straight line in dB at 100 MHz."""
-    freq, out = sp.line_spectrum(time, column["vif"], start, stop, post.SELECT_POINTS, hann=True)
-    _, emf = sp.line_spectrum(time, column["vemf"], start, stop, post.SELECT_POINTS)
-    gains = {}
-    for name in ("low", "high"):
-        hz = post.SELECT_TONES[name]
-        gains[name] = sp.db20(sp.tone(freq, out, post.if_of(hz)) / (sp.tone(freq, emf, hz) / 2))
+    gains = post.select_gains(*post.select_spectra(time, column, start, stop), ("low", "high"))
     return post.wanted_gain_at(gains, post.IF_HZ)
 
 
@@ -217,15 +212,15 @@ def main():
     # each ngspice on one thread, so the bench takes about as long as its
     # longest record.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        pending_conv = pool.submit(transistor_selectivity, env, netlist)
+        pending_reference = pool.submit(transistor_selectivity, env, netlist)
         pending_two_tone = None
         if env["SIGNOFF_CORNER"] == "tt":
             pending_two_tone = pool.submit(two_tone, env, "transistor_two_tone", netlist,
                                            TRANSISTOR_LEVEL_DBM, f"{RECORD_S * 1e9:.0f}n")
         records = block_runs(env, netlist, pool)
-        conv = pending_conv.result()
+        reference = pending_reference.result()
         transistor_lines = pending_two_tone.result() if pending_two_tone else None
-    records["supply_ma"] = conv["supply_ma"]
+    records["supply_ma"] = reference["supply_ma"]
     params, blocks = fit.fit(records, lo_source())
     card = fit.model_card(params)
     with open(os.path.join(env["SIGNOFF_DIR"], "blocks.json"), "w") as handle:
@@ -236,10 +231,10 @@ def main():
 
     figures = {}
     figures["gain_db"] = model_gain(env, behavioural)
-    figures["transistor_gain_db"] = conv["gain_db"]
-    figures["gain_error_db"] = abs(figures["gain_db"] - conv["gain_db"])
+    figures["transistor_gain_db"] = reference["gain_db"]
+    figures["gain_error_db"] = abs(figures["gain_db"] - reference["gain_db"])
     for name in ("image_rejection_db", "if_rejection_db", "settling_db"):
-        figures["selectivity_" + name] = conv[name]
+        figures["selectivity_" + name] = reference[name]
 
     # The row's intercept comes from the transistor run's level, and a run
     # 10 dB lower gives the slopes. Both take 2 ps steps, so that the IM3

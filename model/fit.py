@@ -31,21 +31,17 @@ def value_at(axis, values, target):
     return values[index]
 
 
-def rational(freq, response, centre, order, iterations=12, relative=False):
+def rational(freq, response, centre, order, iterations=12):
     """Real coefficients b and a, lowest power first, of the rational
     function b(p)/a(p) with a[0] = 1 and p = j f/centre that fits a complex
     response, by Sanathanan-Koerner iteration of the linearised least
-    squares. relative weighs each point by its own size, for a response
-    that spans bands tens of dB apart."""
+    squares."""
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
     if len(freq) < 2 * order + 2 or not np.all(np.isfinite(response)):
         raise FitError(f"an order-{order} fit needs {2 * order + 2} or more finite points")
-    if relative and np.min(np.abs(response)) <= 0:
-        raise FitError("a relative fit needs a response with no zero point")
     p = 1j * freq / centre
-    scale = 1 / np.abs(response) if relative else np.ones(len(freq))
-    weight = scale.copy()
+    weight = np.ones(len(freq))
     for _ in range(iterations):
         columns = [p ** k for k in range(order + 1)] + [-(p ** k) * response for k in range(1, order + 1)]
         matrix = np.column_stack(columns) * weight[:, None]
@@ -54,7 +50,7 @@ def rational(freq, response, centre, order, iterations=12, relative=False):
                                        np.concatenate([target.real, target.imag]), rcond=None)
         numerator = solution[:order + 1]
         denominator = np.concatenate([[1.0], solution[order + 1:]])
-        weight = scale / np.abs(np.polyval(denominator[::-1], p))
+        weight = 1 / np.abs(np.polyval(denominator[::-1], p))
     return numerator, denominator
 
 
@@ -319,6 +315,7 @@ def source_density():
 # branch's 100 MHz trap, which the high-pass follows only within about
 # 6 dB, so the stop band is held to 10 dB.
 RF_ORDERS = (2, 4)
+
 
 def section_params(name, found, gain, numbered=False):
     params = {f"{name}_k": gain}
