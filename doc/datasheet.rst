@@ -91,9 +91,14 @@ ff_hot_high  ff      1.26 V  85 C      bcs        make targets
 ============ ======= ======= ========= ========== =====================
 
 The antenna is a 100 ohm differential source through a bench balun whose
-centre tap returns through 25 ohm. The IF load is 1 kohm in parallel with
-1 pF, differential. Gain is taken from the available source voltage, half
-the EMF, to the differential IF voltage across the load.
+centre tap returns through 25 ohm. No antenna input above the input P1dB
+(section 6.5) is rated. Device voltages were not checked above it at the
+corners, and well above it the IF buffer's follower gates swing beyond the
+thin-oxide devices' voltage rating. With a -20 dBm tone at tt they reach
+2.01 V against vss while the gain is 5.2 dB compressed (a scratch copy of
+the tone bench, commit e4c32ab, extracted). The IF load is 1 kohm in
+parallel with 1 pF, differential. Gain is taken from the available source
+voltage, half the EMF, to the differential IF voltage across the load.
 
 4 External coils
 ================
@@ -153,8 +158,9 @@ fast_start), so the windows from 0.7 us follow it by 0.2 us or more. The
 bench prints the gain of the window before the last and the move of the
 LNA gates over both windows (gate_drift_mv) in every run. ``make settle``
 (doc/runs/settle.txt, extracted) compares every printed figure with the
-last window of a 5 us run at tt and ss_cold. The table gives the result,
-from runs at 10 ps steps before conv moved to 20 ps.
+last window of a 5 us run at tt and ss_cold. The table is from the design
+before the RF branch and was not run again, so its gains are not the
+present design's. Its runs used 10 ps steps, before conv moved to 20 ps.
 
 ========== ============ ============ =========== ==================
 Corner     Gain, 0.9 us Gain, 5 us   Difference  LNA gates, 0.9 us
@@ -163,14 +169,18 @@ tt         40.96 dB     41.03 dB     -0.073 dB   0.23 and 0.59 mV low
 ss_cold    37.24 dB     37.45 dB     -0.213 dB   1.09 and 0.80 mV low
 ========== ============ ============ =========== ==================
 
-At ss_cold the 0.9 us record reads 0.21 dB low, against the 0.1 dB that
-make settle allows, and one LNA gate at tt is 0.09 mV outside its 0.5 mV.
-With its switch closed the LNA gate island sits about 1 mV below vb_lna,
-and after fast falls it creeps back through 52 kohm with 1.3 us, whose
-tail the short record does not wait for. The cause of the offset was not
-found (doc/notes/fast-start-half-microsecond.md), and the miss is listed
-in signoff/pending. Every conversion gain of this datasheet is therefore
-up to 0.21 dB below its settled value.
+In that run the 0.9 us record at ss_cold read 0.21 dB low, against the
+0.1 dB that make settle allows, and one LNA gate at tt was 0.09 mV outside
+its 0.5 mV. With its switch closed the LNA gate island sits about 1 mV
+below vb_lna, and after fast falls it creeps back through 52 kohm with
+1.3 us, whose tail the short record does not wait for. The cause of the
+offset was not found (doc/notes/fast-start-half-microsecond.md). On the
+present design the 0.9 us record at ss_cold still reads low by more than
+0.1 dB against a 5 us record (signoff/pending), so every conversion gain
+of this datasheet is somewhat below its settled value. The two runs of
+make settle at ss_cold on commit e4c32ab give 30.30 and 30.67 dB, 0.36 dB
+apart, with both LNA gates 1.4 and 1.6 mV low (extracted). tt was not run
+again.
 
 
 6.1 Against the specification
@@ -380,7 +390,8 @@ bounded, so it diverges in compression, and no valid input range is given
 
 Input P1dB is the available input power at which the conversion gain of the
 conv bench has fallen 1 dB below its value at -50 dBm (``make p1db``,
-doc/runs/p1db.txt, extracted).
+doc/runs/p1db.txt, extracted). The record is from the design before the
+RF branch and was not run again.
 
 6.6 Selectivity
 ---------------
@@ -461,8 +472,9 @@ a 10 MHz common-mode line with the balun centre tap open.
 ---------------------
 
 After a 50 us supply ramp, with en tied high, the supply current is
-7.19 mA or more at every locked corner, and the start-up device's gate
-sits at 5.4 mV or less, so it is off. The bias cell holds its own
+6.64 mA or more (ss_cold), and the start-up device's gate sits at 5.45 mV
+or less, so it is off (``signoff sim signoff/nevrflx.toml startup`` at the
+locked corners, commit e4c32ab, extracted). The bias cell holds its own
 row on a +5 % supply step: the core current rings by 0.168 % or less
 at the locked corners (``signoff run signoff/bias.toml``, extracted).
 

@@ -116,7 +116,7 @@ crossings run is `make crossings` (doc/runs/crossings.txt).
      - A start-up circuit that never turns off still passes bias_startup.
      - minor
      - The startup bench prints the start-up device's current once settled.
-     - startup bench, startup_gate_mv figure. The start-up device's gate (the sense net) sits at 5.4 mV or less at the four corners (CI's signoff run, extracted) and 6.5 mV or less at the crossings; the bench prints the supply current only while that gate is below 150 mV. The planted fault startup_never_off (sense device gate on vss, in the schematic and the drawing) is caught by the faults check of CI's signoff run. With the fault the gate stays at 1.13 to 1.26 V and idd_ma is not printed at any of the four corners.
+     - startup bench, startup_gate_mv figure. The start-up device's gate (the sense net) sits at 5.45 mV or less at the four corners (signoff sim startup on commit e4c32ab, extracted) and 6.5 mV or less at the crossings; the bench prints the supply current only while that gate is below 150 mV. The planted fault startup_never_off (sense device gate on vss, in the schematic and the drawing) is caught by the faults check of CI's signoff run. With the fault the gate stays at 1.13 to 1.26 V and idd_ma is not printed at any of the four corners.
 
 2 Review of the first circuit
 =============================

@@ -63,3 +63,8 @@ Attempt 4 is the design. fast falls by 0.45 us at ss_cold (table in the
 drawn cell's note), the rows hold, and make settle agrees within 0.1 dB at
 tt but misses by about 0.1 dB at ss_cold. That figure stays in
 signoff/pending with the three attempts above.
+
+The miss remains on the design with the RF branch and the image notch.
+make settle's two runs at ss_cold on commit e4c32ab read 30.30 dB at
+0.9 us against 30.67 dB at 5 us, with both LNA gates 1.4 and 1.6 mV low
+(extracted, 20 ps steps). tt was not run again.
